@@ -14,9 +14,15 @@ deps:
 budget: deps
 	$(PYTHON) budget/budget.py
 
-# once, outside CI: every testbench at the crossings, recorded in doc/crossings.rst
+# once, outside CI: every row at the crossings, judged by signoff; its table goes into doc/crossings.rst
+CROSSINGS := build/signoff/ataslewbuffer_crossings/spec/table.md
 crossings:
-	$(PYTHON) budget/crossings.py
+	-signoff run crossings/ataslewbuffer_crossings.toml --only spec
+	test -s $(CROSSINGS)
+	sed -n '1,/^The last run wrote this table::/p' doc/crossings.rst > build/crossings.rst
+	printf '\n' >> build/crossings.rst
+	sed 's/^/    /' $(CROSSINGS) >> build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 # every testbench at one corner, each in its own folder, then one results table
 bench: deps

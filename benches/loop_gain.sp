@@ -31,8 +31,13 @@ IZ2 0 inn2 dc 0 ac 1
 set num_threads=1
 
 * made before the first analysis, so they stay visible in every later plot
-compose loads values 0.1u 0.3u 1u 3u
+let loads = vector(4)
+let loads[0] = 1u
+let loads[1] = -1u
+let loads[2] = 3u
+let loads[3] = -3u
 let margin = vector(4)
+let boost = vector(4)
 let index = 0
 
 * AT REST
@@ -45,6 +50,8 @@ let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 let x3gain = v(x1.x3)/(v(x1.x1a) - v(x1.x1b))
 let x3_db = db(x3gain) - db(x3gain[0])
+let nw14gain = v(x1.xout.nw14)/v(x1.x3)
+let nw14_db = db(nw14gain) - db(nw14gain[0])
 
 meas ac a0_db find loop_db at=1
 meas ac ugf_hz when loop_db=0 fall=1
@@ -52,16 +59,19 @@ meas ac phase_at_ugf find loop_phase when loop_db=0 fall=1
 meas ac f180 when loop_phase=-180 fall=1
 meas ac gain_at_f180 find loop_db when loop_phase=-180 fall=1
 meas ac x3_pole_hz when x3_db=-3 fall=1
+meas ac nw14_pole_hz when nw14_db=-3 fall=1
 let phase_margin_deg = 180 + phase_at_ugf
 let gain_margin_db = -gain_at_f180
 print phase_margin_deg gain_margin_db
 
-* SOURCING A STEADY CURRENT
-* The slew enhancer wakes when the output sources more than M17's rest current can
-* give up, so the margin is printed for 0.1 to 3 uA sourced as well.
+* STEADY LOAD
+* 1 uA sourced or sunk is the rated steady load, with the enhancer at rest; 3 uA may wake
+* the enhancer, whose gain is bounded, so its current is printed beside each margin.
 while index < 4
   alter iload1 dc = loads[index]
   alter iload2 dc = loads[index]
+  op
+  let boost[index] = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
   ac dec 20 1 10Meg
   let tv = -v(out1)/v(inn1)
   let iy = -i(vz2)
@@ -73,10 +83,15 @@ while index < 4
   let margin[index] = 180 + load_phase
   let index = index + 1
 end
-let pm_source_100n_deg = margin[0]
-let pm_source_300n_deg = margin[1]
-let pm_source_1u_deg = margin[2]
-let pm_source_3u_deg = margin[3]
-print pm_source_100n_deg pm_source_300n_deg pm_source_1u_deg pm_source_3u_deg
+let pm_source_1u_deg = margin[0]
+let pm_sink_1u_deg = margin[1]
+let pm_source_3u_deg = margin[2]
+let pm_sink_3u_deg = margin[3]
+let enhancer_source_1u_na = 1e9*boost[0]
+let enhancer_sink_1u_na = 1e9*boost[1]
+let enhancer_source_3u_na = 1e9*boost[2]
+let enhancer_sink_3u_na = 1e9*boost[3]
+print pm_source_1u_deg pm_sink_1u_deg pm_source_3u_deg pm_sink_3u_deg
+print enhancer_source_1u_na enhancer_sink_1u_na enhancer_source_3u_na enhancer_sink_3u_na
 .endc
 .end

@@ -14,6 +14,11 @@ XL out 0 electrode_load cload=10n
 set num_threads=1
 op
 let offset_mv = 1000*(v(out) - v(inp))
-print offset_mv
+
+* supply current less what the line's 10 Mohm leakage takes, and the enhancer's rest
+* current, per sample, because M19 is a copy of the load diode M7 and shares its mismatch
+let iq_ua = -1e6*i(vdd) - 1e6*v(out)/10Meg
+let enhancer_rest_na = 1e9*@m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+print offset_mv iq_ua enhancer_rest_na
 .endc
 .end
