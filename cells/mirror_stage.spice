@@ -13,8 +13,10 @@ XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=210 L=4 nf=21 ad=31.9 as=31.9 pd=
 * Rx3: one finger of M17, so x3 sits at 1/gm11 and A2 = (gm6 + gm10)/gm11 is a ratio
 XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* standby and off: M17 off
-XMC x3 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* standby and off: M17 off. M6 stays on in standby and carries three to four times its
+* rest current when the input sits 100 mV below the held line, so the clamp is sized
+* for that at ss_cold.
+XMC x3 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * estimated wire load, until drawn
 CW2 x2 vss 10f
