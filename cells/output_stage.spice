@@ -7,7 +7,7 @@ XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=550 L=2 nf=110 ad=79.75 as=81.2
 * M15 copies M4 (gate x1b, well x1a) at 6/13, about 60 nA into M13
 XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * opens M15's branch in standby and off; under 1 mV at the peak of I15 at ss_cold
-XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * body-steered pull-up mirror. M14 alone gives 5 uA at sf, 0.45 V, 0 C with 20 mV of
 * input error and no wider, because its leakage at fs_hot counts in the held line.
