@@ -182,3 +182,112 @@ The budget script still flags these; none fails a row at the three corners.
   70 C with its gate at vdd. M22 therefore carries 0.87 uA at rest at ff_hot and the
   held line rises 147 mV over 2 ms of standby there. The iq row is at tt only, where
   the enhancer's rest current is 18 nA at 27 C and 160 nA at 70 C.
+
+Pull-up short at sf_cold
+------------------------
+
+With the enhancer taken out of a scratch copy (M22 removed), M14 alone gave 2.86 uA at
+20 mV and 3.62 uA at 60 mV of input error at sf_cold, and a rising slew of 0.37 V/ms.
+
+* Cause: I13 hardly moves during the edge (M15's gate on x1b and well on x1a pull in
+  opposite directions), so the peak comes from the well of M14 dropping to x3. The peak
+  is then set by W14/W13 times I15, and the rest current rises with it.
+* Fix: M14 at 560/1, M13 at 30/1 and M15 at 24/4. M14 alone now gives 5.10 uA at 20 mV
+  and 6.38 uA at 60 mV, and 0.649 V/ms, at sf_cold. With the enhancer of this branch
+  the rising slew is 0.801 V/ms there. M15 keeps 101 mV at ss_cold. During the edge nw14
+  falls to within a few mV of vss, which is more forward bias than the 0.3 V of the
+  slew budget. At sf_cold the junction carries under 1 nA, but this is still open.
+
+Gain error at the hot corners from the wider M14
+------------------------------------------------
+
+With M14 at 560/1 and M17 unchanged, gain_error read 2.64 % at fs_hot and 1.34 % at
+ff_hot, and the systematic offset at tt rose from 2 to 5 mV.
+
+* Cause: M11 carries I17/60, and that current must come from the 5 % that M6 leaves
+  over M10. A wider M14 raises I17 at rest, so the input error makes up the difference.
+  At fs_hot the pair current changes threefold over the window, and the error with it.
+* Fix: M17 at 110 fingers of M11, so that I17/110 is again the leftover of the mirror
+  stage. Attempts (``signoff sim ... gain_error`` on a scratch copy):
+
+  ============  ==============  ==============  =====================
+  M17 fingers   fs_hot (%)      ff_hot (%)      Iq at tt, 70 C (uA)
+  ============  ==============  ==============  =====================
+  60            2.64            1.34            2.41
+  80            1.59            0.70            not run
+  93            1.10            0.41            not run
+  110 (kept)    0.68            0.40            2.58
+  125           0.41            0.53            not run
+  ============  ==============  ==============  =====================
+
+* Cost: the gate of M17 dominates x3, so the x3 pole falls to 8.5 kHz at ss_cold and
+  sf_cold against a unity-gain frequency of 7.6 kHz at 4.7 nF. The phase margin is
+  50 degrees there (72 degrees with 60 fingers), and the 100 mV step after a wake on
+  4.7 nF overshoots by 10 to 13 mV. The plan's ratio of four between internal poles
+  and the unity-gain frequency is not met.
+
+x3 clamp against M6 at ss_cold
+------------------------------
+
+With the input 100 mV below the held line in standby, the function testbench read
+-9.65 uA of output leakage at ss_cold (scratch copy without M22).
+
+* Cause: M6 stays on in standby, and a lower input raises I1, so M9 and M6 carried
+  363 nA. The 5/0.5 clamp gave 188 nA, x3 rose to 0.36 V and M17 drained the line.
+* Fix: a 20/0.5 clamp. The leakage is now 1.0 nA there, and the gain error at the hot
+  corners did not move (0.87 % at fs_hot before and after, scratch copy).
+
+g13 clamp by construction
+-------------------------
+
+The 20/1 g13 clamp had to beat M15, which stays on in standby. An NMOS switch (MS,
+60/0.5, gate on act) now opens M15's branch in standby and off, so the g13 clamp only
+fights leakage and is 4/1. The switch drops 0.72 mV at the peak of I15 at ss_cold
+(20/0.5 dropped 2.1 mV).
+
+Off-mode supply current
+-----------------------
+
+The off supply current at tt must be at most 50 nA (project target). The nw14 clamp
+to vdd and the x3 clamp to vss together drew vdd/Rw. Three attempts, each read from
+``off_supply_na`` of the function testbench on a copy of the cells:
+
+==================================================  ========  ==========  ============
+clamps acting in off                                 tt (nA)   fs_hot      sf_cold (nA)
+==================================================  ========  ==========  ============
+nw14 and x3 (first cut)                              437       7.8 uA      11
+x3 only, nw14 clamp in standby only (kept)           194       19 uA       4.4
+neither (both in standby only)                       60        16 uA       4.0
+==================================================  ========  ==========  ============
+
+* The last one floats x3 in off. At fs_hot the leakage of M6 then lifts x3 and M17
+  pulls 28 uA from the held line, so it was not kept.
+* With the x3 clamp alone, nw14 follows x3 to vss and M14 (gate at vdd) leaks with its
+  well forward biased by vdd. Its line dominates the budget at tt, input 100 mV below
+  the line:
+
+  ====================================  ==========
+  device                                off (nA)
+  ====================================  ==========
+  M14 (well on vss through Rw)          169
+  vbp clamp of the bias mirror (into    4.9
+  the bias source's 100 Mohm)
+  M1                                    4.8
+  M22                                   4.5
+  M2                                    1.7
+  g13 clamp                             1.3
+  the rest                              0.8
+  total                                 194
+  ====================================  ==========
+
+* The target is not met. No clamp placement holds nw14 at vdd and x3 at vss in off
+  without the current through Rw, and a switch in Rw's path would sit at x3's level.
+
+Wake glitch over 10 mV
+----------------------
+
+With M22 removed in a scratch copy, ``wake_glitch_mv`` reads 11.7 mV at tt, 12.7 mV at
+ss_cold and 10.3 mV at sf_cold, against the project's 10 mV. The largest excursion is
+the overshoot of the 100 mV step after the wake on 4.7 nF, from the 50 degree phase
+margin that the 110-finger M17 leaves (7.4, 8.7 and 6.8 mV with 60 fingers). It is
+open. With the enhancer of this branch the figure is 27 mV at tt.
