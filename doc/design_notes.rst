@@ -291,3 +291,14 @@ ss_cold and 10.3 mV at sf_cold, against the project's 10 mV. The largest excursi
 the overshoot of the 100 mV step after the wake on 4.7 nF, from the 50 degree phase
 margin that the 110-finger M17 leaves (7.4, 8.7 and 6.8 mV with 60 fingers). It is
 open. With the enhancer of this branch the figure is 27 mV at tt.
+
+nw14 clamp in standby
+---------------------
+
+In standby the nw14 clamp still holds nw14 against Rw, whose other end the x3 clamp
+holds at vss. This costs vdd/Rw (about 0.5 uA) of standby current and rests on the
+clamp's strength, which is smallest at sf_cold and ss_cold. There the leakage of M14
+is under 1 nA whatever its well does, and the standby leakage of the output stage alone
+(scratch copy without M22) is 0.36 nA at sf_cold and 1.4 nA at ss_cold. At fs_hot the
+clamp is strong, and the 745 nA that remains is M14's own leakage with its gate and well
+at vdd.
