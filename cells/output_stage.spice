@@ -1,8 +1,10 @@
 * output_stage
 .subckt output_stage vdd vss x1a x1b x3 out act act_b stb_b
-* pull-down, 110 fingers of M11, so that I14/110 at rest is the share M6 leaves for
-* M11 and the rest current of the wider M14 costs no offset; L of 2 um for ro17
-XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=550 L=2 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.48
+* pull-down. Its rest current is I14, so it is sized for I17/I11 = I14 at rest over
+* the leftover that M6 leaves for M11, or the wider M14 costs offset and gain error at
+* fs_hot. L of 1 um, not 2 like M11, keeps its gate from pulling the x3 pole into the
+* crossover band.
+XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=420 L=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
 
 * M15 copies M4 (gate x1b, well x1a) at 6/13, about 60 nA into M13
 XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
