@@ -201,30 +201,33 @@ With the enhancer taken out of a scratch copy (M22 removed), M14 alone gave 2.86
 Gain error at the hot corners from the wider M14
 ------------------------------------------------
 
-With M14 at 560/1 and M17 unchanged, gain_error read 2.64 % at fs_hot and 1.34 % at
-ff_hot, and the systematic offset at tt rose from 2 to 5 mV.
+With M14 at 560/1 and M17 unchanged (60 fingers of M11), gain_error read 2.64 % at
+fs_hot and 1.34 % at ff_hot, and the systematic offset at tt rose from 2 to 5 mV.
 
 * Cause: M11 carries I17/60, and that current must come from the 5 % that M6 leaves
   over M10. A wider M14 raises I17 at rest, so the input error makes up the difference.
   At fs_hot the pair current changes threefold over the window, and the error with it.
-* Fix: M17 at 110 fingers of M11, so that I17/110 is again the leftover of the mirror
-  stage. Attempts (``signoff sim ... gain_error`` on a scratch copy):
+* First fix: M17 at 110 fingers of M11 (550/2). This met the gain error, but its gate
+  pulled the x3 pole down to 8.5 kHz against a unity-gain frequency of 7.6 kHz at
+  ss_cold and 4.7 nF, the phase margin fell to 50 degrees and the wake glitch rose to
+  12.7 mV.
+* Fix: M17 at L = 1 um, sized for the same rest current. Attempts, each on a scratch
+  copy with ``gain_error`` and ``loop_gain`` (4.7 nF):
 
-  ============  ==============  ==============  =====================
-  M17 fingers   fs_hot (%)      ff_hot (%)      Iq at tt, 70 C (uA)
-  ============  ==============  ==============  =====================
-  60            2.64            1.34            2.41
-  80            1.59            0.70            not run
-  93            1.10            0.41            not run
-  110 (kept)    0.68            0.40            2.58
-  125           0.41            0.53            not run
-  ============  ==============  ==============  =====================
+  ==============  ===========  ===========  ====================  ==============
+  M17             fs_hot (%)   ff_hot (%)   ss_cold margin (deg)  x3 pole (kHz)
+  ==============  ===========  ===========  ====================  ==============
+  300/2           2.64         1.34         72                    17
+  550/2           0.68         0.40         50                    8.5
+  350/1           1.18         0.39         73.5                  19.6
+  400/1           0.79         0.52         69.7                  17.2
+  420/1 (kept)    0.65         0.57         68.2                  16.3
+  450/1           0.49         0.63         66.0                  15.2
+  500/1           0.27         0.73         62.3                  13.6
+  ==============  ===========  ===========  ====================  ==============
 
-* Cost: the gate of M17 dominates x3, so the x3 pole falls to 8.5 kHz at ss_cold and
-  sf_cold against a unity-gain frequency of 7.6 kHz at 4.7 nF. The phase margin is
-  50 degrees there (72 degrees with 60 fingers), and the 100 mV step after a wake on
-  4.7 nF overshoots by 10 to 13 mV. The plan's ratio of four between internal poles
-  and the unity-gain frequency is not met.
+* The x3 pole is now 2.2 to 2.4 times the unity-gain frequency at 4.7 nF in the cold
+  corners, under the four of the plan. A0 at ss_cold is 45.1 dB (48.6 dB with 550/2).
 
 x3 clamp against M6 at ss_cold
 ------------------------------
@@ -283,22 +286,11 @@ neither (both in standby only)                       60        16 uA       4.0
 * The target is not met. No clamp placement holds nw14 at vdd and x3 at vss in off
   without the current through Rw, and a switch in Rw's path would sit at x3's level.
 
-Wake glitch over 10 mV
-----------------------
+Wake glitch
+-----------
 
-With M22 removed in a scratch copy, ``wake_glitch_mv`` reads 11.7 mV at tt, 12.7 mV at
-ss_cold and 10.3 mV at sf_cold, against the project's 10 mV. The largest excursion is
-the overshoot of the 100 mV step after the wake on 4.7 nF, from the 50 degree phase
-margin that the 110-finger M17 leaves (7.4, 8.7 and 6.8 mV with 60 fingers). It is
-open. With the enhancer of this branch the figure is 27 mV at tt.
-
-nw14 clamp in standby
----------------------
-
-In standby the nw14 clamp still holds nw14 against Rw, whose other end the x3 clamp
-holds at vss. This costs vdd/Rw (about 0.5 uA) of standby current and rests on the
-clamp's strength, which is smallest at sf_cold and ss_cold. There the leakage of M14
-is under 1 nA whatever its well does, and the standby leakage of the output stage alone
-(scratch copy without M22) is 0.36 nA at sf_cold and 1.4 nA at ss_cold. At fs_hot the
-clamp is strong, and the 745 nA that remains is M14's own leakage with its gate and well
-at vdd.
+``wake_glitch_mv`` counts the overshoot of the 100 mV step that follows a wake on
+4.7 nF. With M22 removed in a scratch copy it reads 8.6 mV at tt, 9.6 mV at ss_cold
+and 7.7 mV at sf_cold, against the project's 10 mV, so the margin is small. It was
+12.7 mV with M17 at 550/2, and it moves with the phase margin. With the enhancer of
+this branch it reads 22.7 mV at tt and 19.0 mV at ss_cold.
