@@ -269,19 +269,18 @@ neither (both in standby only)                       60        16 uA       4.0
   well forward biased by vdd. Its line dominates the budget at tt, input 100 mV below
   the line:
 
-  ====================================  ==========
-  device                                off (nA)
-  ====================================  ==========
-  M14 (well on vss through Rw)          169
-  vbp clamp of the bias mirror (into    4.9
-  the bias source's 100 Mohm)
-  M1                                    4.8
-  M22                                   4.5
-  M2                                    1.7
-  g13 clamp                             1.3
-  the rest                              0.8
-  total                                 194
-  ====================================  ==========
+  ==============================================  ==========
+  device                                          off (nA)
+  ==============================================  ==========
+  M14 (well on vss through Rw)                    169
+  vbp clamp, into the bias source's 100 Mohm      4.9
+  M1                                              4.8
+  M22                                             4.5
+  M2                                              1.7
+  g13 clamp                                       1.3
+  the rest                                        0.8
+  total                                           194
+  ==============================================  ==========
 
 * The target is not met. No clamp placement holds nw14 at vdd and x3 at vss in off
   without the current through Rw, and a switch in Rw's path would sit at x3's level.
