@@ -293,3 +293,16 @@ Wake glitch
 and 7.7 mV at sf_cold, against the project's 10 mV, so the margin is small. It was
 12.7 mV with M17 at 550/2, and it moves with the phase margin. With the enhancer of
 this branch it reads 22.7 mV at tt and 19.0 mV at ss_cold.
+
+nw14 clamp in standby
+---------------------
+
+In standby the nw14 clamp still holds nw14 against Rw, whose other end the x3 clamp
+holds at vss. This costs vdd/Rw (about 0.5 uA) of standby current and rests on the
+clamp's strength, which is smallest in the cold corners. The 3/1 clamp holds nw14 at
+0.42 V at tt and 0.53 V at ff_hot and fs_hot, but only at 27 mV at ss_cold and 8 mV at
+sf_cold. There the leakage of M14 is under 2 nA whatever its well does, and the standby
+leakage of the output stage alone (scratch copy without M22) is 0.36 nA at sf_cold and
+1.4 nA at ss_cold. At fs_hot the clamp is strong, and the 745 nA that remains is M14's
+own leakage with its gate and well at vdd. A wider clamp would leak into x3 through Rw
+in active mode at the hot corners, as the first cut's 20/1 clamp did.
