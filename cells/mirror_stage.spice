@@ -1,5 +1,5 @@
 * mirror_stage
-.subckt mirror_stage vdd vss x1a x1b x3 act_b
+.subckt mirror_stage vdd vss x1a x1b x3 stb on_b
 * copies of M7 M8 (gate and well alike), about 100 nA each
 XM9 x2 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM10 x3 x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -13,10 +13,16 @@ XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=210 L=4 nf=21 ad=31.9 as=31.9 pd=
 * Rx3: one finger of M17, so x3 sits at 1/gm11 and A2 = (gm6 + gm10)/gm11 is a ratio
 XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* standby and off: M17 off. M6 stays on in standby and carries three to four times its
-* rest current when the input sits 100 mV below the held line, so the clamp is sized
-* for that at ss_cold.
-XMC x3 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* standby: M17 off. M6 stays on in standby and carries three to four times its rest
+* current when the input sits 100 mV below the held line, so the clamp is sized for
+* that at ss_cold.
+XMC x3 stb vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* off: a diode holds x3 instead of a hard clamp. nw14 follows x3 through Rw in off, and
+* M14 leaks less with its well a diode drop above vss than at vss. What reaches x3 in
+* off is leakage, so M17 carries only a multiple of that.
+XMD x3 x3 d3 x3 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMDS d3 on_b vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * estimated wire load, until drawn
 CW2 x2 vss 10f

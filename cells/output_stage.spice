@@ -23,7 +23,7 @@ XRW x3 nw14 vss sky130_fd_pr__res_high_po W=0.35 L=1000
 XCC x3 out sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * standby and off: M14 off. The nw14 clamp acts in standby only. In off it would
-* draw vdd/Rw through the x3 clamp, so there nw14 follows x3 to vss instead.
+* drive vdd/Rw into x3, so there nw14 follows x3 instead.
 XMCG g13 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCW nw14 stb_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
