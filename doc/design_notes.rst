@@ -237,8 +237,9 @@ With the input 100 mV below the held line in standby, the function testbench rea
 
 * Cause: M6 stays on in standby, and a lower input raises I1, so M9 and M6 carried
   363 nA. The 5/0.5 clamp gave 188 nA, x3 rose to 0.36 V and M17 drained the line.
-* Fix: a 20/0.5 clamp. The leakage is now 1.0 nA there, and the gain error at the hot
-  corners did not move (0.87 % at fs_hot before and after, scratch copy).
+* Fix: a 20/0.5 clamp, now acting in standby only. The leakage is 1.0 nA there, and
+  the gain error at the hot corners did not move (0.87 % at fs_hot before and after,
+  scratch copy).
 
 g13 clamp by construction
 -------------------------
@@ -251,39 +252,44 @@ fights leakage and is 4/1. The switch drops 0.72 mV at the peak of I15 at ss_col
 Off-mode supply current
 -----------------------
 
-The off supply current at tt must be at most 50 nA (project target). The nw14 clamp
-to vdd and the x3 clamp to vss together drew vdd/Rw. Three attempts, each read from
-``off_supply_na`` of the function testbench on a copy of the cells:
+The off supply current at tt must be at most 50 nA (project target). The first cut
+clamped nw14 to vdd and x3 to vss in off, so it drew vdd/Rw between the two clamps.
+No placement of hard clamps can hold nw14 at vdd and x3 at vss in off without that
+current, and a switch in Rw's path would sit at x3's level. So the nw14 clamp now acts
+in standby only, nw14 follows x3 in off, and what sets the off current is where x3
+rests. Four attempts, each read from ``off_supply_na`` and ``off_leak_down_na`` of the
+function testbench on a copy of the cells:
 
-==================================================  ========  ==========  ============
-clamps acting in off                                 tt (nA)   fs_hot      sf_cold (nA)
-==================================================  ========  ==========  ============
-nw14 and x3 (first cut)                              437       7.8 uA      11
-x3 only, nw14 clamp in standby only (kept)           194       19 uA       4.4
-neither (both in standby only)                       60        16 uA       4.0
-==================================================  ========  ==========  ============
+===============================================  ========  ==========  ====================
+what holds x3 and nw14 in off                     tt (nA)   fs_hot      line at fs_hot,
+                                                                        input below (nA)
+===============================================  ========  ==========  ====================
+nw14 clamp and x3 clamp (first cut)               437       7.8 uA      3260
+x3 clamp only                                     194       19 uA       14900
+M11 alone (no clamp on either node)               60        16 uA       -42960
+diode XMD 40/0.5 on x3 (kept)                     85        16 uA       -1620
+===============================================  ========  ==========  ====================
 
-* The last one floats x3 in off. At fs_hot the leakage of M6 then lifts x3 and M17
-  pulls 28 uA from the held line, so it was not kept.
-* With the x3 clamp alone, nw14 follows x3 to vss and M14 (gate at vdd) leaks with its
-  well forward biased by vdd. Its line dominates the budget at tt, input 100 mV below
-  the line:
+* With the hard x3 clamp, nw14 sits at vss and M14 (gate at vdd) leaks 169 nA at tt
+  with its well forward biased by vdd.
+* With M11 alone, the leakage of the input pair and of M6 lifts x3 at fs_hot and M17
+  pulls 43 uA from the held line.
+* The diode holds x3 at 94 mV at tt, where M14 leaks 65 nA and M17 carries only a
+  multiple of the leakage into x3. Its switch XMDS sits at vss with full gate drive.
+* The target is not met. The off lines at tt (input 100 mV below the line):
 
   ==============================================  ==========
   device                                          off (nA)
   ==============================================  ==========
-  M14 (well on vss through Rw)                    169
+  M14 (well at 94 mV through Rw)                  65.0
   vbp clamp, into the bias source's 100 Mohm      4.9
   M1                                              4.8
   M22                                             4.5
   M2                                              1.7
   g13 clamp                                       1.3
-  the rest                                        0.8
-  total                                           194
+  the rest                                        2.6
+  total                                           84.8
   ==============================================  ==========
-
-* The target is not met. No clamp placement holds nw14 at vdd and x3 at vss in off
-  without the current through Rw, and a switch in Rw's path would sit at x3's level.
 
 Wake glitch
 -----------
