@@ -20,7 +20,8 @@ XMC x3 stb vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=
 
 * off: a diode holds x3 instead of a hard clamp. nw14 follows x3 through Rw in off, and
 * M14 leaks less with its well a diode drop above vss than at vss. What reaches x3 in
-* off is leakage, so M17 carries only a multiple of that.
+* off is leakage, and the diode is wide enough that M17 then draws under 2 uA from the
+* line at fs_hot. Its switch sits at vss with full gate drive.
 XMD x3 x3 d3 x3 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMDS d3 on_b vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 

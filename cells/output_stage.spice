@@ -11,8 +11,9 @@ XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 p
 * opens M15's branch in standby and off; under 1 mV at the peak of I15 at ss_cold
 XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* body-steered pull-up mirror. M14 alone gives 5 uA at sf, 0.45 V, 0 C with 20 mV of
-* input error and no wider, because its leakage at fs_hot counts in the held line.
+* body-steered pull-up mirror. M13 leaves M15 100 mV at ss_cold. M14 alone gives 5 uA
+* at sf, 0.45 V, 0 C with 20 mV of input error and is no wider, because its leakage at
+* fs_hot counts in the held line.
 XM13 g13 g13 vdd x1b sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
 
@@ -22,9 +23,12 @@ XRW x3 nw14 vss sky130_fd_pr__res_high_po W=0.35 L=1000
 * Cc, top plate on x3
 XCC x3 out sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
-* standby and off: M14 off. The nw14 clamp acts in standby only. In off it would
-* drive vdd/Rw into x3, so there nw14 follows x3 instead.
+* standby and off: M14 off
+* g13 clamp, small because M15's branch is open and only leakage opposes it
 XMCG g13 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The nw14 clamp acts in standby only. In off it would drive vdd/Rw into x3, so there
+* nw14 follows x3 instead. 3 um holds nw14 at the hot corners, where M14 leaks; a wider
+* clamp leaks into x3 through Rw in active mode.
 XMCW nw14 stb_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * estimated wire load, until drawn
