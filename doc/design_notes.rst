@@ -193,8 +193,8 @@ With the enhancer taken out of a scratch copy (M22 removed), M14 alone gave 2.86
   opposite directions), so the peak comes from the well of M14 dropping to x3. The peak
   is then set by W14/W13 times I15, and the rest current rises with it.
 * Fix: M14 at 560/1, M13 at 30/1 and M15 at 24/4. M14 alone now gives 5.10 uA at 20 mV
-  and 6.38 uA at 60 mV, and 0.649 V/ms, at sf_cold. With the enhancer of this branch
-  the rising slew is 0.801 V/ms there. M15 keeps 101 mV at ss_cold. During the edge nw14
+  and 6.38 uA at 60 mV, and 0.648 V/ms, at sf_cold. With the enhancer of this branch
+  the rising slew is 0.800 V/ms there. M15 keeps 101 mV at ss_cold. During the edge nw14
   falls to within a few mV of vss, which is more forward bias than the 0.3 V of the
   slew budget. At sf_cold the junction carries under 1 nA, but this is still open.
 
