@@ -260,15 +260,15 @@ in standby only, nw14 follows x3 in off, and what sets the off current is where 
 rests. Four attempts, each read from ``off_supply_na`` and ``off_leak_down_na`` of the
 function testbench on a copy of the cells:
 
-===============================================  ========  ==========  ====================
-what holds x3 and nw14 in off                     tt (nA)   fs_hot      line at fs_hot,
-                                                                        input below (nA)
-===============================================  ========  ==========  ====================
-nw14 clamp and x3 clamp (first cut)               437       7.8 uA      3260
-x3 clamp only                                     194       19 uA       14900
-M11 alone (no clamp on either node)               60        16 uA       -42960
-diode XMD 40/0.5 on x3 (kept)                     85        16 uA       -1620
-===============================================  ========  ==========  ====================
+===============================================  ==========  ==========  ====================
+what holds x3 and nw14 in off                     supply at   supply at   line at fs_hot,
+                                                  tt (nA)     fs_hot      input below (nA)
+===============================================  ==========  ==========  ====================
+nw14 clamp and x3 clamp (first cut)               437         7.8 uA      3260
+x3 clamp only                                     194         19 uA       14900
+M11 alone (no clamp on either node)               60          16 uA       -42960
+diode XMD 40/0.5 on x3 (kept)                     85          16 uA       -1620
+===============================================  ==========  ==========  ====================
 
 * With the hard x3 clamp, nw14 sits at vss and M14 (gate at vdd) leaks 169 nA at tt
   with its well forward biased by vdd.
@@ -298,7 +298,7 @@ Wake glitch
 4.7 nF. With M22 removed in a scratch copy it reads 8.6 mV at tt, 9.6 mV at ss_cold
 and 7.7 mV at sf_cold, against the project's 10 mV, so the margin is small. It was
 12.7 mV with M17 at 550/2, and it moves with the phase margin. With the enhancer of
-this branch it reads 22.7 mV at tt and 19.0 mV at ss_cold.
+this branch it reads 22.5 mV at tt and 19.0 mV at ss_cold.
 
 nw14 clamp in standby
 ---------------------
@@ -306,7 +306,7 @@ nw14 clamp in standby
 In standby the nw14 clamp still holds nw14 against Rw, whose other end the x3 clamp
 holds at vss. This costs vdd/Rw (about 0.5 uA) of standby current and rests on the
 clamp's strength, which is smallest in the cold corners. The 3/1 clamp holds nw14 at
-0.42 V at tt and 0.53 V at ff_hot and fs_hot, but only at 27 mV at ss_cold and 8 mV at
+0.42 V at tt and 0.53 V at ff_hot and fs_hot, but only 27 mV at ss_cold and 8 mV at
 sf_cold. There the leakage of M14 is under 2 nA whatever its well does, and the standby
 leakage of the output stage alone (scratch copy without M22) is 0.36 nA at sf_cold and
 1.4 nA at ss_cold. At fs_hot the clamp is strong, and the 745 nA that remains is M14's
