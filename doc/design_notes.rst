@@ -182,3 +182,133 @@ The budget script still flags these; none fails a row at the three corners.
   70 C with its gate at vdd. M22 therefore carries 0.87 uA at rest at ff_hot and the
   held line rises 147 mV over 2 ms of standby there. The iq row is at tt only, where
   the enhancer's rest current is 18 nA at 27 C and 160 nA at 70 C.
+
+Pull-up short at sf_cold
+------------------------
+
+With the enhancer taken out of a scratch copy (M22 removed), M14 alone gave 2.86 uA at
+20 mV and 3.62 uA at 60 mV of input error at sf_cold, and a rising slew of 0.37 V/ms.
+
+* Cause: I13 hardly moves during the edge (M15's gate on x1b and well on x1a pull in
+  opposite directions), so the peak comes from the well of M14 dropping to x3. The peak
+  is then set by W14/W13 times I15, and the rest current rises with it.
+* Fix: M14 at 560/1, M13 at 30/1 and M15 at 24/4. M14 alone now gives 5.10 uA at 20 mV
+  and 6.38 uA at 60 mV, and 0.648 V/ms, at sf_cold. With the enhancer of this branch
+  the rising slew is 0.800 V/ms there. M15 keeps 101 mV at ss_cold. During the edge nw14
+  falls to within a few mV of vss, which is more forward bias than the 0.3 V of the
+  slew budget. At sf_cold the junction carries under 1 nA, but this is still open.
+
+Gain error at the hot corners from the wider M14
+------------------------------------------------
+
+With M14 at 560/1 and M17 unchanged (60 fingers of M11), gain_error read 2.64 % at
+fs_hot and 1.34 % at ff_hot, and the systematic offset at tt rose from 2 to 5 mV.
+
+* Cause: M11 carries I17/60, and that current must come from the 5 % that M6 leaves
+  over M10. A wider M14 raises I17 at rest, so the input error makes up the difference.
+  At fs_hot the pair current changes threefold over the window, and the error with it.
+* First fix: M17 at 110 fingers of M11 (550/2). This met the gain error, but its gate
+  pulled the x3 pole down to 8.5 kHz against a unity-gain frequency of 7.6 kHz at
+  ss_cold and 4.7 nF, the phase margin fell to 50 degrees and the wake glitch rose to
+  12.7 mV.
+* Fix: M17 at L = 1 um, sized for the same rest current. Attempts, each on a scratch
+  copy with ``gain_error`` and ``loop_gain`` (4.7 nF):
+
+  ==============  ===========  ===========  ====================  ==============
+  M17             fs_hot (%)   ff_hot (%)   ss_cold margin (deg)  x3 pole (kHz)
+  ==============  ===========  ===========  ====================  ==============
+  300/2           2.64         1.34         72                    17
+  550/2           0.68         0.40         50                    8.5
+  350/1           1.18         0.39         73.5                  19.6
+  400/1           0.79         0.52         69.7                  17.2
+  420/1 (kept)    0.65         0.57         68.2                  16.3
+  450/1           0.49         0.63         66.0                  15.2
+  500/1           0.27         0.73         62.3                  13.6
+  ==============  ===========  ===========  ====================  ==============
+
+* The x3 pole is now 2.2 to 2.4 times the unity-gain frequency at 4.7 nF in the cold
+  corners, under the four of the plan. A0 at ss_cold is 45.1 dB (48.6 dB with 550/2).
+
+x3 clamp against M6 at ss_cold
+------------------------------
+
+With the input 100 mV below the held line in standby, the function testbench read
+-9.65 uA of output leakage at ss_cold (scratch copy without M22).
+
+* Cause: M6 stays on in standby, and a lower input raises I1, so M9 and M6 carried
+  363 nA. The 5/0.5 clamp gave 188 nA, x3 rose to 0.36 V and M17 drained the line.
+* Fix: a 20/0.5 clamp, now acting in standby only. The leakage is 1.0 nA there, and
+  the gain error at the hot corners did not move (0.87 % at fs_hot before and after,
+  scratch copy).
+
+g13 clamp by construction
+-------------------------
+
+The 20/1 g13 clamp had to beat M15, which stays on in standby. An NMOS switch (MS,
+60/0.5, gate on act) now opens M15's branch in standby and off, so the g13 clamp only
+fights leakage and is 4/1. The switch drops 0.72 mV at the peak of I15 at ss_cold
+(20/0.5 dropped 2.1 mV).
+
+Off-mode supply current
+-----------------------
+
+The off supply current at tt must be at most 50 nA (project target). The first cut
+clamped nw14 to vdd and x3 to vss in off, so it drew vdd/Rw between the two clamps.
+No placement of hard clamps can hold nw14 at vdd and x3 at vss in off without that
+current, and a switch in Rw's path would sit at x3's level. So the nw14 clamp now acts
+in standby only, nw14 follows x3 in off, and what sets the off current is where x3
+rests. Four attempts, each read from ``off_supply_na`` and ``off_leak_down_na`` of the
+function testbench on a copy of the cells:
+
+===============================================  ==========  ==========  ====================
+what holds x3 and nw14 in off                     supply at   supply at   line at fs_hot,
+                                                  tt (nA)     fs_hot      input below (nA)
+===============================================  ==========  ==========  ====================
+nw14 clamp and x3 clamp (first cut)               437         7.8 uA      3260
+x3 clamp only                                     194         19 uA       14900
+M11 alone (no clamp on either node)               60          16 uA       -42960
+diode XMD 40/0.5 on x3 (kept)                     85          16 uA       -1620
+===============================================  ==========  ==========  ====================
+
+* With the hard x3 clamp, nw14 sits at vss and M14 (gate at vdd) leaks 169 nA at tt
+  with its well forward biased by vdd.
+* With M11 alone, the leakage of the input pair and of M6 lifts x3 at fs_hot and M17
+  pulls 43 uA from the held line.
+* The diode holds x3 at 94 mV at tt, where M14 leaks 65 nA and M17 carries only a
+  multiple of the leakage into x3. Its switch XMDS sits at vss with full gate drive.
+* The target is not met. The off lines at tt (input 100 mV below the line):
+
+  ==============================================  ==========
+  device                                          off (nA)
+  ==============================================  ==========
+  M14 (well at 94 mV through Rw)                  65.0
+  vbp clamp, into the bias source's 100 Mohm      4.9
+  M1                                              4.8
+  M22                                             4.5
+  M2                                              1.7
+  g13 clamp                                       1.3
+  the rest                                        2.6
+  total                                           84.8
+  ==============================================  ==========
+
+Wake glitch
+-----------
+
+``wake_glitch_mv`` counts the overshoot of the 100 mV step that follows a wake on
+4.7 nF. With M22 removed in a scratch copy it reads 8.6 mV at tt, 9.6 mV at ss_cold
+and 7.7 mV at sf_cold, against the project's 10 mV, so the margin is small. It was
+12.7 mV with M17 at 550/2, and it moves with the phase margin. With the enhancer of
+this branch it reads 22.5 mV at tt and 19.0 mV at ss_cold.
+
+nw14 clamp in standby
+---------------------
+
+In standby the nw14 clamp still holds nw14 against Rw, whose other end the x3 clamp
+holds at vss. This costs vdd/Rw (about 0.5 uA) of standby current and rests on the
+clamp's strength, which is smallest in the cold corners. The 3/1 clamp holds nw14 at
+0.42 V at tt and 0.53 V at ff_hot and fs_hot, but only 27 mV at ss_cold and 8 mV at
+sf_cold. There the leakage of M14 is under 2 nA whatever its well does, and the standby
+leakage of the output stage alone (scratch copy without M22) is 0.36 nA at sf_cold and
+1.4 nA at ss_cold. At fs_hot the clamp is strong, and the 745 nA that remains is M14's
+own leakage with its gate and well at vdd. A wider clamp would leak into x3 through Rw
+in active mode at the hot corners, as the first cut's 20/1 clamp did.
