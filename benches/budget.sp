@@ -1,18 +1,29 @@
-* budget: operating points of the buffer for budget/budget.py, out held at the input level
+* budget: operating points of the buffer for budget/budget.py
 .param level=0.5
 .csparam supply={vdd}
 .csparam sweep_from={0.5*vdd-0.05}
 .csparam sweep_to={0.5*vdd+0.25}
-VDD vdd 0 {vdd}
-VIN vin 0 {level*vdd}
-VOUT line 0 {level*vdd}
-XIB ibias 0 bias_source
+VDD1 vdd1 0 {vdd}
+VDD2 vdd2 0 {vdd}
 VPDS pds 0 0
-RPD pds pd 10k
+RPD1 pds pd1 10k
+RPD2 pds pd2 10k
 VENS ens 0 {vdd}
-REN ens en 10k
-* inn follows the held line, so vin - v(line) is the input error of the closed buffer
-X1 vdd 0 vin line line ibias pd en ataslewbuffer
+REN1 ens en1 10k
+REN2 ens en2 10k
+
+* closed buffer at rest and in off
+VIN vin 0 {level*vdd}
+RIN vin inp 100k
+XIB2 ibias2 0 bias_source
+X2 vdd2 0 inp out out ibias2 pd2 en2 ataslewbuffer
+XL out 0 electrode_load cload=10n
+
+* line held, so vstep - v(line) is the input error that the pull-up answers
+VSTEP vstep 0 {0.5*vdd}
+VLINE line 0 {0.5*vdd}
+XIB1 ibias1 0 bias_source
+X1 vdd1 0 vstep line line ibias1 pd1 en1 ataslewbuffer
 RLK line 0 10Meg
 
 .control
@@ -30,41 +41,43 @@ let index = 0
 while index < 3
   let vin_level = levels[index]*supply
   alter vin dc = vin_level
-  alter vout dc = vin_level
   op
-  wrdata rest$&index v(vdd) v(vin) v(x1.vbp) v(x1.x1a) v(x1.x1b) v(x1.xin.g34) v(x1.xmir.x2) v(x1.x3) v(x1.xout.g13) v(x1.xout.nw14) i(vout) i(vdd)
-  + @m.x1.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-  + @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[gmbs] @m.x1.xin.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.x1.xin.xm3.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.x1.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.x1.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x1.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  + @m.x1.xmir.xm9.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
-  + @m.x1.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.x1.xmir.xm11.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.x1.xmir.xm11.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x1.xmir.xm11.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  + @m.x1.xmir.xm6.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[gds]
-  + @m.x1.xout.xm15.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
-  + @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  + @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-  + @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
-  + @r.x1.xin.xr1.rbody[resistance]
+  wrdata rest$&index v(vdd2) v(inp) v(out) v(x2.vbp) v(x2.x1a) v(x2.x1b) v(x2.xin.g34) v(x2.xmir.x2) v(x2.x3) v(x2.xout.g13) v(x2.xout.nw14) i(vdd2)
+  + @m.x2.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.x2.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[gmbs] @m.x2.xin.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+  + @m.x2.xin.xm3.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.x2.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[id]
+  + @m.x2.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x2.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  + @m.x2.xmir.xm9.msky130_fd_pr__nfet_01v8_lvt[id] @m.x2.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
+  + @m.x2.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.x2.xmir.xm11.msky130_fd_pr__nfet_01v8_lvt[id]
+  + @m.x2.xmir.xm11.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x2.xmir.xm11.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  + @m.x2.xmir.xm6.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[gds]
+  + @m.x2.xout.xm15.msky130_fd_pr__nfet_01v8_lvt[id] @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gmbs] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
+  + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @r.x2.xin.xr1.rbody[resistance]
   let index = index + 1
 end
 
 * PULL-UP AGAINST THE INPUT ERROR, MID-SUPPLY
-alter vin dc = 0.5*supply
-alter vout dc = 0.5*supply
-dc vin $&sweep_from $&sweep_to 2m
-let error = v(vin) - v(line)
-let pullup = -i(vout)
+dc vstep $&sweep_from $&sweep_to 2m
+let error = v(vstep) - v(line)
+let pullup = i(vline)
 let i14 = @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
 let i22 = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
 let i17 = @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata pullup.dat error pullup i14 i22 i17 v(x1.x1a)
 
-* OFF, LINE HELD AT MID-SUPPLY
+* OFF, INPUT AND HELD LINE AT MID-SUPPLY
+* the system's bias source is off in this mode too
 alter vpds dc = supply
+alter @i.xib1.ib[dc] = 0
+alter vstep dc = 0.5*supply
 op
-wrdata off.dat i(vdd) @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let off_supply_na = -1e9*i(vdd1)
+print off_supply_na
+wrdata off.dat i(vdd1) @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmir.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xmir.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -21,10 +21,10 @@ M18_AREA = 10 * 2       # um2, W L of the probe source
 M19_AREA = 16 * 4       # um2, W L of the probe sink
 
 
-def probe(name):
+def probe(name, instance="x2"):
     kind = "pfet" if name in ("xbias.xmr", "xin.xm1", "xin.xm2", "xmir.xm5", "xmir.xm6", "xout.xm13",
                               "xout.xm14", "xsre.xm18", "xsre.xm21", "xsre.xm22") else "nfet"
-    return f"@m.x1.{name}.msky130_fd_pr__{kind}_01v8_lvt"
+    return f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8_lvt"
 
 
 def simulate(corner):
@@ -63,8 +63,8 @@ def print_table(title, header, rows):
 def rest(folder, level):
     point = {name: float(value[0]) for name, value in read(folder / f"rest{LEVELS.index(level)}").items()}
     get = lambda device, quantity: abs(point[f"{probe(device)}[{quantity}]"])
-    vdd = point["v(vdd)"]
-    conductance_r1 = 1 / point["@r.x1.xin.xr1.rbody[resistance]"]
+    vdd = point["v(vdd2)"]
+    conductance_r1 = 1 / point["@r.x2.xin.xr1.rbody[resistance]"]
 
     # input stage: x = gmb3 R, the local positive feedback of the cross-coupled wells
     load = get("xin.xm7", "gm") + get("xin.xm7", "gmbs") + conductance_r1
@@ -74,15 +74,15 @@ def rest(folder, level):
     # mirror stage: both branches reach x3, loaded by the diode M11
     a2 = 2 * get("xmir.xm10", "gm") / (get("xmir.xm11", "gm") + get("xmir.xm11", "gmbs"))
 
-    # output stage: M17 steered at gate and well; ro3 counts M14's and M22's leakage
+    # output stage: x3 drives M17's gate and well and, through Rw, M14's well; ro3 counts M22's leakage
     output_conductance = get("xout.xm14", "gds") + get("xout.xm17", "gds") + get("xsre.xm22", "gds") + 1e-7
-    a3 = (get("xout.xm17", "gm") + get("xout.xm17", "gmbs")) / output_conductance
+    a3 = (get("xout.xm17", "gm") + get("xout.xm17", "gmbs") + get("xout.xm14", "gmbs")) / output_conductance
     return {
-        "vdd": vdd, "vgs_mr": vdd - point["v(x1.vbp)"], "vgs_m5": vdd - point["v(x1.xmir.x2)"],
-        "vgs_m13": vdd - point["v(x1.xout.g13)"], "vgs_m7": point["v(x1.x1a)"], "vgs_m11": point["v(x1.x3)"],
-        "vds_m9": point["v(x1.xmir.x2)"], "vds_m1": vdd - point["v(x1.x1a)"],
+        "vdd": vdd, "vgs_mr": vdd - point["v(x2.vbp)"], "vgs_m5": vdd - point["v(x2.xmir.x2)"],
+        "vgs_m13": vdd - point["v(x2.xout.g13)"], "vgs_m7": point["v(x2.x1a)"], "vgs_m11": point["v(x2.x3)"],
+        "vds_m9": point["v(x2.xmir.x2)"], "vds_m1": vdd - point["v(x2.x1a)"],
         "i_pair": 2 * get("xin.xm1", "id"), "i_m15": get("xout.xm15", "id"), "i_m14": get("xout.xm14", "id"),
-        "i_m17": get("xout.xm17", "id"), "i_m22": get("xsre.xm22", "id"), "iq": -point["i(vdd)"] - point["i(vout)"],
+        "i_m17": get("xout.xm17", "id"), "i_m22": get("xsre.xm22", "id"), "iq": -point["i(vdd2)"] - point["v(out)"] / 10e6,
         "x": feedback, "a1": a1, "a2": a2, "a3": a3, "a0_db": 20 * math.log10(a1 * a2 * a3),
     }
 
@@ -98,7 +98,7 @@ def rising_slew(net, error):
 
 def slew_budget(folder, corner):
     sweep = read(folder / "pullup.dat")
-    error, net, boost = sweep["error"], sweep["i(vout)"], np.abs(sweep["i22"])
+    error, net, boost = sweep["error"], sweep["pullup"], np.abs(sweep["i22"])
     pullup = np.abs(sweep["i14"])
     temperature = {"sf_cold": 273.15, "ss_cold": 273.15}[corner]
     thermal = THERMAL * temperature
@@ -117,10 +117,10 @@ def slew_budget(folder, corner):
 # OFF CURRENT, ONE LINE PER LEAKING DEVICE
 def off_lines(folder):
     point = {name: float(value[0]) for name, value in read(folder / "off.dat").items()}
-    rows = [[name, f"{1e9 * abs(point[f'{probe(name)}[id]']):.2f}"]
+    rows = [[name, f"{1e9 * abs(point[probe(name, 'x1') + '[id]']):.2f}"]
             for name in ("xin.xm1", "xin.xm2", "xbias.xmr", "xmir.xm5", "xmir.xm6", "xout.xm13", "xout.xm14",
                          "xsre.xm18", "xsre.xm21", "xsre.xm22")]
-    rows.append(["supply, total", f"{-1e9 * point['i(vdd)']:.2f}"])
+    rows.append(["supply, total", f"{-1e9 * point['i(vdd1)']:.2f}"])
     return rows
 
 
@@ -139,7 +139,7 @@ def main():
     rows = [[corner, f"{level:.0%}", f"{p['x']:.2f}", f"{p['a1']:.2f}", f"{p['a2']:.1f}", f"{p['a3']:.0f}",
              f"{p['a0_db']:.1f}", f"{100 / 10 ** (p['a0_db'] / 20):.2f}"]
             for (corner, level), p in points.items()]
-    print_table("GAIN SPLIT: A1 = gmb1/G/(1 - x), A2 = 2 gm10/(gm11 + gmb11), A3 = (gm17 + gmb17) ro3",
+    print_table("GAIN SPLIT: A1 = gmb1/G/(1 - x), A2 = 2 gm10/(gm11 + gmb11), A3 = (gm17 + gmb17 + gmb14) ro3",
                 ["corner", "in", "x", "A1", "A2", "A3", "A0 dB", "1/A0 %"], rows)
 
     rows = [slew_budget(folders[corner], corner) for corner in SLEW_CORNERS]

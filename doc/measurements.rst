@@ -48,5 +48,12 @@ Loop gain
     to inn in one copy of the closed buffer and a current source into inn in a
     second copy at the same operating point, one AC analysis, and
     T = (Tv Ti - 1)/(Tv + Ti + 2). ``x3_pole_hz`` is the 3 dB frequency of v(x3)
-    over v(x1a) - v(x1b). ``pm_source_*`` repeat the phase margin with the output
-    sourcing 0.1, 0.3, 1 and 3 uA.
+    over v(x1a) - v(x1b), and ``nw14_pole_hz`` that of v(nw14) over v(x3).
+    ``pm_source_1u_deg`` and ``pm_sink_1u_deg`` repeat the phase margin with the
+    output sourcing or sinking a steady 1 uA, and ``pm_*_3u_deg`` with 3 uA. Each
+    ``enhancer_*_na`` is M22's current at the operating point of that load.
+
+Offset
+    The output less the input at mid-supply, from an operating point, for each
+    mismatch sample. The same run prints the supply current (less the 10 Mohm
+    line leakage) and M22's rest current of that sample.
