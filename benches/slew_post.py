@@ -6,31 +6,55 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.common import final_level, window  # noqa: E402
 from measure.settling import settling_times  # noqa: E402
-from measure.slew import slews  # noqa: E402
+from measure.slew import edge_times, slews  # noqa: E402
 from measure.waveform import read_wrdata, run, vector  # noqa: E402
 
 RISE = (1e-3, 4e-3)  # input edges of benches/slew.sp, in s
 FALL = (4e-3, 7e-3)
 
 
+def charge(time, current, start, stop):
+    times, values = window(time, current, start, stop)
+    return np.trapezoid(values, times)
+
+
 def figures(path):
     scale, vectors = read_wrdata(path)
     time = vectors[scale]
     out = vector(vectors, "v(out)", path)
+    error = vector(vectors, "v(inp)", path) - out
+    i13, i14, i22 = (vector(vectors, name, path) for name in ("i13", "i14", "i22"))
     result = slews(time, out, [RISE, FALL])
     settle_rise, settle_fall = settling_times(time, out, [RISE, FALL])
 
-    # pull-up current at its peak on the rising step, and the enhancer's part of it
-    pull_up = vector(vectors, "i14", path) + vector(vectors, "i22", path)
+    # pull-up current at its peak on the rising step, and each device's own peak
+    pull_up = i14 + i22
     inside = (time >= RISE[0]) & (time <= RISE[1])
     peak = int(np.argmax(pull_up[inside]))
-    enhancer = vector(vectors, "i22", path)[inside][peak]
-    total = pull_up[inside][peak]
+    i22_peak = i22[inside].max()
+
+    # M22's share of the pull-up charge between the 10 % and 90 % crossings
+    edge = edge_times(time, out, *RISE)
+    share = charge(time, i22, edge.t10, edge.t90) / charge(time, pull_up, edge.t10, edge.t90)
+
+    # input error where M22 first reaches half its peak
+    half = np.flatnonzero(inside & (i22 >= i22_peak / 2))[0]
+    before = half - 1
+    fraction = (i22_peak / 2 - i22[before]) / (i22[half] - i22[before])
+    error_half = error[before] + fraction * (error[half] - error[before])
+
+    # overshoot of the rising step above its final level
+    times, values = window(time, out, *RISE)
+    overshoot = values.max() - final_level(times, values)
+
+    # enhancer supply current just before the rising edge
+    rest = np.searchsorted(time, RISE[0]) - 1
+    enhancer_rest = vector(vectors, "i18", path)[rest] + vector(vectors, "i21", path)[rest] + i22[rest]
 
     # M14 to M13 current ratio at rest and at the pull-up peak: the body steering at work
-    ratio = vector(vectors, "i14", path) / vector(vectors, "i13", path)
-    rest = ratio[np.searchsorted(time, RISE[0]) - 1]
+    ratio = i14 / i13
 
     return {
         "slew_rise_vpms": result.rise * 1e-3,
@@ -38,9 +62,14 @@ def figures(path):
         "slew_min_vpms": result.minimum * 1e-3,
         "settle_rise_us": settle_rise * 1e6,
         "settle_fall_us": settle_fall * 1e6,
-        "pullup_peak_ua": total * 1e6,
-        "enhancer_share_pct": 100 * enhancer / total,
-        "pullup_mirror_rest": rest,
+        "overshoot_rise_mv": overshoot * 1e3,
+        "pullup_peak_ua": pull_up[inside][peak] * 1e6,
+        "i14_peak_ua": i14[inside].max() * 1e6,
+        "i22_peak_ua": i22_peak * 1e6,
+        "enhancer_share_pct": 100 * share,
+        "error_half_boost_mv": error_half * 1e3,
+        "enhancer_rest_na": enhancer_rest * 1e9,
+        "pullup_mirror_rest": ratio[rest],
         "pullup_mirror_peak": ratio[inside][peak],
     }
 

@@ -26,8 +26,14 @@ def crossing(times, progress, level, first=0):
     return times[before] + share * (times[index] - times[before]), index
 
 
-def edge_slew(t, y, t_edge, t_end, min_step=1e-3):
-    """Signed 10-90 % slew rate in V/s of the step that starts at t_edge."""
+class Edge(NamedTuple):
+    t10: float
+    t90: float
+    step: float
+
+
+def edge_times(t, y, t_edge, t_end, min_step=1e-3):
+    """10 % and 90 % crossing times and the signed step of the edge that starts at t_edge."""
     times, values = window(t, y, t_edge, t_end)
     initial = values[0]
     step = final_level(times, values) - initial
@@ -37,7 +43,13 @@ def edge_slew(t, y, t_edge, t_end, min_step=1e-3):
     progress = (values - initial) / step
     t10, index = crossing(times, progress, 0.1)
     t90, _ = crossing(times, progress, 0.9, first=index)
-    return 0.8 * step / (t90 - t10)
+    return Edge(t10, t90, step)
+
+
+def edge_slew(t, y, t_edge, t_end, min_step=1e-3):
+    """Signed 10-90 % slew rate in V/s of the step that starts at t_edge."""
+    edge = edge_times(t, y, t_edge, t_end, min_step)
+    return 0.8 * edge.step / (edge.t90 - edge.t10)
 
 
 def slews(t, y, edges, min_step=1e-3):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.slew import edge_slew, slews
+from measure.slew import edge_slew, edge_times, slews
 
 TAU = 100e-6
 
@@ -69,6 +69,14 @@ def test_ringing_takes_first_90_percent_crossing():
     t, y = corners((0, 0.15), (100e-6, 0.15), (340e-6, 0.39), (400e-6, 0.31),
                    (460e-6, 0.37), (500e-6, 0.34), (550e-6, 0.35), (2e-3, 0.35))
     assert edge_slew(t, y, 100e-6, 2e-3) == pytest.approx(1000, rel=0.01)
+
+
+def test_edge_times_of_ramp():
+    # 0.75 V/ms from 0.15 V at 100 us: 10 % at 126.7 us, 90 % at 340 us
+    t, y = RISE_FIRST
+    edge = edge_times(t, y, *EDGES[0])
+    assert edge == pytest.approx((100e-6 + 0.02 / SLOW, 100e-6 + 0.18 / SLOW, 0.2), rel=0.01)
+    assert edge_times(t, y, *EDGES[1]).step == pytest.approx(-0.2, rel=0.01)
 
 
 # EXPONENTIAL STEPS
