@@ -20,6 +20,12 @@ def charge(time, current, start, stop):
     return np.trapezoid(values, times)
 
 
+def error_at(current, error, level, first, second):
+    """Error interpolated to where current crosses level between two samples."""
+    share = (level - current[first]) / (current[second] - current[first])
+    return error[first] + share * (error[second] - error[first])
+
+
 def figures(path):
     scale, vectors = read_wrdata(path)
     time = vectors[scale]
@@ -39,11 +45,10 @@ def figures(path):
     edge = edge_times(time, out, *RISE)
     share = charge(time, i22, edge.t10, edge.t90) / charge(time, pull_up, edge.t10, edge.t90)
 
-    # input error where M22 first reaches half its peak
-    half = np.flatnonzero(inside & (i22 >= i22_peak / 2))[0]
-    before = half - 1
-    fraction = (i22_peak / 2 - i22[before]) / (i22[half] - i22[before])
-    error_half = error[before] + fraction * (error[half] - error[before])
+    # input error where M22 first reaches half its peak, and where it last falls below it
+    above = np.flatnonzero(inside & (i22 >= i22_peak / 2))
+    error_half = error_at(i22, error, i22_peak / 2, above[0] - 1, above[0])
+    error_release = error_at(i22, error, i22_peak / 2, above[-1], above[-1] + 1)
 
     # overshoot of the rising step above its final level
     times, values = window(time, out, *RISE)
@@ -68,6 +73,7 @@ def figures(path):
         "i22_peak_ua": i22_peak * 1e6,
         "enhancer_share_pct": 100 * share,
         "error_half_boost_mv": error_half * 1e3,
+        "error_half_release_mv": error_release * 1e3,
         "enhancer_rest_na": enhancer_rest * 1e9,
         "pullup_mirror_rest": ratio[rest],
         "pullup_mirror_peak": ratio[inside][peak],
