@@ -182,3 +182,108 @@ The budget script still flags these; none fails a row at the three corners.
   70 C with its gate at vdd. M22 therefore carries 0.87 uA at rest at ff_hot and the
   held line rises 147 mV over 2 ms of standby there. The iq row is at tt only, where
   the enhancer's rest current is 18 nA at 27 C and 160 nA at 70 C.
+
+Slew enhancer on the input stage
+--------------------------------
+
+The enhancer now takes its trigger from x1a. M19, a copy of the load diode M7, sinks
+k times M18's current at rest, so n19 sits a few mV above vss and M20 is off. A
+rising input error pulls x1a down, M19 lets go, and M18's excess lands in the diode
+M20D, which M20 copies 100 times into the M21 M22 mirror (1:8). The boost is
+therefore bounded by 800 times I18 wherever the mirror is not saturated. The notes
+below are the failures met while it was sized, each from ``signoff sim
+signoff/ataslewbuffer.toml slew --corner CORNER`` unless they say otherwise.
+
+Late trip with k near 4
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With M19 at 16/4 (two fingers) and M21 M22 at 50/1 and 400/1 with their wells at
+vdd, the rising slew was 0.63 V/ms at tt and 0.39 V/ms at sf_cold, and the boost
+was gone while the error was still near 70 mV.
+
+* Cause: during a 200 mV step x1a falls only 65 to 85 mV, so the trip at a few
+  thermal voltages of x1a sits at about twice that in input error.
+* Fix: M19 at 8/4, which gives k = 1.6 to 2.0 over the corners and the input window
+  (n19 held at 0.2 V, operating point). With k lowered by 24 % (our 3 sigma estimate
+  for M18 against MR and M19 against M7) the enhancer still rests: its rest current
+  rises from 18 to 25 nA at tt and from 859 to 913 nA at fs_hot, with no overshoot.
+
+No boost at sf_cold
+~~~~~~~~~~~~~~~~~~~
+
+With the wells of M21 M22 at vdd, M22 (400/1) gave 0.52 uA at sf_cold even with
+d21 at vss.
+
+* Cause: an L = 1 um lvt PMOS gives about 1 nA per um at sf_cold with its gate at
+  vss and its well at vdd.
+* Fix: M21 and M22 share a well, nw22, that M20W (a copy of M20D) pulls down against
+  RW22 while the boost is on, and M22 at 600/1. M22 then peaks at 4.0 uA at sf_cold.
+
+Well forward bias over 0.3 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M20W at 80/1 and a 20/1 NMOS clamp from vdd, nw22 fell 0.34 V below vdd at
+sf_cold, over the 0.3 V the plan allows there.
+
+* Cause: the clamp needed 0.34 V of Vgs for the excess of M20W's current.
+* Fix: RW22 at 2 Mohm, M20W at 40/1 and the clamp MWC at 120/0.5. The largest
+  forward bias at sf_cold is now 0.287 V.
+
+Probe switch starving M18
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the series switch MS18 at 20/1, the rising slew at sf_cold was 0.54 V/ms.
+
+* Cause: the switch dropped 11.7 mV at sf_cold, so M18 gave 6.7 nA instead of about
+  9 nA, k rose to 2.4 there, and the boost let go at 69 mV of error.
+* Fix: MS18 at 40/0.5. Its leakage does not matter, because M18 is a current source
+  and MCN holds n19 in standby. The boost now lets go at 53 mV at sf_cold and the
+  rising slew is 0.60 V/ms there.
+
+Attempts that were not kept:
+
+* M20D, M20 and M20W at L = 0.5 um, to speed up n19: the narrow M20D broke the 100:1
+  ratio, sf_cold fell to 0.52 V/ms and the rest current at ff_hot rose from 297 to
+  445 nA.
+* I18 at 20 nA with M20 and M20W halved: k rose at sf_cold and the slew there fell to
+  0.45 V/ms.
+* M19 at 7/4 in one finger: the wider finger raised k, 0.52 V/ms at sf_cold.
+
+Wake hold removed
+~~~~~~~~~~~~~~~~~
+
+The hold (MHP, MHN, CH and its clamp) was removed, because x1a is live in standby
+and the trigger reads the real input error on wake. We checked it with a copy of the
+function testbench: 0.3 ms of standby, the input moved 100 mV above or below the
+line, then wake. With the input above, the enhancer fires (2.7 to 7.1 uA) and the
+line rises past both its value at the wake edge and its settled value by at most
+1.9 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
+its leakage. At sf_cold the line drifts up by about 45 mV in 0.3 ms of standby
+through M14, so that case was run with the input 200 mV above mid-supply.
+
+The clamps were checked the same way over 4 ms of standby and of off, with the input
+100 mV above and then below the held line. At every corner n19 stays under 8.4 mV,
+d21 within 4 mV of vdd and nw22 within 3.1 mV of vdd.
+
+Enhancer near its trip
+~~~~~~~~~~~~~~~~~~~~~~
+
+The pole at n19 moves with M20D's current, so close to the trip it sits below four
+times the loop's unity-gain frequency. With 4 uA sourced at tt and 4.7 nF (a copy of
+the loop_gain testbench) M22 carries 0.14 uA, the n19 pole is at 3.0 kHz and the
+unity-gain frequency 1.6 kHz. The margin stays between 74 and 93 degrees from 4 to
+12 uA sourced at tt, 81 to 87 degrees from 4 to 5 uA at sf_cold and 77 to 90
+degrees from 8 to 20 uA at ff_hot, because the enhancer's gain is bounded by M20D
+and the main loop's crossover falls as M17 turns off.
+
+Steady sourcing load with the new trigger
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``pm_source_1u_deg`` still reads 35 degrees at tt and 26 and 27 degrees at ss_cold
+and sf_cold (4.7 nF).
+
+* Cause: not the enhancer. With 1 uA and 3 uA sourced at sf_cold, n19 stays at 14 and
+  21 mV and M22 at 1.6 and 2.1 nA, and the figure moves by under 0.5 degrees with
+  M20 and M20W disabled. M17 is cut off (14 nA at sf_cold with 1 uA sourced), so the
+  loop runs through M14's well and gate alone.
+* Fix: none in the enhancer. It belongs to the output stage.

@@ -16,6 +16,17 @@ Slew rate
     crossing after t10, so ringing does not lengthen it. ``slew_min_vpms`` is the
     smaller of the rising and the falling rate.
 
+Pull-up on the rising step
+    ``i14_peak_ua`` and ``i22_peak_ua`` are the largest drain currents of M14 and
+    M22 between the rising input edge and the falling one. ``enhancer_share_pct``
+    is the charge that M22 delivers between t10 and t90 of the rising step, over the
+    charge that M14 and M22 deliver together in the same interval.
+    ``error_half_boost_mv`` is v(inp) - v(out) at the first sample where M22 reaches
+    half its peak, interpolated, and ``error_half_release_mv`` the same where M22
+    last falls below half its peak. ``overshoot_rise_mv`` is the largest output
+    above the final level of the rising window, and ``enhancer_rest_na`` the sum of
+    the currents of M18, M21 and M22 just before the rising edge.
+
 Settling time
     The time from the input edge until the output last leaves the final level
     plus or minus 1 % of the step. A window whose last 2 % is still outside the band
