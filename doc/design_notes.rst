@@ -255,15 +255,15 @@ Wake hold removed
 The hold (MHP, MHN, CH and its clamp) was removed, because x1a is live in standby
 and the trigger reads the real input error on wake. We checked it with a copy of the
 function testbench: 0.3 ms of standby, the input moved 100 mV above or below the
-line, then wake. With the input above, the enhancer fires (2.7 to 7.1 uA) and the
+line, then wake. With the input above, the enhancer fires (3.3 to 7.3 uA) and the
 line rises past both its value at the wake edge and its settled value by at most
-1.9 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
+1.8 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
 its leakage. At sf_cold the line drifts up by about 45 mV in 0.3 ms of standby
 through M14, so that case was run with the input 200 mV above mid-supply.
 
 The clamps were checked the same way over 4 ms of standby and of off, with the input
-100 mV above and then below the held line. At every corner n19 stays under 8.4 mV,
-d21 within 4 mV of vdd and nw22 within 3.1 mV of vdd.
+100 mV above and then below the held line. At every corner n19 stays under 8.3 mV,
+d21 within 3.8 mV of vdd and nw22 within 2.5 mV of vdd.
 
 Enhancer near its trip
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -282,8 +282,8 @@ Steady sourcing load with the new trigger
 ``pm_source_1u_deg`` still reads 35 degrees at tt and 26 and 27 degrees at ss_cold
 and sf_cold (4.7 nF).
 
-* Cause: not the enhancer. With 1 uA and 3 uA sourced at sf_cold, n19 stays at 14 and
-  21 mV and M22 at 1.6 and 2.1 nA, and the figure moves by under 0.5 degrees with
+* Cause: not the enhancer. With 1 uA and 3 uA sourced at sf_cold, n19 stays at 22 and
+  43 mV and M22 at 2.1 and 4.1 nA, and the figure moves by at most 0.5 degrees with
   M20 and M20W disabled. M17 is cut off (14 nA at sf_cold with 1 uA sourced), so the
   loop runs through M14's well and gate alone.
 * Fix: none in the enhancer. It belongs to the output stage.
