@@ -6,13 +6,13 @@
 * error during a step, and k = 4 let the boost go near 70 mV of error.
 XMS18 s18 act_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ switch, small drop at sf_cold
 XM18 n19 vbp s18 inn sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MR/20, about 10 nA
-XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ k of 1.6 to 2.4
+XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ k of 1.6 to 2.0
 XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bounds the boost
 
 * BOOST MIRROR
 XM20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 100 x M20D
-XM21 d21 d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=75 L=1 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ L for leakage
-XM22 out d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=600 L=1 nf=40 ad=87 as=91.35 pd=611.6 ps=642.18 $ 8 x M21, width for sf_cold
+XM21 d21 d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ L for leakage
+XM22 out d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=800 L=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ 8 x M21, width for sf_cold
 
 * WELL STEERING
 * With its well at vdd an L = 1 um lvt PMOS gives about 1 nA/um at sf_cold, so M21 M22

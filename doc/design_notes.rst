@@ -217,7 +217,10 @@ d21 at vss.
 * Cause: an L = 1 um lvt PMOS gives about 1 nA per um at sf_cold with its gate at
   vss and its well at vdd.
 * Fix: M21 and M22 share a well, nw22, that M20W (a copy of M20D) pulls down against
-  RW22 while the boost is on, and M22 at 600/1. M22 then peaks at 4.0 uA at sf_cold.
+  RW22 while the boost is on, and M22 at 800/1. M22 then peaks at 4.7 uA at sf_cold,
+  and the rising slew there is 0.63 V/ms, against 0.37 V/ms with M20 disabled.
+  M22 leaks 0.96 uA at fs_hot with its gate at vdd (the first cut's 320/0.5 leaked
+  about 2.5 uA).
 
 Well forward bias over 0.3 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -237,8 +240,8 @@ With the series switch MS18 at 20/1, the rising slew at sf_cold was 0.54 V/ms.
 * Cause: the switch dropped 11.7 mV at sf_cold, so M18 gave 6.7 nA instead of about
   9 nA, k rose to 2.4 there, and the boost let go at 69 mV of error.
 * Fix: MS18 at 40/0.5. Its leakage does not matter, because M18 is a current source
-  and MCN holds n19 in standby. The boost now lets go at 53 mV at sf_cold and the
-  rising slew is 0.60 V/ms there.
+  and MCN holds n19 in standby. The boost now lets go at 53 mV at sf_cold, and with
+  M22 at 600/1 the rising slew there rose from 0.54 to 0.60 V/ms.
 
 Attempts that were not kept:
 
@@ -255,7 +258,7 @@ Wake hold removed
 The hold (MHP, MHN, CH and its clamp) was removed, because x1a is live in standby
 and the trigger reads the real input error on wake. We checked it with a copy of the
 function testbench: 0.3 ms of standby, the input moved 100 mV above or below the
-line, then wake. With the input above, the enhancer fires (3.3 to 7.3 uA) and the
+line, then wake. With the input above, the enhancer fires (3.8 to 7.1 uA) and the
 line rises past both its value at the wake edge and its settled value by at most
 1.8 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
 its leakage. At sf_cold the line drifts up by about 45 mV in 0.3 ms of standby
@@ -263,7 +266,12 @@ through M14, so that case was run with the input 200 mV above mid-supply.
 
 The clamps were checked the same way over 4 ms of standby and of off, with the input
 100 mV above and then below the held line. At every corner n19 stays under 8.3 mV,
-d21 within 3.8 mV of vdd and nw22 within 2.5 mV of vdd.
+d21 within 3.4 mV of vdd and nw22 within 2.5 mV of vdd.
+
+Over the function testbench's 2 ms of standby the line rises 71 mV at ff_hot, 81 mV
+at sf_cold and 241 mV at fs_hot, against 147, 99 and 268 mV with the first cut's
+enhancer. What is left comes from M14 and, at the hot corners, from M22's own
+leakage with its gate and well at vdd (0.26 uA at ff_hot and 0.96 uA at fs_hot).
 
 Enhancer near its trip
 ~~~~~~~~~~~~~~~~~~~~~~
