@@ -189,10 +189,12 @@ Slew enhancer on the input stage
 The enhancer now takes its trigger from x1a. M19, a copy of the load diode M7, sinks
 k times M18's current at rest, so n19 sits a few mV above vss and M20 is off. A
 rising input error pulls x1a down, M19 lets go, and M18's excess lands in the diode
-M20D, which M20 copies 100 times into the M21 M22 mirror (1:8). The boost is
-therefore bounded by 800 times I18 wherever the mirror is not saturated. The notes
-below are the failures met while it was sized, each from ``signoff sim
-signoff/ataslewbuffer.toml slew --corner CORNER`` unless they say otherwise.
+M20D, which M20 copies 100 times into the M21 M22 mirror (1:10). The boost is
+therefore bounded by 1000 times I18 wherever the mirror is not saturated. At sf_cold
+the mirror saturates, and the boost is what M22 gives with its gate near vss and its
+well forward biased. The notes below are the failures met while it was sized, each
+from ``signoff sim signoff/ataslewbuffer.toml slew --corner CORNER`` unless they say
+otherwise.
 
 Late trip with k near 4
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -204,8 +206,9 @@ was gone while the error was still near 70 mV.
 * Cause: during a 200 mV step x1a falls only 65 to 85 mV, so the trip at a few
   thermal voltages of x1a sits at about twice that in input error.
 * Fix: M19 at 8/4, which gives k = 1.6 to 2.0 over the corners and the input window
-  (n19 held at 0.2 V, operating point). With k lowered by 24 % (our 3 sigma estimate
-  for M18 against MR and M19 against M7) the enhancer still rests: its rest current
+  (n19 held at 0.2 V, operating point). Over 30 mismatch samples k has a sigma of
+  5 to 7 % at ss_cold and fs_hot, where it is lowest (1.56), so it stays above 1.2
+  at 3 sigma. With M19 24 % narrower the enhancer still rests: its rest current
   rises from 18 to 25 nA at tt and from 859 to 913 nA at fs_hot, with no overshoot.
 
 No boost at sf_cold
@@ -217,10 +220,8 @@ d21 at vss.
 * Cause: an L = 1 um lvt PMOS gives about 1 nA per um at sf_cold with its gate at
   vss and its well at vdd.
 * Fix: M21 and M22 share a well, nw22, that M20W (a copy of M20D) pulls down against
-  RW22 while the boost is on, and M22 at 800/1. M22 then peaks at 4.7 uA at sf_cold,
-  and the rising slew there is 0.63 V/ms, against 0.37 V/ms with M20 disabled.
-  M22 leaks 0.96 uA at fs_hot with its gate at vdd (the first cut's 320/0.5 leaked
-  about 2.5 uA).
+  RW22 while the boost is on, and M22 is 800/1. M22 leaks 0.96 uA at fs_hot with its
+  gate at vdd (the first cut's 320/0.5 leaked about 2.5 uA).
 
 Well forward bias over 0.3 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -230,7 +231,10 @@ sf_cold, over the 0.3 V the plan allows there.
 
 * Cause: the clamp needed 0.34 V of Vgs for the excess of M20W's current.
 * Fix: RW22 at 2 Mohm, M20W at 40/1 and the clamp MWC at 120/0.5. The largest
-  forward bias at sf_cold is now 0.287 V.
+  forward bias at sf_cold is now 0.287 V. At ss_cold it is 0.351 V, because the
+  slow NMOS clamps less. A clamp of 400/0.5 brings ss_cold to 0.315 V and costs
+  0.03 V/ms at sf_cold, so it was not kept; at 0 C the source junctions of M21 M22
+  pass a few nA at 0.35 V.
 
 Probe switch starving M18
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,17 +244,40 @@ With the series switch MS18 at 20/1, the rising slew at sf_cold was 0.54 V/ms.
 * Cause: the switch dropped 11.7 mV at sf_cold, so M18 gave 6.7 nA instead of about
   9 nA, k rose to 2.4 there, and the boost let go at 69 mV of error.
 * Fix: MS18 at 40/0.5. Its leakage does not matter, because M18 is a current source
-  and MCN holds n19 in standby. The boost now lets go at 53 mV at sf_cold, and with
-  M22 at 600/1 the rising slew there rose from 0.54 to 0.60 V/ms.
+  and MCN holds n19 in standby. The boost now lets go at 53 mV at sf_cold.
+
+Boost mirror saturating early at sf_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M21 at 100/1 (1:8), the rising slew at sf_cold was 0.63 V/ms.
+
+* Cause: at sf_cold M20 holds d21 near vss only while its current exceeds what M21
+  can carry, so a wide M21 lets d21 rise, and M22 fall, early in the edge.
+* Fix: M21 at 80/1 (1:10). The rising slew at sf_cold is 0.67 V/ms (0.37 V/ms with
+  M20 disabled). At 1:20 it was 0.76 V/ms, but the margin with the enhancer part
+  tripped fell to 32 degrees (next note), so it was not kept.
 
 Attempts that were not kept:
 
 * M20D, M20 and M20W at L = 0.5 um, to speed up n19: the narrow M20D broke the 100:1
   ratio, sf_cold fell to 0.52 V/ms and the rest current at ff_hot rose from 297 to
   445 nA.
-* I18 at 20 nA with M20 and M20W halved: k rose at sf_cold and the slew there fell to
-  0.45 V/ms.
+* I18 at 20 nA with M20 and M20W halved: the boost let go earlier, 0.59 V/ms at
+  sf_cold against 0.63.
 * M19 at 7/4 in one finger: the wider finger raised k, 0.52 V/ms at sf_cold.
+
+Enhancer near its trip
+~~~~~~~~~~~~~~~~~~~~~~
+
+The pole at n19 moves with M20D's current, so close to the trip it sits below four
+times the loop's unity-gain frequency. We checked the margin with a copy of the
+loop_gain testbench at 4.7 nF and larger sourced loads, which part-trip the
+enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 3.0 kHz
+and the unity-gain frequency 2.8 kHz. The lowest margins with the enhancer part
+tripped are 56 degrees at tt, 57 at ss_cold, 57 at ff_hot and 62 at sf_cold. At
+fs_hot it is 43 degrees with 20 uA sourced, seven times the printed 3 uA and with
+the output stage already at 47 degrees at 10 uA before the enhancer trips. With 1
+and 3 uA sourced, M22 stays within 3 nA of its rest current at every corner.
 
 Wake hold removed
 ~~~~~~~~~~~~~~~~~
@@ -258,7 +285,7 @@ Wake hold removed
 The hold (MHP, MHN, CH and its clamp) was removed, because x1a is live in standby
 and the trigger reads the real input error on wake. We checked it with a copy of the
 function testbench: 0.3 ms of standby, the input moved 100 mV above or below the
-line, then wake. With the input above, the enhancer fires (3.8 to 7.1 uA) and the
+line, then wake. With the input above, the enhancer fires (4.2 to 8.5 uA) and the
 line rises past both its value at the wake edge and its settled value by at most
 1.8 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
 its leakage. At sf_cold the line drifts up by about 45 mV in 0.3 ms of standby
@@ -273,17 +300,6 @@ at sf_cold and 241 mV at fs_hot, against 147, 99 and 268 mV with the first cut's
 enhancer. What is left comes from M14 and, at the hot corners, from M22's own
 leakage with its gate and well at vdd (0.26 uA at ff_hot and 0.96 uA at fs_hot).
 
-Enhancer near its trip
-~~~~~~~~~~~~~~~~~~~~~~
-
-The pole at n19 moves with M20D's current, so close to the trip it sits below four
-times the loop's unity-gain frequency. With 4 uA sourced at tt and 4.7 nF (a copy of
-the loop_gain testbench) M22 carries 0.14 uA, the n19 pole is at 3.0 kHz and the
-unity-gain frequency 1.6 kHz. The margin stays between 74 and 93 degrees from 4 to
-12 uA sourced at tt, 81 to 87 degrees from 4 to 5 uA at sf_cold and 77 to 90
-degrees from 8 to 20 uA at ff_hot, because the enhancer's gain is bounded by M20D
-and the main loop's crossover falls as M17 turns off.
-
 Steady sourcing load with the new trigger
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -291,7 +307,7 @@ Steady sourcing load with the new trigger
 and sf_cold (4.7 nF).
 
 * Cause: not the enhancer. With 1 uA and 3 uA sourced at sf_cold, n19 stays at 22 and
-  43 mV and M22 at 2.1 and 4.1 nA, and the figure moves by at most 0.5 degrees with
-  M20 and M20W disabled. M17 is cut off (14 nA at sf_cold with 1 uA sourced), so the
-  loop runs through M14's well and gate alone.
+  43 mV and M22 within 3 nA of its rest current, and the figure moves by at most
+  0.5 degrees with M20 and M20W disabled. M17 is cut off (14 nA at sf_cold with 1 uA
+  sourced), so the loop runs through M14's well and gate alone.
 * Fix: none in the enhancer. It belongs to the output stage.
