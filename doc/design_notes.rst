@@ -209,7 +209,7 @@ was gone while the error was still near 70 mV.
   (n19 held at 0.2 V, operating point). Over 30 mismatch samples k has a sigma of
   5 to 7 % at ss_cold and fs_hot, where it is lowest (1.56), so it stays above 1.2
   at 3 sigma. With M19 24 % narrower the enhancer still rests: its rest current
-  rises from 18 to 25 nA at tt and from 859 to 913 nA at fs_hot, with no overshoot.
+  rises from 20 to 29 nA at tt and from 1.13 to 1.19 uA at fs_hot, with no overshoot.
 
 No boost at sf_cold
 ~~~~~~~~~~~~~~~~~~~
@@ -272,8 +272,8 @@ Enhancer near its trip
 The pole at n19 moves with M20D's current, so close to the trip it sits below four
 times the loop's unity-gain frequency. We checked the margin with a copy of the
 loop_gain testbench at 4.7 nF and larger sourced loads, which part-trip the
-enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 3.0 kHz
-and the unity-gain frequency 2.8 kHz. The lowest margins with the enhancer part
+enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 2.9 kHz
+and the unity-gain frequency 3.0 kHz (64 degrees). The lowest margins with the enhancer part
 tripped are 56 degrees at tt, 57 at ss_cold, 57 at ff_hot and 62 at sf_cold. At
 fs_hot it is 43 degrees with 20 uA sourced, seven times the printed 3 uA and with
 the output stage already at 47 degrees at 10 uA before the enhancer trips. With 1
