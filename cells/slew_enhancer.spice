@@ -2,12 +2,12 @@
 .subckt slew_enhancer vdd vss vbp inn x1a x1b out act act_b
 * PROBE BRANCH
 * M19 copies the load diode M7 and sinks k times I18 at rest, so n19 sits a few mV
-* above vss. k is about 2 rather than 4 because x1a moves only about half the input
-* error during a step, and k = 4 let the boost go near 70 mV of error.
-XMS18 s18 act_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ switch, small drop at sf_cold
+* above vss. k is about 2, not 4, because x1a moves only about half the input error
+* during a step.
+XMS18 s18 act_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 2.3 mV at sf_cold
 XM18 n19 vbp s18 inn sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MR/20, about 10 nA
 XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ k of 1.6 to 2.0
-XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bounds the boost
+XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the boost ratio
 
 * BOOST MIRROR
 XM20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 100 x M20D
@@ -23,10 +23,10 @@ XMWC vdd vdd nw22 nw22 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=12 ad=17.4 as=
 XRW22 vdd nw22 vss sky130_fd_pr__res_high_po W=0.35 L=2000 $ about 2 Mohm
 
 * STANDBY AND OFF
-* MS18 opens first, so MCN holds n19 against leakage only, M20 and M20W lose their
-* gate drive, and MCP holds d21 against their leakage only.
-XMCN n19 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP d21 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MS18 opens, so MCN holds n19 against leakage only. M20 and M20W then have no gate
+* drive, and MCP holds d21 against their leakage only.
+XMCN n19 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage only
+XMCP d21 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leakage only, L for its own
 
 * estimated wire load, until drawn
 CW18 s18 vss 2f
