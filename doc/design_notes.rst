@@ -189,7 +189,7 @@ Slew enhancer on the input stage
 The enhancer now takes its trigger from x1a. M19, a copy of the load diode M7, sinks
 k times M18's current at rest, so n19 sits a few mV above vss and M20 is off. A
 rising input error pulls x1a down, M19 lets go, and M18's excess lands in the diode
-M20D, which M20 copies 100 times into the M21 M22 mirror (1:10). The boost is
+M20D, which M20 copies 50 times into the M21 M22 mirror (1:20). The boost is
 therefore bounded by 1000 times I18 wherever the mirror is not saturated. At sf_cold
 the mirror saturates, and the boost is what M22 gives with its gate near vss and its
 well forward biased. The notes below are the failures met while it was sized, each
@@ -205,11 +205,11 @@ was gone while the error was still near 70 mV.
 
 * Cause: during a 200 mV step x1a falls only 65 to 85 mV, so the trip at a few
   thermal voltages of x1a sits at about twice that in input error.
-* Fix: M19 at 8/4, which gives k = 1.6 to 2.0 over the corners and the input window
+* Fix: M19 at 8/4, which gives k = 1.6 to 2.2 over the corners and the input window
   (n19 held at 0.2 V, operating point). Over 30 mismatch samples k has a sigma of
   5 to 7 % at ss_cold and fs_hot, where it is lowest (1.56), so it stays above 1.2
   at 3 sigma. With M19 24 % narrower the enhancer still rests: its rest current
-  rises from 20 to 29 nA at tt and from 1.13 to 1.19 uA at fs_hot, with no overshoot.
+  rises from 20 to 28 nA at tt and from 1.12 to 1.18 uA at fs_hot, with no overshoot.
 
 No boost at sf_cold
 ~~~~~~~~~~~~~~~~~~~
@@ -249,13 +249,16 @@ With the series switch MS18 at 20/1, the rising slew at sf_cold was 0.54 V/ms.
 Boost mirror saturating early at sf_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With M21 at 100/1 (1:8), the rising slew at sf_cold was 0.63 V/ms.
+With M20 at 100/1 and M21 at 100/1 (1:8), the rising slew at sf_cold was 0.63 V/ms.
 
 * Cause: at sf_cold M20 holds d21 near vss only while its current exceeds what M21
   can carry, so a wide M21 lets d21 rise, and M22 fall, early in the edge.
-* Fix: M21 at 80/1 (1:10). The rising slew at sf_cold is 0.67 V/ms (0.37 V/ms with
-  M20 disabled). At 1:20 it was 0.76 V/ms, but the margin with the enhancer part
-  tripped fell to 32 degrees (next note), so it was not kept.
+* Fix: M21 at 40/1 (1:20) with M20 halved to 50/1, so the bound stays at 1000 times
+  I18 and n19 carries less gate. The rising slew at sf_cold is 0.66 V/ms, against
+  0.37 V/ms with M20 disabled, and 0.56 to 0.75 V/ms over 30 mismatch samples
+  (sigma 0.043 V/ms). M21 at 40/1 with M20 kept at 100/1 gave 0.76 V/ms, but the
+  margin with the enhancer part tripped fell to 32 degrees at fs_hot (next note).
+  M21 at 80/1 with M20 at 100/1 gave 0.67 V/ms and 43 degrees.
 
 Attempts that were not kept:
 
@@ -272,11 +275,12 @@ Enhancer near its trip
 The pole at n19 moves with M20D's current, so close to the trip it sits below four
 times the loop's unity-gain frequency. We checked the margin with a copy of the
 loop_gain testbench at 4.7 nF and larger sourced loads, which part-trip the
-enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 2.9 kHz
-and the unity-gain frequency 3.0 kHz (64 degrees). The lowest margins with the enhancer part
-tripped are 56 degrees at tt, 57 at ss_cold, 57 at ff_hot and 62 at sf_cold. At
-fs_hot it is 43 degrees with 20 uA sourced, seven times the printed 3 uA and with
-the output stage already at 47 degrees at 10 uA before the enhancer trips. With 1
+enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 4.5 kHz
+and the unity-gain frequency 3.2 kHz (66 degrees). The lowest margins with the
+enhancer part tripped are 61 degrees at tt, 62 at ss_cold, 63 at ff_hot and 66 at
+sf_cold. At fs_hot it is 49 degrees with 20 uA sourced, seven times the printed
+3 uA, and the output stage alone is at 46 degrees with 10 uA, before the enhancer
+trips. With 1
 and 3 uA sourced, M22 stays within 3 nA of its rest current at every corner.
 
 Wake hold removed
@@ -285,15 +289,15 @@ Wake hold removed
 The hold (MHP, MHN, CH and its clamp) was removed, because x1a is live in standby
 and the trigger reads the real input error on wake. We checked it with a copy of the
 function testbench: 0.3 ms of standby, the input moved 100 mV above or below the
-line, then wake. With the input above, the enhancer fires (4.2 to 8.5 uA) and the
+line, then wake. With the input above, the enhancer fires (4.4 to 9.4 uA) and the
 line rises past both its value at the wake edge and its settled value by at most
-1.8 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
+1.9 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
 its leakage. At sf_cold the line drifts up by about 45 mV in 0.3 ms of standby
 through M14, so that case was run with the input 200 mV above mid-supply.
 
 The clamps were checked the same way over 4 ms of standby and of off, with the input
-100 mV above and then below the held line. At every corner n19 stays under 8.3 mV,
-d21 within 3.4 mV of vdd and nw22 within 2.5 mV of vdd.
+100 mV above and then below the held line. At every corner n19 stays under 7.7 mV,
+d21 within 2.2 mV of vdd and nw22 within 2.5 mV of vdd.
 
 Over the function testbench's 2 ms of standby the line rises 71 mV at ff_hot, 81 mV
 at sf_cold and 241 mV at fs_hot, against 147, 99 and 268 mV with the first cut's
