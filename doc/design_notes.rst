@@ -243,8 +243,9 @@ With the series switch MS18 at 20/1, the rising slew at sf_cold was 0.54 V/ms.
 
 * Cause: the switch dropped 11.7 mV at sf_cold, so M18 gave 6.7 nA instead of about
   9 nA, k rose to 2.4 there, and the boost let go at 69 mV of error.
-* Fix: MS18 at 40/0.5. Its leakage does not matter, because M18 is a current source
-  and MCN holds n19 in standby. The boost now lets go at 53 mV at sf_cold.
+* Fix: MS18 at 40/0.5, which drops 2.3 mV at sf_cold. Its leakage does not matter,
+  because M18 is a current source and MCN holds n19 in standby. The boost now lets
+  go at 53 mV at sf_cold.
 
 Boost mirror saturating early at sf_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -279,9 +280,8 @@ enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 4.5 k
 and the unity-gain frequency 3.2 kHz (66 degrees). The lowest margins with the
 enhancer part tripped are 61 degrees at tt, 62 at ss_cold, 63 at ff_hot and 66 at
 sf_cold. At fs_hot it is 49 degrees with 20 uA sourced, seven times the printed
-3 uA, and the output stage alone is at 46 degrees with 10 uA, before the enhancer
-trips. With 1
-and 3 uA sourced, M22 stays within 3 nA of its rest current at every corner.
+3 uA, and the margin is already 46 degrees with 10 uA, before the enhancer trips.
+With 1 and 3 uA sourced, M22 stays within 3 nA of its rest current at every corner.
 
 Wake hold removed
 ~~~~~~~~~~~~~~~~~
