@@ -312,6 +312,7 @@ leakage of the output stage alone (scratch copy without M22) is 0.36 nA at sf_co
 1.4 nA at ss_cold. At fs_hot the clamp is strong, and the 745 nA that remains is M14's
 own leakage with its gate and well at vdd. A wider clamp would leak into x3 through Rw
 in active mode at the hot corners, as the first cut's 20/1 clamp did.
+
 Slew enhancer on the input stage
 --------------------------------
 
