@@ -10,8 +10,9 @@ XM10 x3 x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=4
 XM5 x2 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=210 L=4 nf=21 ad=31.9 as=31.9 pd=226.38 ps=226.38
 
-* Rx3: one finger of M17, so x3 sits at 1/gm11 and A2 = (gm6 + gm10)/gm11 is a ratio
-XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Rx3: x3 sits at 1/gm11, so A2 = (gm6 + gm10)/gm11 is a ratio. 7/2 puts the x3 pole
+* near four times the unity-gain frequency and holds 45 degrees with 1 uA sourced.
+XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=7 L=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * standby: M17 off. M6 stays on in standby and carries three to four times its rest
 * current when the input sits 100 mV below the held line, so the clamp is sized for

@@ -20,8 +20,8 @@ XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 ad=81.2 as=84.
 * M14's well follows x3 through Rw, about 1 Mohm
 XRW x3 nw14 vss sky130_fd_pr__res_high_po W=0.35 L=1000
 
-* Cc, top plate on x3
-XCC x3 out sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* Cc, top plate on x3; it loads x3 once the line is an AC ground, so it stays small
+XCC x3 out sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
 * standby and off: M14 off
 * g13 clamp, small because M15's branch is open and only leakage opposes it

@@ -166,8 +166,39 @@ degrees at tt with 0.1, 0.3, 1 and 3 uA sourced, and -47 degrees at ss_cold with
 * A larger trip ratio (M19 at 20 fingers) with a quarter of the boost raised the margin
   at tt with 1 uA to 30 degrees, but it stayed negative at ss_cold and the rising slew
   fell to 0.63 V/ms there, so it was not kept.
-* No fix within the plan. The specified load sources at most 55 nA, where the margin is
-  at least 67 degrees. The item stays in signoff/pending.
+* No fix within the first plan. The enhancer now takes its trigger from x1a (see the
+  notes on the enhancer below), and with 1 uA sourced M22 stays within 3 nA of its rest
+  current at every corner.
+
+With the x1a trigger, the wider M14 and M17, and the first cut's M11 and Cc, the margin
+with 1 uA sourced at 4.7 nF was still 39.8 degrees at sf_cold and 42.7 at ss_cold
+(``signoff sim signoff/ataslewbuffer.toml loop_gain --corner sf_cold --at cload=4.7n``).
+
+* Cause: with 1 uA sourced M17 is nearly cut off and M14, through its well, carries
+  the loop. The output stage's transconductance and the unity-gain frequency rise, and
+  the x3 pole (15.6 kHz at sf_cold) sat only twice above the 7.4 kHz crossover at rest.
+* Attempts, each a loop_gain run at sf_cold and ss_cold, 4.7 nF, on a copy of the cells
+  (margin at rest and with 1 uA sourced, sf_cold):
+
+  ============================  ==========  ==========  ============
+  change                        PM (deg)    1 uA (deg)  A0 (dB)
+  ============================  ==========  ==========  ============
+  none (M11 5/2, Cc 12x12)      65.2        39.8        46.0
+  Cc 2x2                        66.4        41.2        46.0
+  Cc 24x24                      61.9        36.5        46.0
+  Rw halved                     65.3        40.2        46.0
+  M11 6/2                       71.2        44.5        44.4
+  M11 7/2                       75.3        48.8        43.2
+  M11 8/2                       78.1        52.6        42.2
+  M11 10/2                      81.7        59.1        40.5
+  M11 7/2, Cc 6x6 (kept)        76.0        50.0        43.2
+  ============================  ==========  ==========  ============
+
+* Fix: M11 at 7/2 and Cc at 6x6. Cc loads x3 once the line is an AC ground, so it
+  lowers the x3 pole rather than splitting it. A wider M11 lowers A2, so A0 falls by
+  about 3 dB. The gain error at fs_hot rose from 0.4 to 0.83 % and the offset row's
+  worst figure from 11.0 to 12.9 mV, both inside their limits, so M11 was not taken
+  wider than 7/2.
 
 Open findings
 -------------
