@@ -61,13 +61,23 @@ while index < 3
 end
 
 * PULL-UP AGAINST THE INPUT ERROR, MID-SUPPLY
+* device currents are vectors of a sweep only when saved by name
+save all @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xsre.xm19.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vstep $&sweep_from $&sweep_to 2m
 let error = v(vstep) - v(line)
 let pullup = i(vline)
 let i14 = @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
 let i22 = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
 let i17 = @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata pullup.dat error pullup i14 i22 i17 v(x1.x1a)
+let i18 = @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
+let i19 = @m.x1.xsre.xm19.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata pullup.dat error pullup i14 i22 i17 i18 i19 v(x1.x1a)
+
+* sizes of the trip pair, in m
+wrdata trip.dat @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[l]
++ @m.x1.xsre.xm19.msky130_fd_pr__nfet_01v8_lvt[w] @m.x1.xsre.xm19.msky130_fd_pr__nfet_01v8_lvt[l]
 
 * OFF, INPUT AND HELD LINE AT MID-SUPPLY
 * the system's bias source is off in this mode too
@@ -78,9 +88,10 @@ op
 let off_supply_na = -1e9*i(vdd1)
 print off_supply_na
 wrdata off.dat i(vdd1) @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmir.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xbias.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xmir.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xmcg.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xout.xmcw.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xmcp.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 .end

@@ -16,14 +16,12 @@ LEVELS = (0.3, 0.5, 0.7)
 
 C_LOAD = 10e-9          # F
 STEP = 0.2              # V, rising step about mid-supply
-THERMAL = 8.617e-5      # V/K
-M18_AREA = 10 * 2       # um2, W L of the probe source
-M19_AREA = 16 * 4       # um2, W L of the probe sink
 
 
 def probe(name, instance="x2"):
-    kind = "pfet" if name in ("xbias.xmr", "xin.xm1", "xin.xm2", "xmir.xm5", "xmir.xm6", "xout.xm13",
-                              "xout.xm14", "xsre.xm18", "xsre.xm21", "xsre.xm22") else "nfet"
+    kind = "pfet" if name in ("xbias.xmr", "xbias.xmc", "xin.xm1", "xin.xm2", "xmir.xm5", "xmir.xm6", "xout.xm13",
+                              "xout.xm14", "xout.xmcg", "xout.xmcw", "xsre.xm18", "xsre.xm21", "xsre.xm22",
+                              "xsre.xmcp") else "nfet"
     return f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8_lvt"
 
 
@@ -92,7 +90,7 @@ def rising_slew(net, error):
     inside = (error >= 0.1 * STEP) & (error <= 0.9 * STEP)
     if np.any(net[inside] <= 0):
         return 0.0
-    time = C_LOAD * np.trapz(1 / net[inside], error[inside])
+    time = C_LOAD * np.trapezoid(1 / net[inside], error[inside])
     return 0.8 * STEP / time / 1e3
 
 
@@ -100,12 +98,12 @@ def slew_budget(folder, corner):
     sweep = read(folder / "pullup.dat")
     error, net, boost = sweep["error"], sweep["pullup"], np.abs(sweep["i22"])
     pullup = np.abs(sweep["i14"])
-    temperature = {"sf_cold": 273.15, "ss_cold": 273.15}[corner]
-    thermal = THERMAL * temperature
 
     # M18 and M19 at 3 sigma move the trip, referred to the input through x1a's slope
+    sizes = {name: float(value[0]) * 1e6 for name, value in read(folder / "trip.dat").items()}
+    area = lambda device: sizes[f"{probe(device, 'x1')}[w]"] * sizes[f"{probe(device, 'x1')}[l]"]
     x1a_slope = abs(np.gradient(sweep["v(x1.x1a)"], error)[np.searchsorted(error, 0.0)])
-    sigma_x1a = math.hypot(kit_sigma("pfet", M18_AREA), kit_sigma("nfet", M19_AREA))
+    sigma_x1a = math.hypot(kit_sigma("pfet", area("xsre.xm18")), kit_sigma("nfet", area("xsre.xm19")))
     shift = 3 * sigma_x1a / x1a_slope
     late = net - boost + np.interp(error - shift, error, boost, left=0.0)
     half = error[np.argmax(boost >= 0.5 * boost.max())] if boost.max() > 0 else float("nan")
@@ -118,9 +116,11 @@ def slew_budget(folder, corner):
 def off_lines(folder):
     point = {name: float(value[0]) for name, value in read(folder / "off.dat").items()}
     rows = [[name, f"{1e9 * abs(point[probe(name, 'x1') + '[id]']):.2f}"]
-            for name in ("xin.xm1", "xin.xm2", "xbias.xmr", "xmir.xm5", "xmir.xm6", "xout.xm13", "xout.xm14",
-                         "xsre.xm18", "xsre.xm21", "xsre.xm22")]
-    rows.append(["supply, total", f"{-1e9 * point['i(vdd1)']:.2f}"])
+            for name in ("xin.xm1", "xin.xm2", "xbias.xmr", "xbias.xmc", "xmir.xm6", "xout.xm13", "xout.xm14",
+                         "xout.xmcg", "xout.xmcw", "xsre.xm21", "xsre.xm22", "xsre.xmcp")]
+    listed = sum(float(row[1]) for row in rows)
+    total = -1e9 * point["i(vdd1)"]
+    rows += [["junctions and the rest", f"{total - listed:.2f}"], ["supply, total", f"{total:.2f}"]]
     return rows
 
 
