@@ -5,14 +5,15 @@
 XM1 x1a vbp vdd inp sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
 XM2 x1b vbp vdd inn sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=10 ad=34.8 as=29 pd=243.48 ps=202.9
 
-* loads with cross-coupled wells, 65 % of the branch current
-XM3 x1a g34 vss x1b sky130_fd_pr__nfet_01v8_lvt W=52 L=4 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
-XM4 x1b g34 vss x1a sky130_fd_pr__nfet_01v8_lvt W=52 L=4 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74
+* loads with cross-coupled wells, 70 % of the branch current, so x is near 0.4 and A0
+* holds the gain error at the hot corners of the low supply
+XM3 x1a g34 vss x1b sky130_fd_pr__nfet_01v8_lvt W=56 L=4 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+XM4 x1b g34 vss x1a sky130_fd_pr__nfet_01v8_lvt W=56 L=4 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
-* well-tied diodes, 35 % of the branch; they set the differential load as 1/gm, so
+* well-tied diodes, 30 % of the branch; they set the differential load as 1/gm, so
 * the positive-feedback factor gmb3/(gm7 + gmb7) is a ratio and cannot reach 1
-XM7 x1a x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=28 L=4 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-XM8 x1b x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=28 L=4 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XM7 x1a x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XM8 x1b x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * common gate node, about 2 Mohm each side, well above 1/gm7
 XR1 x1a g34 vss sky130_fd_pr__res_high_po W=0.35 L=2000

@@ -4,15 +4,16 @@
 XM9 x2 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM10 x3 x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* 20:21 mirror, so 5 % of the branch is left over for the x3 diode. The wells sit on
+* 20:22 mirror, so 10 % of the branch is left over for the x3 diode. The wells sit on
 * x2, which lowers |Vgs5| most where it is largest and leaves M9 its headroom at
 * ss_cold. L of 4 um because x2 and x3 differ by up to 0.25 V at ff_hot.
 XM5 x2 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
-XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=210 L=4 nf=21 ad=31.9 as=31.9 pd=226.38 ps=226.38
+XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=220 L=4 nf=22 ad=31.9 as=34.8 pd=222.9 ps=254.32
 
-* Rx3: x3 sits at 1/gm11, so A2 = (gm6 + gm10)/gm11 is a ratio. 7/2 puts the x3 pole
-* near four times the unity-gain frequency and holds 45 degrees with 1 uA sourced.
-XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=7 L=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Rx3: x3 sits at 1/gm11, so A2 = (gm6 + gm10)/gm11 is a ratio. With the 20:22 mirror,
+* 8/2 puts the x3 pole near four times the unity-gain frequency and holds 45 degrees
+* with 1 uA sourced, with x3 high enough for M17 to sink M14's rest current at fs_hot.
+XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * standby: M17 off. M6 stays on in standby and carries three to four times its rest
 * current when the input sits 100 mV below the held line, so the clamp is sized for

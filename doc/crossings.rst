@@ -1,62 +1,63 @@
 Crossing runs
 =============
 
-The sign-off of ataslewbuffer judges tt, ss_cold and ff_hot. The ranges of the
-specification also allow the crossings of process, supply, temperature and passives
-listed below, and we run every testbench once at each of them outside CI. The figures
-below come from the run started on 2026-12-24 at 05:12, made from the repository root
-with::
+The sign-off of ataslewbuffer judges five corners: tt, ss_cold, ff_hot, sf_cold and
+fs_hot. The ranges of the specification also allow the other supply and temperature
+ends of each process section and the passives against the transistors. We run every
+row once at those crossings, outside CI, with a second signoff configuration,
+``crossings/ataslewbuffer_crossings.toml``. It includes the sign-off configuration,
+so its rows, testbenches and limits are the same, and adds these corners:
 
-    python3 budget/crossings.py
+================ =========== ===== ====== ======
+corner           transistors vdd V temp C R, C
+================ =========== ===== ====== ======
+tt_cold_0v45     tt          0.45  0      nom
+tt_hot_0v45      tt          0.45  70     nom
+tt_cold_0v55     tt          0.55  0      nom
+tt_hot_0v55      tt          0.55  70     nom
+ss_hot_0v45      ss          0.45  70     low
+ss_cold_0v55     ss          0.55  0      high
+ss_hot_0v55      ss          0.55  70     low
+ff_cold_0v45     ff          0.45  0      high
+ff_hot_0v45      ff          0.45  70     low
+ff_cold_0v55     ff          0.55  0      high
+sf_hot_0v45      sf          0.45  70     low
+sf_cold_0v55     sf          0.55  0      high
+sf_hot_0v55      sf          0.55  70     low
+fs_cold_0v45     fs          0.45  0      high
+fs_hot_0v45      fs          0.45  70     low
+fs_cold_0v55     fs          0.55  0      high
+ss_cold_rc_low   ss          0.45  0      low
+sf_cold_rc_low   sf          0.45  0      low
+ff_hot_rc_high   ff          0.55  70     high
+fs_hot_rc_high   fs          0.55  70     high
+================ =========== ===== ====== ======
 
-The netlist is the schematic (``cells/*.spice`` with estimated wire loads) of commit
-1ef95ac. The loop gain testbench was run at 4.7 nF only, and iq at the temperature of
-the crossing. The run folders are kept in ``build/crossings/``.
+``make crossings`` runs ``signoff run crossings/ataslewbuffer_crossings.toml --only
+spec`` and copies signoff's own table (``spec/table.md`` of that run) below. The worst
+value of each row is taken over the twenty crossings and the five sign-off corners.
+Rows held at tt alone (iq, noise, function_tt, off_supply) and the offset row run at tt
+only, as in the sign-off. A crossing that misses a row is listed in signoff/pending
+under the name ataslewbuffer_crossings.
 
-Crossings
----------
+The last run wrote this table::
 
-============== =========== ===== ====== ==== ====
-crossing       transistors vdd V temp C R    C
-============== =========== ===== ====== ==== ====
-ff_hot_0v45    ff          0.45  70     low  low
-sf_cold_0v45   sf          0.45  0      nom  nom
-sf_cold_0v55   sf          0.55  0      nom  nom
-sf_hot_0v45    sf          0.45  70     nom  nom
-sf_hot_0v55    sf          0.55  70     nom  nom
-fs_cold_0v45   fs          0.45  0      nom  nom
-fs_cold_0v55   fs          0.55  0      nom  nom
-fs_hot_0v45    fs          0.45  70     nom  nom
-fs_hot_0v55    fs          0.55  70     nom  nom
-ss_cold_rc_low ss          0.45  0      low  low
-ff_hot_rc_high ff          0.55  70     high high
-============== =========== ===== ====== ==== ====
-
-Results
--------
-
-Each figure is marked against its row of ``signoff/ataslewbuffer.limits.toml`` (ok or
-miss). The iq row applies at tt only, so iq is given for information.
-
-============== ============== ============= ============== ============ ================ =========== ================
-crossing       track error mV slew min V/ms slew rise V/ms gain error % phase margin deg iq uA       startup error mV
-============== ============== ============= ============== ============ ================ =========== ================
-limit          max 20         min 0.5                      max 1        min 45           max 3 at tt max 20
-ff_hot_0v45    3.80 ok        1.815 ok      1.815          1.194 miss   80.9 ok          3.081 info  3.55 ok
-sf_cold_0v45   4.53 ok        0.517 ok      0.517          0.154 ok     70.1 ok          1.314 info  4.51 ok
-sf_cold_0v55   2.81 ok        1.017 ok      1.017          0.198 ok     68.3 ok          1.429 info  2.70 ok
-sf_hot_0v45    3.61 ok        0.863 ok      0.863          0.579 ok     74.8 ok          1.610 info  3.25 ok
-sf_hot_0v55    1.93 ok        0.958 ok      0.958          0.694 ok     77.6 ok          1.713 info  1.35 ok
-fs_cold_0v45   2.69 ok        1.545 ok      1.583          0.461 ok     73.0 ok          1.607 info  2.41 ok
-fs_cold_0v55   1.35 ok        2.036 ok      2.036          0.446 ok     70.2 ok          1.772 info  0.98 ok
-fs_hot_0v45    6.27 ok        2.545 ok      3.733          0.930 ok     84.2 ok          6.256 info  6.26 ok
-fs_hot_0v55    6.74 ok        4.014 ok      5.131          1.407 miss   82.0 ok          8.090 info  5.51 ok
-ss_cold_rc_low 4.65 ok        0.848 ok      0.848          0.169 ok     71.1 ok          1.330 info  4.62 ok
-ff_hot_rc_high 3.59 ok        2.260 ok      2.260          0.574 ok     79.3 ok          3.845 info  3.59 ok
-============== ============== ============= ============== ============ ================ =========== ================
-
-Misses
-------
-
-* ff_hot_0v45, gain error % = 1.194 (limit max 1)
-* fs_hot_0v55, gain error % = 1.407 (limit max 1)
+    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+    |---|---|---|---|---|---|---|---|
+    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.4811 | uA | tt temp=70 | 1.951 | 2.4811 | met on the schematic |
+    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.4811 | uA | tt temp=70 | 1.951 | 2.4811 | met on the schematic |
+    | smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 0.74038 | V/ms | sf_hot_0v55 | 0.74038 | 4.6607 | met on the schematic |
+    | magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 1.3869 | % | fs_hot_0v45 | 0.23005 | 1.3869 | missed on the schematic |
+    | input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 12.887 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -3.3079 | 12.887 | met on the schematic |
+    | input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.43925 | uV/rtHz | tt temp=70 vdd=0.45 | 0.36273 | 0.43925 | met on the schematic |
+    | phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 74.676 | deg | sf_cold_0v55 cload=4.7n | 74.676 | 89.221 | met on the schematic |
+    | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 7.8 | mV | ss_cold_rc_low | 3.2441 | 7.8 | met on the schematic |
+    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 4.9575 | mV | tt | 4.9575 | 4.9575 | met on the schematic |
+    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 7.9666 | mV | fs_hot | 3.8608 | 7.9666 | met on the schematic |
+    | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 |  | % |  |  |  | not measured |
+    | DC power-supply rejection in unity gain, on transistors | at least 30 | 29.419 | dB | sf_hot_0v55 | 29.419 | 48.568 | missed on the schematic (stretch) |
+    | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 |  | % |  |  |  | not measured (stretch) |
+    | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 50 | deg | sf_cold cload=4.7n | 50 | 88.867 | met on the schematic |
+    | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 79.79 | deg | ff_hot_rc_high cload=4.7n | 79.79 | 89.497 | met on the schematic |
+    | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 82.355 | nA | tt | 82.355 | 82.355 | missed on the schematic |
+    | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.9018 | mV | fs_cold_0v55 | 0.017 | 9.9018 | met on the schematic |

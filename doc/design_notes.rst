@@ -200,6 +200,38 @@ with 1 uA sourced at 4.7 nF was still 39.8 degrees at sf_cold and 42.7 at ss_col
   worst figure from 11.0 to 12.9 mV, both inside their limits, so M11 was not taken
   wider than 7/2.
 
+Gain error at the hot corners of the low supply
+-----------------------------------------------
+
+After the steady-load fix above, the crossing run (``make crossings``) read a gain
+error of 1.06 % at ff, 0.45 V, 70 C and 1.39 % at fs, 0.45 V, 70 C.
+
+* Cause: the error bends at the top of the window, where M14 keeps only 0.135 V of
+  |Vds| and its output conductance sets A3. budget.py gave A0 = 35.8 dB at 70 % input
+  at fs, 0.45 V, 70 C, with A2 at 4.8.
+* Attempts, each the gain_error testbench at the two crossings and at fs_hot, slew and
+  loop_gain at sf_cold, on a copy of the cells (gain errors in %, margins in degrees):
+
+  =======================================  ========  ========  ======  ========  =========
+  change                                   ff 0.45   fs 0.45   fs_hot  PM rest   PM 1 uA
+  =======================================  ========  ========  ======  ========  =========
+  none                                     1.06      1.39      0.86    76.0      50.0
+  M14 at 840/1.5                           0.88      1.49      0.56    70.3      37.4
+  M3 M4 at 60/4, M7 M8 at 20/4             0.42      0.37      0.64    51.9      28.7
+  M3 M4 at 56/4, M7 M8 at 24/4             0.74      0.87      0.75    69.1      43.0
+  the same, M11 at 8/2                     0.70      0.58      1.17    72.6      46.6
+  the same, M11 at 10/2                    0.62      0.47      2.01    77.5      53.1
+  M3 M4 56/4, M7 M8 24/4, M6 220/4, M11    0.86      0.86      0.87    72.4      46.9
+  8/2 (kept)
+  =======================================  ========  ========  ======  ========  =========
+
+* Fix: a larger share of the branch in the cross-coupled loads raises x and A1, and
+  A0 rises to 45 to 46 dB at sf_cold. The higher unity-gain frequency costs margin,
+  which a wider M11 wins back. At fs_hot a wider M11 alone pulls x3 down until M17
+  can no longer sink M14's rest current across the window, so the mirror M5:M6 goes
+  to 20:22 and M11 carries twice its former share. The offset row improved from 12.9
+  to 10.2 mV and every crossing meets the gain-error row.
+
 Open findings
 -------------
 
