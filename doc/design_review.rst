@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by readers who had no part
+The plan was reviewed before each round of design work by readers who had no part
 in it and got only the requirements and the plan. They worked concrete cases through
 it and reported only faults they could show. The first round (findings 1 to 10) came
 before any circuit existed and its fixes are in the plan. The second round (findings 11
@@ -13,8 +13,9 @@ that made it.
 
 Runs named below are ``signoff run signoff/ataslewbuffer.toml`` (the sign-off),
 ``signoff sim signoff/ataslewbuffer.toml BENCH`` (one testbench), ``python3
-budget/budget.py`` (the budget) and ``python3 budget/crossings.py`` (the crossings), all
-on the schematic.
+budget/budget.py`` (the budget) and the crossing run, all on the schematic. The first
+two rounds name the first cut's crossing script, which the crossing configuration
+``crossings/ataslewbuffer_crossings.toml`` has since replaced.
 
 First round
 -----------
@@ -151,3 +152,109 @@ Second round
      - low
      - Stated in the mode table of the datasheet when it is written.
      - function prints the standby current: 1.32 uA at tt.
+
+Third round
+-----------
+
+The plan's own second review (shared with the plan as its design review, second round)
+found eleven faults in the first cut and in the revised plan. They are numbered 11 to
+21 there, and we keep those numbers here, so they differ from the project's second
+round above. The third revision of the plan carries their fixes, and the second
+transistor cut implements it. Figures are from ``signoff run signoff/ataslewbuffer.toml``
+and ``make crossings`` on the schematic of the commit that added this round, and from
+``python3 budget/budget.py`` where named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and our figure
+   * - 11
+     - The enhancer was triggered from x3, so a steady sourced load parked the loop at
+       the trip and it oscillated (-58 degrees at tt, 4.7 nF, 1 uA).
+     - high
+     - M19 is a copy of the load diode M7 on x1a. The boost is M20D's current times
+       fixed ratios (50 and 20), so it is bounded by 1000 times I18.
+     - loop_gain: with 1 uA sourced the margin is at least 46.9 degrees (sf_cold,
+       4.7 nF), with 1 uA sunk at least 77.3, and M22 stays within 3 nA of its rest
+       current. Project rows pm_source_1u and pm_sink_1u.
+   * - 12
+     - Three corners missed the lvt PMOS extremes (sf, fs).
+     - high
+     - sf_cold and fs_hot are corners four and five.
+     - Every row at five corners in the sign-off. Worst slew 1.10 V/ms (sf_cold),
+       worst gain error 0.87 % (fs_hot).
+   * - 13
+     - Standby and off clamps won by ratio, and the wake kicked the held line by up to
+       174 mV.
+     - high
+     - The probe branch and M15's branch have series switches (MS18, MS), so the n19,
+       d21 and g13 clamps fight leakage only. The x3 clamp acts in standby, and a
+       switched diode holds x3 in off.
+     - function, with the input 100 mV above and below the held line: wake glitch at
+       most 6.9 mV at the five corners (project row wake_glitch) and 11.0 mV at fs,
+       0.55 V, 0 C, listed. The nw14 clamp still rests on its strength against Rw in
+       standby (fourth round).
+   * - 14
+     - Off drew 0.66 uA at tt through Rw and the clamps.
+     - medium
+     - In off the nw14 clamp is released and nw14 follows x3, so no path from vdd
+       through Rw remains.
+     - function: off supply 82 nA at tt against the project's 50 nA, listed with four
+       attempts (design notes, off-mode supply current).
+   * - 15
+     - M22 (320/0.5) and M14 leak with their gates at vdd; the held line rose 147 mV in
+       2 ms of standby at ff_hot.
+     - high
+     - M21 M22 at L = 1 um; M14 sized for the sf_cold pull-up and no wider.
+     - function prints the standby droop on 4.7 nF: -169 mV at ff_hot and -269 mV at
+       fs_hot (the line rises), 3.4 to 8.7 mV at the other corners. iq prints the
+       enhancer's rest current: 368 nA at ff_hot, 1.12 uA at fs_hot (slew bench).
+   * - 16
+     - Gain error 1.49 % at fs_hot; A0 37.9 dB at ff_hot.
+     - high
+     - M22 leaks six times less at L = 1 um; M17 scaled with M14; a larger share in
+       the cross-coupled loads raises A1.
+     - gain_error: 0.87 % worst (fs_hot), every crossing met. loop_gain prints A0:
+       40.2 dB at fs_hot and 45.1 dB at tt, 4.7 nF.
+   * - 17
+     - The x1a trigger fades before the 90 % point, so the enhancer cannot carry the
+       weak corners.
+     - high
+     - M14 at 560/1 alone gives at least 5 uA at sf_cold with 20 mV of error.
+     - budget: I14 is 5.5 uA at 20 mV and 6.7 uA at 60 mV at sf_cold; 0.68 V/ms with
+       M14 alone, 0.95 V/ms with the boost 3 sigma late. slew: 1.10 V/ms at sf_cold,
+       the enhancer's share 34 %, the error at half release 42 mV.
+   * - 18
+     - A steady 3 uA sourced at the cold corners needs more than M14 gives below the
+       trip, so the enhancer would conduct in DC.
+     - high
+     - Rated steady load 1 uA sourced or sunk; the enhancer's gain is bounded.
+     - loop_gain: with 3 uA sourced M22 stays at 1 to 9 nA at tt, ss_cold and sf_cold,
+       and the margin is 17.5 degrees at ss_cold, 4.7 nF (printed, no row), because
+       M17 is then cut off.
+   * - 19
+     - The leakage of finding 15 cannot be clamped, so standby cannot hold the line at
+       fs_hot.
+     - high
+     - The droop is printed per corner and stated in the datasheet.
+     - function at fs_hot keeps its standby and wake; the line rises by 269 mV over
+       2 ms there.
+   * - 20
+     - A switch in M15's source costs pull-up drive, and a switch at x3's level puts the
+       nw14 pole into the crossover band.
+     - medium
+     - MS (60/0.5, gate act) at M15's source; no switch at x3's level.
+     - 0.72 mV across MS at the peak of I15 at ss_cold (design notes). loop_gain: the
+       nw14 pole is 61.7 kHz at sf_cold and 64.2 kHz at ss_cold, against a
+       7.5 kHz unity-gain frequency.
+   * - 21
+     - Opening Rw's path leaves about 0.16 uA of PMOS leakage in off at tt.
+     - medium
+     - An off-current line per leaking device.
+     - budget: 79 nA at tt with the line and the input at mid-supply, of which M14
+       65 nA, the vbp clamp 4.9 nA, M1 and M2 1.7 nA each, M22 1.9 nA.
