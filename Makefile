@@ -3,7 +3,7 @@ CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq slew gain_error offset noise loop_gain startup function psrr
 CORNER ?= tt
 
-.PHONY: all deps budget crossings bench test signoff pending clean
+.PHONY: all deps budget crossings bench test signoff pending clean twin
 
 all: test bench
 
@@ -11,12 +11,21 @@ all: test bench
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
-budget: deps
+budget: deps twin
 	$(PYTHON) budget/budget.py
+
+# the buffer's schematic under a second name, so that a testbench can probe its devices
+# while the drawn cell runs extracted
+TWIN := build/cells/ataslewbuffer_schematic.spice
+twin: $(TWIN)
+$(TWIN): cells/ataslewbuffer.spice
+	mkdir -p $(dir $@)
+	sed -e '1s/.*/* ataslewbuffer_schematic, written by make twin from cells\/ataslewbuffer.spice/' \
+		-e 's/^\(\.subckt\|\.ends\) ataslewbuffer\b/\1 ataslewbuffer_schematic/' $< > $@
 
 # once, outside CI: every row at the crossings, judged by signoff; its table goes into doc/crossings.rst
 CROSSINGS := build/signoff/ataslewbuffer_crossings/spec/table.md
-crossings:
+crossings: twin
 	-signoff run crossings/ataslewbuffer_crossings.toml --only spec
 	test -s $(CROSSINGS)
 	sed -n '1,/^The last run wrote this table::/p' doc/crossings.rst > build/crossings.rst
@@ -25,7 +34,7 @@ crossings:
 	mv build/crossings.rst doc/crossings.rst
 
 # every testbench at one corner, each in its own folder, then one results table
-bench: deps
+bench: deps twin
 	@mkdir -p build/bench
 	@for name in $(BENCHES); do \
 		signoff sim $(CONFIG) $$name --corner $(CORNER) --out build/bench/$$name > build/bench/$$name.log 2>&1 \
@@ -38,7 +47,7 @@ bench: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: twin
 	signoff run $(CONFIG)
 
 pending:

@@ -11,7 +11,7 @@ X1 vdd 0 inp out out ibias pd en ataslewbuffer
 VLOAD out load 0
 XL load 0 electrode_load cload=10n
 
-.save i(vdd) i(vload) v(out) v(inp) @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vdd) i(vload)
 
 .control
 set num_threads=1
@@ -23,11 +23,6 @@ let iload = i(vload)
 meas tran isup avg isupply from=2m to=3m
 meas tran iout avg iload from=2m to=3m
 let iq_ua = 1e6*(isup - iout)
-meas tran ipair avg @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] from=2m to=3m
-meas tran ipair2 avg @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=2m to=3m
-meas tran ienh avg @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id] from=2m to=3m
-let pair_na = 1e9*(ipair + ipair2)
-let enhancer_rest_na = 1e9*ienh
-print iq_ua pair_na enhancer_rest_na
+print iq_ua
 .endc
 .end

@@ -30,10 +30,17 @@ def figures(path):
     scale, vectors = read_wrdata(path)
     time = vectors[scale]
     out = vector(vectors, "v(out)", path)
-    error = vector(vectors, "v(inp)", path) - out
-    i13, i14, i22 = (vector(vectors, name, path) for name in ("i13", "i14", "i22"))
     result = slews(time, out, [RISE, FALL])
     settle_rise, settle_fall = settling_times(time, out, [RISE, FALL])
+
+    # overshoot of the rising step above its final level
+    times, values = window(time, out, *RISE)
+    overshoot = values.max() - final_level(times, values)
+
+    # device currents come from the schematic copy, whose own step sets the window
+    out = vector(vectors, "v(out2)", path)
+    error = vector(vectors, "v(inp2)", path) - out
+    i13, i14, i22 = (vector(vectors, name, path) for name in ("i13", "i14", "i22"))
 
     # pull-up current at its peak on the rising step, and each device's own peak
     pull_up = i14 + i22
@@ -49,10 +56,6 @@ def figures(path):
     above = np.flatnonzero(inside & (i22 >= i22_peak / 2))
     error_half = error_at(i22, error, i22_peak / 2, above[0] - 1, above[0])
     error_release = error_at(i22, error, i22_peak / 2, above[-1], above[-1] + 1)
-
-    # overshoot of the rising step above its final level
-    times, values = window(time, out, *RISE)
-    overshoot = values.max() - final_level(times, values)
 
     # enhancer supply current just before the rising edge
     rest = np.searchsorted(time, RISE[0]) - 1
