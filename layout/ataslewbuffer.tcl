@@ -1,0 +1,449 @@
+# SIZES
+# W and L in um as in cells/, fingers as drawn; LVS merges parallel fingers and series segments
+# and holds the merged W and L to the schematic. Resistors give W, total L and segment count,
+# capacitors W and L of the MIM plate.
+set sizes {
+    MR    pfet  200   2    10
+    MCB   pfet  1     1    1
+    RF    res   0.35  60   3
+    M1    pfet  200   2    10
+    M2    pfet  200   2    10
+    M3    nfet  52    4    4
+    M4    nfet  52    4    4
+    M7    nfet  28    4    4
+    M8    nfet  28    4    4
+    R1    res   0.35  2000 100
+    R2    res   0.35  2000 100
+    MCI   nfet  0.42  0.5  1
+    M9    nfet  40    4    4
+    M10   nfet  40    4    4
+    M5    pfet  200   4    10
+    M6    pfet  210   4    10
+    M11   nfet  5     2    1
+    MCM   nfet  5     0.5  1
+    M17   nfet  300   2    30
+    M15   nfet  20    4    2
+    M13   pfet  30    1    3
+    M14   pfet  360   1    36
+    RW    res   0.35  1000 50
+    CC    cap   12    12   1
+    MCG   pfet  20    1    2
+    MCW   pfet  3     1    1
+    M18   pfet  10    2    1
+    M19   nfet  15    2    3
+    M20D  nfet  2     0.5  1
+    M20   nfet  200   0.5  20
+    M21   pfet  40    0.5  4
+    M22   pfet  320   0.5  32
+    MHP   pfet  0.42  1    1
+    MHN   nfet  4     4    1
+    CH    cap   10    10   1
+    MCN   nfet  1     0.5  1
+    MCP   pfet  0.42  1    1
+    P1    pfet  1     0.5  1
+    N1    nfet  2     0.5  1
+    P2    pfet  1     0.5  1
+    N2    nfet  2     0.5  1
+    P3    pfet  1     0.5  1
+    P4    pfet  1     0.5  1
+    N3    nfet  4     0.5  1
+    N4    nfet  4     0.5  1
+    P5    pfet  1     0.5  1
+    N5    nfet  2     0.5  1
+}
+
+# PLACEMENT
+# Rows from the bottom up. A group is one well region: nwell NET is a PMOS island, pwell NET a
+# p-well region inside the row's deep n-well, psub plain substrate. A MOS piece is
+# {name share drain gate source}, with share 1, a fraction, or dummy (one finger, all on the
+# well net). A resistor bank is {bank {name first last} ...}, interleaved when it holds
+# two resistors; a capacitor is {name top bottom}.
+set rows {
+    {
+        {nwell vdd  {{M1 dummy}}}
+        {nwell inp  {{M1 0.5 x1a vbp vdd}}}
+        {nwell inn  {{M2 0.5 x1b vbp vdd}}}
+        {nwell inn  {{M2 0.5 x1b vbp vdd}}}
+        {nwell inp  {{M1 0.5 x1a vbp vdd}}}
+        {nwell vdd  {{M1 dummy}}}
+        {nwell inn  {{MR 1 ibias ibias vdd} {M18 1 n19 vbp vdd}}}
+        {nwell x1b  {{M13 1 g13 g13 vdd}}}
+        {nwell nw14 {{M14 1 out g13 vdd}}}
+        {nwell x2   {{M5 1 x2 x2 vdd} {M6 1 x3 x2 vdd}}}
+    }
+    {
+        {pwell x1a  {{M15 1 g13 x1b vss} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss} {M4 0.5 x1b g34 vss}}}
+        {pwell x1b  {{M3 0.5 x1a g34 vss}}}
+        {pwell x1a  {{M4 0.5 x1b g34 vss}}}
+        {pwell x1b  {{M3 0.5 x1a g34 vss} {M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss}}}
+        {pwell x3   {{M11 1 x3 x3 vss} {M19 1 n19 x3 vss} {M17 1 out x3 vss}}}
+    }
+    {
+        {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RW x3 nw14}} {bank {RF ibias vbp}}}}
+    }
+    {
+        {psub vss   {{MCI 1 g34 on_b vss} {MCM 1 x3 act_b vss} {MHN 1 hold x1b vss} {MCN 1 n19 hold vss}
+                     {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}}}
+        {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
+                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MHP 1 hold act vdd}
+                     {MCP 1 d21 act vdd} {M21 1 d21 d21 vdd} {M22 1 out d21 vdd}}}
+        {psub vss   {{CC x3 out} {CH hold vss}}}
+    }
+}
+
+set ports {vdd vss inp inn out ibias pd en}
+set cell ataslewbuffer
+if {[info exists env(LAYOUT_CELL)]} {set cell $env(LAYOUT_CELL)}
+if {[info exists env(LAYOUT_ONLY)]} {set only $env(LAYOUT_ONLY)}
+
+# RULES
+set piece_gap 0.4                    ;# between pieces of one well region
+set well_gap 2.0                     ;# between n-wells, or n-well and p-well, of different nets
+set row_gap 5.0                      ;# clears 4.5 um from deep n-well to any other n-well
+set track_pitch 0.8
+set track_width 0.4
+set spine_pitch 0.8
+set stub_width 0.14
+
+# GEOMETRY
+proc q {value} {return [expr {round($value * 200) / 200.0}]}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    paint_box $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+}
+
+proc via1_pad {x y} {
+    centred via1 $x $y 0.26 0.26
+    centred metal1 $x $y 0.26 0.32
+    centred metal2 $x $y 0.26 0.32
+}
+
+proc mcon_pad {x y} {
+    centred mcon $x $y 0.17 0.17
+    centred metal1 $x $y 0.23 0.29
+}
+
+proc via2_pad {x y} {
+    centred via2 $x $y 0.28 0.28
+    centred metal2 $x $y 0.28 0.37
+    centred metal3 $x $y 0.33 0.33
+}
+
+proc via3_pad {x y} {
+    centred via3 $x $y 0.32 0.32
+    centred metal3 $x $y 0.38 0.32
+    centred metal4 $x $y 0.33 0.33
+}
+
+proc bbox_um {} {
+    select top cell
+    return [lmap value [box values] {magic::i2u $value}]
+}
+
+# DEVICES
+# Each piece is drawn by the kit's generator into a cell of its own, centred on the origin.
+proc draw_device {name device parameters} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+    set fixed [lmap value [property FIXED_BBOX] {magic::i2u $value}]
+    set extent [bbox_um]
+    return [list $fixed $extent]
+}
+
+# A MOS piece: {terminal list, extent}. Terminals are {net x y layer}, relative to the origin.
+proc mos_piece {cellname kind w l fingers nets} {
+    lassign $nets drain gate source body
+    set device sky130_fd_pr__${kind}_01v8_lvt
+    set wf [expr {$w / double($fingers)}]
+    lassign [draw_device $cellname $device [list w $wf l $l nf $fingers botc 0]] fixed extent
+    set gate_to_contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+    set yoff [expr {-($gate_to_contact + 0.035) / 2}]
+    set yg [expr {$yoff + $wf / 2 + $gate_to_contact}]
+    set pitch [expr {$l + 0.29}]
+    set terminals {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {($k - $fingers / 2.0) * $pitch}]
+        set net [expr {$k % 2 ? $source : $drain}]
+        lappend terminals [list $net $x $yoff metal1]
+    }
+
+    # gate strap across every poly contact
+    load $cellname -silent
+    set xl [expr {-$fingers / 2.0 * $pitch}]
+    paint_box metal1 [expr {$xl - 0.115}] [expr {$yg - 0.125}] [expr {-$xl + 0.115}] [expr {$yg + 0.125}]
+    if {$gate eq $drain} {
+        for {set k 0} {$k <= $fingers} {incr k 2} {
+            set x [expr {($k - $fingers / 2.0) * $pitch}]
+            paint_box metal1 [expr {$x - 0.115}] $yoff [expr {$x + 0.115}] $yg
+        }
+    } else {
+        lappend terminals [list $gate [expr {$xl + $pitch / 2}] $yg metal1]
+    }
+    lappend terminals [list $body [lindex $fixed 0] [lindex $fixed 3] locali]
+    return [list $terminals $extent]
+}
+
+# A bank of res_high_po_0p35 segments. One resistor runs through every segment; two are
+# interleaved A B A B, the first jumpered on metal1 and the second on metal2, so that no
+# jumper crosses the other's terminal. Both ends of every resistor sit at the top, so the
+# segment count must be even for an interleaved pair, and the pair must have one segment length. A dummy segment at each end is shorted
+# to the guard ring net.
+proc bank_piece {cellname resistors} {
+    global sizes_of
+    set count [llength $resistors]
+    set segments {}
+    foreach resistor $resistors {lappend segments [lindex $sizes_of([lindex $resistor 0]) 3]}
+    lassign $sizes_of([lindex $resistors 0 0]) kind w total_length
+    set length [expr {$total_length / double([lindex $segments 0])}]
+    set total [expr {[::tcl::mathop::+ {*}$segments] + 2}]
+    lassign [draw_device $cellname sky130_fd_pr__res_high_po_0p35 [list l $length nx $total]] fixed extent
+    load $cellname -silent
+    set yend [expr {$length / 2 + 2.05}]
+    set terminals {}
+    foreach {index} [list 0 [expr {$total - 1}]] {
+        set x [expr {($index - ($total - 1) / 2.0) * 0.83}]
+        paint_box metal1 [expr {$x - 0.125}] -$yend [expr {$x + 0.125}] $yend
+        lappend terminals [list vss $x [expr {$yend - 0.3}] metal1]
+    }
+    for {set r 0} {$r < $count} {incr r} {
+        lassign [lindex $resistors $r] name first last
+        set n [lindex $segments $r]
+        set xs {}
+        for {set i 0} {$i < $n} {incr i} {
+            set index [expr {$count == 1 ? $i + 1 : 2 * $i + 1 + $r}]
+            lappend xs [expr {($index - ($total - 1) / 2.0) * 0.83}]
+        }
+        lappend terminals [list $first [lindex $xs 0] [expr {$yend - 0.3}] metal1]
+        set side [expr {$n % 2 ? -1 : 1}]
+        lappend terminals [list $last [lindex $xs end] [expr {$side * ($yend - 0.3)}] metal1]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set s [expr {$i % 2 ? 1 : -1}]
+            set xa [lindex $xs $i]
+            set xb [lindex $xs [expr {$i + 1}]]
+            if {$r == 0} {
+                foreach x [list $xa $xb] {
+                    paint_box metal1 [expr {$x - 0.125}] [expr {$s * ($yend - 0.2)}] [expr {$x + 0.125}] [expr {$s * ($yend + 0.55)}]
+                }
+                paint_box metal1 [expr {$xa - 0.125}] [expr {$s * ($yend + 0.25)}] [expr {$xb + 0.125}] [expr {$s * ($yend + 0.55)}]
+            } else {
+                foreach x [list $xa $xb] {
+                    via1_pad $x [expr {$s * ($yend - 0.3)}]
+                    paint_box metal2 [expr {$x - 0.13}] [expr {$s * ($yend - 0.3)}] [expr {$x + 0.13}] [expr {$s * ($yend + 1.15)}]
+                }
+                paint_box metal2 [expr {$xa - 0.13}] [expr {$s * ($yend + 0.85)}] [expr {$xb + 0.13}] [expr {$s * ($yend + 1.15)}]
+            }
+        }
+    }
+    lappend terminals [list vss [lindex $fixed 0] [lindex $fixed 3] locali]
+    return [list $terminals $extent]
+}
+
+# A MIM capacitor; both plates come up on metal4.
+proc cap_piece {cellname w l top bottom} {
+    lassign [draw_device $cellname sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] fixed extent
+    set terminals [list [list $top -0.73 [expr {$l / 2 - 0.4}] metal4] \
+                       [list $bottom [expr {$w / 2 + 0.67}] [expr {$l / 2}] metal4]]
+    return [list $terminals $extent]
+}
+
+# TABLE
+foreach {name kind w l count} $sizes {set sizes_of($name) [list $kind $w $l $count]}
+
+# CELL
+proc kept {piece} {
+    global only
+    if {![info exists only]} {return 1}
+    if {[lindex $piece 0] eq "bank"} {
+        foreach resistor [lrange $piece 1 end] {if {[lindex $resistor 0] in $only} {return 1}}
+        return 0
+    }
+    return [expr {[lindex $piece 0] in $only}]
+}
+
+file mkdir build/layout
+cd build/layout
+
+set serial 0
+set y 0.0
+set channels {}
+foreach row $rows {
+    set x 0.0
+    set placed {}
+    set previous {}
+    set well_boxes {}
+    foreach group $row {
+        lassign $group well net pieces
+        set pieces [lmap piece $pieces {if {[kept $piece]} {set piece} else continue}]
+        if {$pieces eq {}} continue
+        if {$previous ne {}} {set x [expr {$x + $well_gap}]}
+        set previous $group
+        set group_x0 $x
+        foreach piece $pieces {
+            incr serial
+            set name [lindex $piece 0]
+            set cellname ${cell}_[string tolower $name]_$serial
+            if {$name eq "bank"} {
+                lassign [bank_piece $cellname [lrange $piece 1 end]] terminals extent
+            } else {
+                lassign $sizes_of($name) kind w l count
+                if {$kind eq "cap"} {
+                    lassign [cap_piece $cellname $w $l {*}[lrange $piece 1 2]] terminals extent
+                } else {
+                    lassign $piece name share drain gate source
+                    if {$share eq "dummy"} {
+                        set w [expr {$w / double($count)}]
+                        set count 1
+                        lassign [list $net $net $net] drain gate source
+                    } else {
+                        set w [expr {$w * $share}]
+                        set count [expr {int(round($count * $share))}]
+                    }
+                    set body [expr {$well eq "psub" ? "vss" : $net}]
+                    lassign [mos_piece $cellname $kind $w $l $count [list $drain $gate $source $body]] terminals extent
+                }
+            }
+            lassign $extent ex0 ey0 ex1 ey1
+            set ox [expr {$x - $ex0}]
+            lappend placed [list $cellname $ox $terminals $extent]
+            set x [expr {$ox + $ex1 + $piece_gap}]
+        }
+        set x [expr {$x - $piece_gap}]
+        lappend well_boxes [list $well $net $group_x0 $x]
+    }
+    if {$placed eq {}} continue
+
+    # pieces of a row share one centre line
+    set half 0.0
+    foreach item $placed {
+        lassign [lindex $item 3] ex0 ey0 ex1 ey1
+        set half [expr {max($half, -$ey0, $ey1)}]
+    }
+    set deep [expr {[lindex $well_boxes 0 0] eq "pwell"}]
+    set margin [expr {$deep ? 1.5 : 0.0}]
+    set centre [expr {$y + $margin + $half}]
+    load $cell -silent
+    set stubs {}
+    foreach item $placed {
+        lassign $item cellname ox terminals
+        box values 0 0 0 0
+        getcell $cellname child 0 0 parent [q $ox]um [q $centre]um
+        foreach terminal $terminals {
+            lassign $terminal net tx ty layer
+            lappend stubs [list $net [expr {$ox + $tx}] [expr {$centre + $ty}] $layer]
+        }
+    }
+    set row_top [expr {$centre + $half}]
+
+    # wells
+    foreach well_box $well_boxes {
+        lassign $well_box well net x0 x1
+        if {$well eq "nwell"} {paint_box nwell $x0 [expr {$centre - $half}] $x1 [expr {$centre + $half}]}
+    }
+    if {$deep} {
+        set dx0 [expr {[lindex $well_boxes 0 2] - 1.03}]
+        set dx1 [expr {[lindex $well_boxes end 3] + 1.03}]
+        set dy0 [expr {$centre - $half - 1.03}]
+        set dy1 [expr {$centre + $half + 1.03}]
+        paint_box pwell [expr {$dx0 + 1.03}] [expr {$dy0 + 1.03}] [expr {$dx1 - 1.03}] [expr {$dy1 - 1.03}]
+        foreach left [lrange $well_boxes 0 end-1] right [lrange $well_boxes 1 end] {
+            paint_box nwell [lindex $left 3] $dy0 [lindex $right 2] $dy1
+        }
+        box values [q $dx0]um [q $dy0]um [q $dx1]um [q $dy1]um
+        sky130::deep_nwell_draw
+        lappend stubs [list vdd [expr {$dx0 + 0.5}] [expr {$dy1 + 0.03}] locali]
+        set row_top [expr {$dy1 + 0.43}]
+    }
+
+    # channel above the row
+    set base [expr {$row_top + 1.0}]
+    foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
+    set count [llength [lsort -unique [lmap stub $stubs {lindex $stub 0}]]]
+    lappend channels [list $base $stubs]
+    set y [expr {max($row_top + $row_gap, $base + $count * $track_pitch + 1.0)}]
+}
+
+# CHANNELS
+# Every row sends straight stubs up into the channel above it, metal2 from the terminals and
+# metal4 from the MIM plates, one metal3 track per net. Nets that reach more than one channel
+# are joined by metal4 spines left of the cell.
+set spine_nets {}
+set seen {}
+foreach channel $channels {
+    foreach net [lsort -unique [lmap stub [lindex $channel 1] {lindex $stub 0}]] {
+        if {[dict exists $seen $net] && $net ni $spine_nets} {lappend spine_nets $net}
+        dict set seen $net 1
+    }
+}
+set spine_x {}
+set index 0
+foreach net $spine_nets {
+    dict set spine_x $net [expr {-3.0 - $index * $spine_pitch}]
+    incr index
+}
+
+load $cell -silent
+set tracks {}
+set labelled {}
+foreach channel $channels {
+    lassign $channel base stubs
+
+    # stubs of different nets closer than metal2 allows
+    set sorted [lsort -real -index 1 [lsearch -all -inline -not -index 3 $stubs metal4]]
+    foreach left [lrange $sorted 0 end-1] right [lrange $sorted 1 end] {
+        if {[lindex $left 0] ne [lindex $right 0] && [lindex $right 1] - [lindex $left 1] < 0.35} {
+            puts "warning: stubs of [lindex $left 0] and [lindex $right 0] meet at x = [lindex $left 1]"
+        }
+    }
+
+    set slot 0
+    foreach net [lsort -unique [lmap stub $stubs {lindex $stub 0}]] {
+        set ty [expr {$base + $slot * $track_pitch + $track_width / 2}]
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub stub_net sx sy layer
+            if {$stub_net ne $net} continue
+            lappend xs $sx
+            if {$layer eq "metal4"} {
+                centred metal4 $sx [expr {($sy + $ty) / 2}] 0.4 [expr {$ty - $sy}]
+                via3_pad $sx $ty
+                continue
+            }
+            if {$layer eq "locali"} {mcon_pad $sx $sy}
+            via1_pad $sx $sy
+            centred metal2 $sx [expr {($sy + $ty) / 2}] $stub_width [expr {$ty - $sy}]
+            via2_pad $sx $ty
+        }
+        if {[dict exists $spine_x $net]} {
+            lappend xs [dict get $spine_x $net]
+            via3_pad [dict get $spine_x $net] $ty
+            dict lappend tracks $net $ty
+        }
+        set x0 [expr {min([::tcl::mathfunc::min {*}$xs] - 0.2, [::tcl::mathfunc::max {*}$xs] - 1.0)}]
+        set x1 [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}]
+        paint_box metal3 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
+        if {$net in $ports && $net ni $labelled} {
+            box values [q [expr {$x1 - 0.6}]]um [q [expr {$ty - 0.1}]]um [q [expr {$x1 - 0.4}]]um [q [expr {$ty + 0.1}]]um
+            label $net c metal3
+            port make [expr {[lsearch $ports $net] + 1}]
+            lappend labelled $net
+        }
+        incr slot
+    }
+}
+foreach net $spine_nets {
+    set ys [dict get $tracks $net]
+    set sx [dict get $spine_x $net]
+    paint_box metal4 [expr {$sx - 0.2}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.2}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# OUTPUT
+lassign [bbox_um] x0 y0 x1 y1
+puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
+gds write $cell.gds
+quit -noprompt
