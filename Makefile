@@ -1,9 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq slew gain_error offset noise loop_gain startup function psrr
 CORNER ?= tt
 
-.PHONY: all deps budget crossings bench test signoff pending clean
+.PHONY: all deps budget crossings bench test layout layout-png signoff pending clean
 
 all: test bench
 
@@ -31,6 +33,17 @@ bench: deps
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# the drawn buffer, build/layout/ataslewbuffer.gds; the log keeps Magic's output
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ataslewbuffer.gds
+	@$(MAGIC) layout/ataslewbuffer.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/ataslewbuffer.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep -E "um2|^warning" build/layout/magic.log
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ataslewbuffer.gds doc/layout.png
 
 signoff:
 	signoff run $(CONFIG)
