@@ -8,7 +8,4 @@ XRF ibias vbp vss sky130_fd_pr__res_high_po W=0.35 L=60
 * off: vbp to vdd turns every PMOS mirror off. Every PMOS clamp is at least 1 um
 * long, because a short lvt PMOS leaks tens of nA at ff_hot with its gate at vdd.
 XMC vbp on vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load, until drawn
-CWI ibias vss 10f
-CWB vbp vss 10f
 .ends bias_mirror

@@ -20,9 +20,4 @@ XR2 x1b g34 vss sky130_fd_pr__res_high_po W=0.35 L=2000
 
 * off
 XMC g34 on_b vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimated wire load, until drawn
-CWA x1a vss 15f
-CWB x1b vss 15f
-CWG g34 vss 5f
 .ends input_stage

@@ -15,8 +15,4 @@ XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10
 
 * standby and off: M17 off
 XMC x3 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* estimated wire load, until drawn
-CW2 x2 vss 10f
-CW3 x3 vss 20f
 .ends mirror_stage

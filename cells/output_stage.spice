@@ -22,9 +22,4 @@ XCC x3 out sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * through Rw into x3; it cannot fully hold nw14 against vdd/Rw at ss_cold.
 XMCG g13 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMCW nw14 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* estimated wire load, until drawn
-CWG g13 vss 10f
-CWW nw14 vss 5f
-CWO out vss 30f
 .ends output_stage

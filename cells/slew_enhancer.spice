@@ -23,8 +23,4 @@ XMCN n19 hold vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29
 
 * standby and off: M22 off
 XMCP d21 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimated wire load, until drawn
-CW19 n19 vss 5f
-CW21 d21 vss 5f
 .ends slew_enhancer
