@@ -12,8 +12,8 @@ set sizes {
     M4    nfet  52    4    4
     M7    nfet  28    4    4
     M8    nfet  28    4    4
-    R1    res   0.35  2000 100
-    R2    res   0.35  2000 100
+    R1    res   0.35  2000 80
+    R2    res   0.35  2000 80
     MCI   nfet  0.42  0.5  1
     M9    nfet  40    4    4
     M10   nfet  40    4    4
@@ -21,11 +21,11 @@ set sizes {
     M6    pfet  210   4    10
     M11   nfet  5     2    1
     MCM   nfet  5     0.5  1
-    M17   nfet  300   2    30
+    M17   nfet  300   2    20
     M15   nfet  20    4    2
     M13   pfet  30    1    3
     M14   pfet  360   1    36
-    RW    res   0.35  1000 50
+    RW    res   0.35  1000 40
     CC    cap   12    12   1
     MCG   pfet  20    1    2
     MCW   pfet  3     1    1
@@ -67,8 +67,6 @@ set rows {
         {nwell inp  {{M1 0.5 x1a vbp vdd}}}
         {nwell vdd  {{M1 dummy}}}
         {nwell inn  {{MR 1 ibias ibias vdd} {M18 1 n19 vbp vdd}}}
-        {nwell x1b  {{M13 1 g13 g13 vdd}}}
-        {nwell nw14 {{M14 1 out g13 vdd}}}
         {nwell x2   {{M5 1 x2 x2 vdd} {M6 1 x3 x2 vdd}}}
     }
     {
@@ -80,6 +78,7 @@ set rows {
     }
     {
         {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RW x3 nw14}} {bank {RF ibias vbp}}}}
+        {nwell x1b  {{M13 1 g13 g13 vdd}}}
     }
     {
         {psub vss   {{MCI 1 g34 on_b vss} {MCM 1 x3 act_b vss} {MHN 1 hold x1b vss} {MCN 1 n19 hold vss}
@@ -88,6 +87,7 @@ set rows {
                      {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MHP 1 hold act vdd}
                      {MCP 1 d21 act vdd} {M21 1 d21 d21 vdd} {M22 1 out d21 vdd}}}
         {psub vss   {{CC x3 out} {CH hold vss}}}
+        {nwell nw14 {{M14 1 out g13 vdd}}}
     }
 }
 
@@ -98,11 +98,11 @@ if {[info exists env(LAYOUT_ONLY)]} {set only $env(LAYOUT_ONLY)}
 
 # RULES
 set piece_gap 0.4                    ;# between pieces of one well region
-set well_gap 2.0                     ;# between n-wells, or n-well and p-well, of different nets
+set well_gap 1.4                     ;# between n-wells, or n-well and p-well, of different nets
 set row_gap 5.0                      ;# clears 4.5 um from deep n-well to any other n-well
-set track_pitch 0.8
-set track_width 0.4
-set spine_pitch 0.8
+set track_pitch 0.65
+set track_width 0.33
+set spine_pitch 0.65
 set stub_width 0.14
 
 # GEOMETRY
@@ -249,7 +249,10 @@ proc cap_piece {cellname w l top bottom} {
     lassign [draw_device $cellname sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] fixed extent
     set terminals [list [list $top -0.73 [expr {$l / 2 - 0.4}] metal4] \
                        [list $bottom [expr {$w / 2 + 0.67}] [expr {$l / 2}] metal4]]
-    return [list $terminals $extent]
+
+    # keep every channel track 1.34 um from the MIM plate
+    lassign $extent x0 y0 x1 y1
+    return [list $terminals [list [expr {$x0 - 1.4}] [expr {$y0 - 1.4}] [expr {$x1 + 1.4}] [expr {$y1 + 1.4}]]]
 }
 
 # TABLE
@@ -361,11 +364,12 @@ foreach row $rows {
     }
 
     # channel above the row
-    set base [expr {$row_top + 1.0}]
+    set base [expr {$row_top + 0.6}]
     foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
     set count [llength [lsort -unique [lmap stub $stubs {lindex $stub 0}]]]
+    puts "row: x0 0 x1 $x bottom $y top $row_top channel $base tracks $count"
     lappend channels [list $base $stubs]
-    set y [expr {max($row_top + $row_gap, $base + $count * $track_pitch + 1.0)}]
+    set y [expr {max($row_top + $row_gap, $base + $count * $track_pitch + 0.6)}]
 }
 
 # CHANNELS
@@ -439,7 +443,7 @@ foreach channel $channels {
 foreach net $spine_nets {
     set ys [dict get $tracks $net]
     set sx [dict get $spine_x $net]
-    paint_box metal4 [expr {$sx - 0.2}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.2}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
+    paint_box metal4 [expr {$sx - 0.165}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.165}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
 # OUTPUT
