@@ -1,7 +1,8 @@
 # SIZES
-# W and L in um as in cells/, fingers as drawn; LVS merges parallel fingers and series segments
-# and holds the merged W and L to the schematic. Resistors give W, total L and segment count,
-# capacitors W and L of the MIM plate.
+# W and L in um as in cells/, fingers as drawn. LVS merges parallel fingers and series segments
+# and holds the merged W and L to the schematic, so M6 and M17 are folded into fewer and wider
+# fingers than cells/ gives. Resistors give W, total L and segment count, capacitors W and L of
+# the MIM plate.
 set sizes {
     MR    pfet  200   2    10
     MCB   pfet  1     1    1
@@ -71,9 +72,9 @@ set rows {
     }
     {
         {pwell x1a  {{M15 1 g13 x1b vss} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss} {M4 0.5 x1b g34 vss}}}
-        {pwell x1b  {{M3 0.5 x1a g34 vss}}}
+        {pwell x1b  {{M3 0.5 x1a g34 vss} {M3 0.5 x1a g34 vss}}}
         {pwell x1a  {{M4 0.5 x1b g34 vss}}}
-        {pwell x1b  {{M3 0.5 x1a g34 vss} {M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss}}}
+        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss}}}
         {pwell x3   {{M11 1 x3 x3 vss} {M19 1 n19 x3 vss} {M17 1 out x3 vss}}}
     }
     {
@@ -91,10 +92,8 @@ set rows {
     }
 }
 
-set ports {vdd vss inp inn out ibias pd en}
 set cell ataslewbuffer
-if {[info exists env(LAYOUT_CELL)]} {set cell $env(LAYOUT_CELL)}
-if {[info exists env(LAYOUT_ONLY)]} {set only $env(LAYOUT_ONLY)}
+set ports {vdd vss inp inn out ibias pd en}
 
 # RULES
 set piece_gap 0.4                    ;# between pieces of one well region
@@ -189,11 +188,10 @@ proc mos_piece {cellname kind w l fingers nets} {
     return [list $terminals $extent]
 }
 
-# A bank of res_high_po_0p35 segments. One resistor runs through every segment; two are
-# interleaved A B A B, the first jumpered on metal1 and the second on metal2, so that no
-# jumper crosses the other's terminal. Both ends of every resistor sit at the top, so the
-# segment count must be even for an interleaved pair, and the pair must have one segment length. A dummy segment at each end is shorted
-# to the guard ring net.
+# A bank of res_high_po_0p35 segments with a dummy at each end, shorted to the guard ring.
+# Two resistors are interleaved A B A B, the first jumpered on metal1 and the second on metal2.
+# An interleaved pair needs one segment length and an even segment count, which puts all four
+# ends at the top, clear of the other resistor's jumpers.
 proc bank_piece {cellname resistors} {
     global sizes_of
     set count [llength $resistors]
@@ -259,16 +257,6 @@ proc cap_piece {cellname w l top bottom} {
 foreach {name kind w l count} $sizes {set sizes_of($name) [list $kind $w $l $count]}
 
 # CELL
-proc kept {piece} {
-    global only
-    if {![info exists only]} {return 1}
-    if {[lindex $piece 0] eq "bank"} {
-        foreach resistor [lrange $piece 1 end] {if {[lindex $resistor 0] in $only} {return 1}}
-        return 0
-    }
-    return [expr {[lindex $piece 0] in $only}]
-}
-
 file mkdir build/layout
 cd build/layout
 
@@ -278,14 +266,10 @@ set channels {}
 foreach row $rows {
     set x 0.0
     set placed {}
-    set previous {}
     set well_boxes {}
     foreach group $row {
         lassign $group well net pieces
-        set pieces [lmap piece $pieces {if {[kept $piece]} {set piece} else continue}]
-        if {$pieces eq {}} continue
-        if {$previous ne {}} {set x [expr {$x + $well_gap}]}
-        set previous $group
+        if {$well_boxes ne {}} {set x [expr {$x + $well_gap}]}
         set group_x0 $x
         foreach piece $pieces {
             incr serial
@@ -312,14 +296,13 @@ foreach row $rows {
                 }
             }
             lassign $extent ex0 ey0 ex1 ey1
-            set ox [expr {$x - $ex0}]
+            set ox [q [expr {$x - $ex0}]]
             lappend placed [list $cellname $ox $terminals $extent]
             set x [expr {$ox + $ex1 + $piece_gap}]
         }
         set x [expr {$x - $piece_gap}]
         lappend well_boxes [list $well $net $group_x0 $x]
     }
-    if {$placed eq {}} continue
 
     # pieces of a row share one centre line
     set half 0.0
@@ -329,13 +312,13 @@ foreach row $rows {
     }
     set deep [expr {[lindex $well_boxes 0 0] eq "pwell"}]
     set margin [expr {$deep ? 1.5 : 0.0}]
-    set centre [expr {$y + $margin + $half}]
+    set centre [q [expr {$y + $margin + $half}]]
     load $cell -silent
     set stubs {}
     foreach item $placed {
         lassign $item cellname ox terminals
         box values 0 0 0 0
-        getcell $cellname child 0 0 parent [q $ox]um [q $centre]um
+        getcell $cellname child 0 0 parent ${ox}um ${centre}um
         foreach terminal $terminals {
             lassign $terminal net tx ty layer
             lappend stubs [list $net [expr {$ox + $tx}] [expr {$centre + $ty}] $layer]
@@ -367,7 +350,6 @@ foreach row $rows {
     set base [expr {$row_top + 0.6}]
     foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
     set count [llength [lsort -unique [lmap stub $stubs {lindex $stub 0}]]]
-    puts "row: x0 0 x1 $x bottom $y top $row_top channel $base tracks $count"
     lappend channels [list $base $stubs]
     set y [expr {max($row_top + $row_gap, $base + $count * $track_pitch + 0.6)}]
 }

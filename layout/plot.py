@@ -32,4 +32,4 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 600)
+view.save_image(png, 1100, 620)
