@@ -112,7 +112,10 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Round the centre, not the edges, or a via can lose a grid step and with it its cut.
 proc centred {layer x y width height} {
+    set x [q $x]
+    set y [q $y]
     paint_box $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
 }
 
