@@ -79,16 +79,17 @@ set rows {
     }
     {
         {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RW x3 nw14}} {bank {RF ibias vbp}}}}
-        {nwell x1b  {{M13 1 g13 g13 vdd}}}
     }
     {
         {psub vss   {{MCI 1 g34 on_b vss} {MCM 1 x3 act_b vss} {MHN 1 hold x1b vss} {MCN 1 n19 hold vss}
                      {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}}}
         {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
                      {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MHP 1 hold act vdd}
-                     {MCP 1 d21 act vdd} {M21 1 d21 d21 vdd} {M22 1 out d21 vdd}}}
+                     {MCP 1 d21 act vdd} {M22 0.5 out d21 vdd} {M21 1 d21 d21 vdd} {M22 0.5 out d21 vdd}}}
         {psub vss   {{CC x3 out} {CH hold vss}}}
-        {nwell nw14 {{M14 1 out g13 vdd}}}
+        {nwell nw14 {{M14 0.5 out g13 vdd}}}
+        {nwell x1b  {{M13 1 g13 g13 vdd}}}
+        {nwell nw14 {{M14 0.5 out g13 vdd}}}
     }
 }
 
