@@ -1,0 +1,89 @@
+Layout
+======
+
+The whole buffer is one cell, ``ataslewbuffer``, drawn by one Magic script,
+``layout/ataslewbuffer.tcl``. Every device comes from the kit's generators
+(``sky130::<device>_draw``), each in a subcell of its own, and the script places them
+in rows and wires them with straight metal. ``make layout`` writes
+``build/layout/ataslewbuffer.gds`` and prints the cell size, and ``make layout-png``
+draws ``doc/layout.png`` from it.
+
+.. image:: layout.png
+
+Sizes and placement
+-------------------
+
+Every size sits in the table at the top of the script: W and L as in ``cells/``, and
+the number of fingers or resistor segments as drawn. LVS merges parallel fingers and
+series segments and then holds W and L to the schematic within 1 %, so a resize in
+``cells/`` is a table edit, and LVS fails until the table follows. The finger count
+is free: M6 and M17 are drawn with fewer and wider fingers than the schematic gives,
+to keep the rows short. A new device needs a line in the table and a place in a row.
+
+The rows, from the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1, n-well islands
+     - dummy, M1, M2, M2, M1, dummy (ABBA), then MR with M18 (well on inn) and
+       M5 with M6 (well on x2)
+   * - 2, deep n-well
+     - p-well regions on x1a (M15 M9 M7 and half of M4), x1b (both halves of M3),
+       x1a (the other half of M4), x1b (M8 M10 M20D M20) and x3 (M11 M19 M17)
+   * - 3, substrate
+     - R1 R2 interleaved, Rw and RF, each bank with a dummy segment at both ends
+   * - 4, substrate and n-well
+     - the vss-body clamps and the control NMOS, the vdd island (control PMOS,
+       clamps, M22 M21 M22), CC and CH, and M14 M13 M14 in their own wells
+
+Every PMOS whose well is not vdd has an n-well island of its own net in plain
+substrate. Every NMOS whose body is not vss sits in a p-well region of its body net
+inside the one deep n-well, whose n-well ring and the n-well strips between the
+regions are tied to vdd. Rows are kept 5 um apart, so that no n-well comes within
+4.5 um of the deep n-well.
+
+Wiring
+------
+
+Each device terminal sends one straight metal2 stub up into a channel above its row,
+where every net of the row has one metal3 track. The stubs also strap the fingers of
+a device, and a metal1 strap joins its gate contacts. Nets that reach more than one
+channel are joined by metal4 spines left of the cell. The MIM capacitors come up on
+metal4, and the channel tracks keep 1.34 um from their plates. The ports are labelled
+on their metal3 tracks in the top cell.
+
+R1 and R2 alternate segment by segment, R1 jumpered on metal1 and R2 on metal2. Each
+0.35 x 25 um segment adds one end resistance of the kit's model, so the extracted R1
+and R2 are about 2 % higher than the one-piece resistors of the schematic.
+
+Checks
+------
+
+``signoff run signoff/ataslewbuffer_layout.toml`` judges the drawn cell: DRC in the
+kit's KLayout deck and in Magic's full rules, LVS against ``cells/``, the
+capacitance-only extraction, the cell area against the 30,000 um2 target, and the
+supply current of the extracted buffer. signoff wants one row measured by a testbench
+in a configuration of this kind, so ``benches/iq_drawn.sp`` gives that current without
+probing devices, whose names the extraction does not keep. The planted fault
+``tests/faults/m1_half_well_on_inn.patch`` ties one M1 half's island to inn, and LVS
+refuses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cell, including the metal4 spines
+     - 228.75 x 123.73 um, 28,302 um2
+   * - extracted wiring and well capacitance
+     - 3.47 pF in all
+   * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
+     - 1.48 / 1.58 / 1.90 uA
+
+``signoff extract signoff/ataslewbuffer_layout.toml ataslewbuffer`` writes the
+extracted netlist to ``build/extracted/ataslewbuffer.spice``. Its largest loads are the
+wells: about 0.3 to 0.4 pF on each of x1a, x1b, x2 and x3, against the 10 to 20 fF
+that the schematic estimated.
