@@ -35,7 +35,7 @@ bench: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the drawn buffer, build/layout/ataslewbuffer.gds; the log keeps Magic's output
+# the drawn buffer, with Magic's output in build/layout/magic.log
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/ataslewbuffer.gds

@@ -58,7 +58,7 @@ set sizes {
 # p-well region inside the row's deep n-well, psub plain substrate. A MOS piece is
 # {name share drain gate source}, with share 1, a fraction, or dummy (one finger, all on the
 # well net). A resistor bank is {bank {name first last} ...}, interleaved when it holds
-# two resistors; a capacitor is {name top bottom}.
+# two resistors. A capacitor is {name top bottom}.
 set rows {
     {
         {nwell vdd  {{M1 dummy}}}
@@ -159,7 +159,7 @@ proc draw_device {name device parameters} {
     return [list $fixed $extent]
 }
 
-# A MOS piece: {terminal list, extent}. Terminals are {net x y layer}, relative to the origin.
+# Each piece returns its terminals, each {net x y layer} from its origin, and its extent.
 proc mos_piece {cellname kind w l fingers nets} {
     lassign $nets drain gate source body
     set device sky130_fd_pr__${kind}_01v8_lvt
@@ -246,7 +246,7 @@ proc bank_piece {cellname resistors} {
     return [list $terminals $extent]
 }
 
-# A MIM capacitor; both plates come up on metal4.
+# Both plates of a MIM capacitor come up on metal4.
 proc cap_piece {cellname w l top bottom} {
     lassign [draw_device $cellname sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] fixed extent
     set terminals [list [list $top -0.73 [expr {$l / 2 - 0.4}] metal4] \
