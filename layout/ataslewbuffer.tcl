@@ -264,9 +264,9 @@ foreach {name kind w l count} $sizes {set sizes_of($name) [list $kind $w $l $cou
 file mkdir build/layout
 cd build/layout
 
+# pieces, wells and terminals of each row, relative to its left end and centre line
 set serial 0
-set y 0.0
-set channels {}
+set layout_rows {}
 foreach row $rows {
     set x 0.0
     set placed {}
@@ -308,29 +308,55 @@ foreach row $rows {
         lappend well_boxes [list $well $net $group_x0 $x]
     }
 
-    # pieces of a row share one centre line
     set half 0.0
-    foreach item $placed {
-        lassign [lindex $item 3] ex0 ey0 ex1 ey1
-        set half [expr {max($half, -$ey0, $ey1)}]
-    }
-    set deep [expr {[lindex $well_boxes 0 0] eq "pwell"}]
-    set margin [expr {$deep ? 1.5 : 0.0}]
-    set centre [q [expr {$y + $margin + $half}]]
-    load $cell -silent
     set stubs {}
     foreach item $placed {
-        lassign $item cellname ox terminals
-        box values 0 0 0 0
-        getcell $cellname child 0 0 parent ${ox}um ${centre}um
+        lassign $item cellname ox terminals extent
+        lassign $extent ex0 ey0 ex1 ey1
+        set half [expr {max($half, -$ey0, $ey1)}]
         foreach terminal $terminals {
             lassign $terminal net tx ty layer
-            lappend stubs [list $net [expr {$ox + $tx}] [expr {$centre + $ty}] $layer]
+            lappend stubs [list $net [expr {$ox + $tx}] $ty $layer]
         }
     }
-    set row_top [expr {$centre + $half}]
+    set deep [expr {[lindex $well_boxes 0 0] eq "pwell"}]
+    if {$deep} {lappend stubs [list vdd [expr {[lindex $well_boxes 0 2] - 0.53}] [expr {$half + 1.06}] locali]}
+    lappend layout_rows [list $placed $well_boxes $half $deep $stubs]
+}
 
-    # wells
+# Every row sends straight stubs up into the channel above it, metal2 from the terminals and
+# metal4 from the MIM plates, to one metal3 track per net. Nets that reach more than one row
+# are joined by metal4 spines left of the cell.
+set spine_x {}
+set seen {}
+foreach layout_row $layout_rows {
+    foreach net [lsort -unique [lmap stub [lindex $layout_row 4] {lindex $stub 0}]] {
+        if {[dict exists $seen $net] && ![dict exists $spine_x $net]} {
+            dict set spine_x $net [expr {-3.0 - [dict size $spine_x] * $spine_pitch}]
+        }
+        dict set seen $net 1
+    }
+}
+
+load $cell -silent
+set y 0.0
+set tracks {}
+set labelled {}
+foreach layout_row $layout_rows {
+    lassign $layout_row placed well_boxes half deep relative
+
+    # PLACEMENT
+    set margin [expr {$deep ? 1.5 : 0.0}]
+    set centre [q [expr {$y + $margin + $half}]]
+    foreach item $placed {
+        lassign $item cellname ox
+        box values 0 0 0 0
+        getcell $cellname child 0 0 parent ${ox}um ${centre}um
+    }
+    set stubs [lmap stub $relative {lset stub 2 [expr {$centre + [lindex $stub 2]}]}]
+    set row_top [expr {$centre + $half + $margin}]
+
+    # WELLS
     foreach well_box $well_boxes {
         lassign $well_box well net x0 x1
         if {$well eq "nwell"} {paint_box nwell $x0 [expr {$centre - $half}] $x1 [expr {$centre + $half}]}
@@ -346,42 +372,7 @@ foreach row $rows {
         }
         box values [q $dx0]um [q $dy0]um [q $dx1]um [q $dy1]um
         sky130::deep_nwell_draw
-        lappend stubs [list vdd [expr {$dx0 + 0.5}] [expr {$dy1 + 0.03}] locali]
-        set row_top [expr {$dy1 + 0.43}]
     }
-
-    # channel above the row
-    set base [expr {$row_top + 0.6}]
-    foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
-    set count [llength [lsort -unique [lmap stub $stubs {lindex $stub 0}]]]
-    lappend channels [list $base $stubs]
-    set y [expr {max($row_top + $row_gap, $base + $count * $track_pitch + 0.6)}]
-}
-
-# CHANNELS
-# Every row sends straight stubs up into the channel above it, metal2 from the terminals and
-# metal4 from the MIM plates, one metal3 track per net. Nets that reach more than one channel
-# are joined by metal4 spines left of the cell.
-set spine_nets {}
-set seen {}
-foreach channel $channels {
-    foreach net [lsort -unique [lmap stub [lindex $channel 1] {lindex $stub 0}]] {
-        if {[dict exists $seen $net] && $net ni $spine_nets} {lappend spine_nets $net}
-        dict set seen $net 1
-    }
-}
-set spine_x {}
-set index 0
-foreach net $spine_nets {
-    dict set spine_x $net [expr {-3.0 - $index * $spine_pitch}]
-    incr index
-}
-
-load $cell -silent
-set tracks {}
-set labelled {}
-foreach channel $channels {
-    lassign $channel base stubs
 
     # stubs of different nets closer than metal2 allows
     set sorted [lsort -real -index 1 [lsearch -all -inline -not -index 3 $stubs metal4]]
@@ -391,14 +382,33 @@ foreach channel $channels {
         }
     }
 
-    set slot 0
+    # TRACKS
+    # Nets whose spans do not overlap share a track, filled from the left.
+    set spans {}
     foreach net [lsort -unique [lmap stub $stubs {lindex $stub 0}]] {
-        set ty [expr {$base + $slot * $track_pitch + $track_width / 2}]
-        set xs {}
-        foreach stub $stubs {
+        set xs [lmap stub [lsearch -all -inline -index 0 $stubs $net] {lindex $stub 1}]
+        if {[dict exists $spine_x $net]} {lappend xs [dict get $spine_x $net]}
+        set x1 [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}]
+        set x0 [expr {min([::tcl::mathfunc::min {*}$xs] - 0.2, $x1 - 1.2)}]
+        lappend spans [list $net $x0 $x1]
+    }
+    set ends {}
+    set slot_of {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x0 x1
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.5 > $x0} {incr slot}
+        if {$slot == [llength $ends]} {lappend ends $x1} else {lset ends $slot $x1}
+        dict set slot_of $net $slot
+    }
+    set base [expr {$row_top + 0.6}]
+    foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
+
+    foreach span $spans {
+        lassign $span net x0 x1
+        set ty [expr {$base + [dict get $slot_of $net] * $track_pitch + $track_width / 2}]
+        foreach stub [lsearch -all -inline -index 0 $stubs $net] {
             lassign $stub stub_net sx sy layer
-            if {$stub_net ne $net} continue
-            lappend xs $sx
             if {$layer eq "metal4"} {
                 centred metal4 $sx [expr {($sy + $ty) / 2}] 0.4 [expr {$ty - $sy}]
                 via3_pad $sx $ty
@@ -410,12 +420,9 @@ foreach channel $channels {
             via2_pad $sx $ty
         }
         if {[dict exists $spine_x $net]} {
-            lappend xs [dict get $spine_x $net]
             via3_pad [dict get $spine_x $net] $ty
             dict lappend tracks $net $ty
         }
-        set x0 [expr {min([::tcl::mathfunc::min {*}$xs] - 0.2, [::tcl::mathfunc::max {*}$xs] - 1.0)}]
-        set x1 [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}]
         paint_box metal3 $x0 [expr {$ty - $track_width / 2}] $x1 [expr {$ty + $track_width / 2}]
         if {$net in $ports && $net ni $labelled} {
             box values [q [expr {$x1 - 0.6}]]um [q [expr {$ty - 0.1}]]um [q [expr {$x1 - 0.4}]]um [q [expr {$ty + 0.1}]]um
@@ -423,12 +430,13 @@ foreach channel $channels {
             port make [expr {[lsearch $ports $net] + 1}]
             lappend labelled $net
         }
-        incr slot
     }
+    set y [expr {max($row_top + $row_gap, $base + [llength $ends] * $track_pitch + 0.6)}]
 }
-foreach net $spine_nets {
+
+# SPINES
+dict for {net sx} $spine_x {
     set ys [dict get $tracks $net]
-    set sx [dict get $spine_x $net]
     paint_box metal4 [expr {$sx - 0.165}] [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$sx + 0.165}] [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
