@@ -182,3 +182,266 @@ The budget script still flags these; none fails a row at the three corners.
   70 C with its gate at vdd. M22 therefore carries 0.87 uA at rest at ff_hot and the
   held line rises 147 mV over 2 ms of standby there. The iq row is at tt only, where
   the enhancer's rest current is 18 nA at 27 C and 160 nA at 70 C.
+
+Pull-up short at sf_cold
+------------------------
+
+With the enhancer taken out of a scratch copy (M22 removed), M14 alone gave 2.86 uA at
+20 mV and 3.62 uA at 60 mV of input error at sf_cold, and a rising slew of 0.37 V/ms.
+
+* Cause: I13 hardly moves during the edge (M15's gate on x1b and well on x1a pull in
+  opposite directions), so the peak comes from the well of M14 dropping to x3. The peak
+  is then set by W14/W13 times I15, and the rest current rises with it.
+* Fix: M14 at 560/1, M13 at 30/1 and M15 at 24/4. M14 alone now gives 5.10 uA at 20 mV
+  and 6.38 uA at 60 mV, and 0.648 V/ms, at sf_cold. With the enhancer of this branch
+  the rising slew is 0.800 V/ms there. M15 keeps 101 mV at ss_cold. During the edge nw14
+  falls to within a few mV of vss, which is more forward bias than the 0.3 V of the
+  slew budget. At sf_cold the junction carries under 1 nA, but this is still open.
+
+Gain error at the hot corners from the wider M14
+------------------------------------------------
+
+With M14 at 560/1 and M17 unchanged (60 fingers of M11), gain_error read 2.64 % at
+fs_hot and 1.34 % at ff_hot, and the systematic offset at tt rose from 2 to 5 mV.
+
+* Cause: M11 carries I17/60, and that current must come from the 5 % that M6 leaves
+  over M10. A wider M14 raises I17 at rest, so the input error makes up the difference.
+  At fs_hot the pair current changes threefold over the window, and the error with it.
+* First fix: M17 at 110 fingers of M11 (550/2). This met the gain error, but its gate
+  pulled the x3 pole down to 8.5 kHz against a unity-gain frequency of 7.6 kHz at
+  ss_cold and 4.7 nF, the phase margin fell to 50 degrees and the wake glitch rose to
+  12.7 mV.
+* Fix: M17 at L = 1 um, sized for the same rest current. Attempts, each on a scratch
+  copy with ``gain_error`` and ``loop_gain`` (4.7 nF):
+
+  ==============  ===========  ===========  ====================  ==============
+  M17             fs_hot (%)   ff_hot (%)   ss_cold margin (deg)  x3 pole (kHz)
+  ==============  ===========  ===========  ====================  ==============
+  300/2           2.64         1.34         72                    17
+  550/2           0.68         0.40         50                    8.5
+  350/1           1.18         0.39         73.5                  19.6
+  400/1           0.79         0.52         69.7                  17.2
+  420/1 (kept)    0.65         0.57         68.2                  16.3
+  450/1           0.49         0.63         66.0                  15.2
+  500/1           0.27         0.73         62.3                  13.6
+  ==============  ===========  ===========  ====================  ==============
+
+* The x3 pole is now 2.2 to 2.4 times the unity-gain frequency at 4.7 nF in the cold
+  corners, under the four of the plan. A0 at ss_cold is 45.1 dB (48.6 dB with 550/2).
+
+x3 clamp against M6 at ss_cold
+------------------------------
+
+With the input 100 mV below the held line in standby, the function testbench read
+-9.65 uA of output leakage at ss_cold (scratch copy without M22).
+
+* Cause: M6 stays on in standby, and a lower input raises I1, so M9 and M6 carried
+  363 nA. The 5/0.5 clamp gave 188 nA, x3 rose to 0.36 V and M17 drained the line.
+* Fix: a 20/0.5 clamp, now acting in standby only. The leakage is 1.0 nA there, and
+  the gain error at the hot corners did not move (0.87 % at fs_hot before and after,
+  scratch copy).
+
+g13 clamp by construction
+-------------------------
+
+The 20/1 g13 clamp had to beat M15, which stays on in standby. An NMOS switch (MS,
+60/0.5, gate on act) now opens M15's branch in standby and off, so the g13 clamp only
+fights leakage and is 4/1. The switch drops 0.72 mV at the peak of I15 at ss_cold
+(20/0.5 dropped 2.1 mV).
+
+Off-mode supply current
+-----------------------
+
+The off supply current at tt must be at most 50 nA (project target). The first cut
+clamped nw14 to vdd and x3 to vss in off, so it drew vdd/Rw between the two clamps.
+No placement of hard clamps can hold nw14 at vdd and x3 at vss in off without that
+current, and a switch in Rw's path would sit at x3's level. So the nw14 clamp now acts
+in standby only, nw14 follows x3 in off, and what sets the off current is where x3
+rests. Four attempts, each read from ``off_supply_na`` and ``off_leak_down_na`` of the
+function testbench on a copy of the cells:
+
+===============================================  ==========  ==========  ====================
+what holds x3 and nw14 in off                     supply at   supply at   line at fs_hot,
+                                                  tt (nA)     fs_hot      input below (nA)
+===============================================  ==========  ==========  ====================
+nw14 clamp and x3 clamp (first cut)               437         7.8 uA      3260
+x3 clamp only                                     194         19 uA       14900
+M11 alone (no clamp on either node)               60          16 uA       -42960
+diode XMD 40/0.5 on x3 (kept)                     85          16 uA       -1620
+===============================================  ==========  ==========  ====================
+
+* With the hard x3 clamp, nw14 sits at vss and M14 (gate at vdd) leaks 169 nA at tt
+  with its well forward biased by vdd.
+* With M11 alone, the leakage of the input pair and of M6 lifts x3 at fs_hot and M17
+  pulls 43 uA from the held line.
+* The diode holds x3 at 94 mV at tt, where M14 leaks 65 nA and M17 carries only a
+  multiple of the leakage into x3. Its switch XMDS sits at vss with full gate drive.
+* The target is not met. The off lines at tt (input 100 mV below the line):
+
+  ==============================================  ==========
+  device                                          off (nA)
+  ==============================================  ==========
+  M14 (well at 94 mV through Rw)                  65.0
+  vbp clamp, into the bias source's 100 Mohm      4.9
+  M1                                              4.8
+  M22                                             4.5
+  M2                                              1.7
+  g13 clamp                                       1.3
+  the rest                                        2.6
+  total                                           84.8
+  ==============================================  ==========
+
+Wake glitch
+-----------
+
+``wake_glitch_mv`` counts the overshoot of the 100 mV step that follows a wake on
+4.7 nF. With M22 removed in a scratch copy it reads 8.6 mV at tt, 9.6 mV at ss_cold
+and 7.7 mV at sf_cold, against the project's 10 mV, so the margin is small. It was
+12.7 mV with M17 at 550/2, and it moves with the phase margin. With the enhancer of
+this branch it reads 22.5 mV at tt and 19.0 mV at ss_cold.
+
+nw14 clamp in standby
+---------------------
+
+In standby the nw14 clamp still holds nw14 against Rw, whose other end the x3 clamp
+holds at vss. This costs vdd/Rw (about 0.5 uA) of standby current and rests on the
+clamp's strength, which is smallest in the cold corners. The 3/1 clamp holds nw14 at
+0.42 V at tt and 0.53 V at ff_hot and fs_hot, but only 27 mV at ss_cold and 8 mV at
+sf_cold. There the leakage of M14 is under 2 nA whatever its well does, and the standby
+leakage of the output stage alone (scratch copy without M22) is 0.36 nA at sf_cold and
+1.4 nA at ss_cold. At fs_hot the clamp is strong, and the 745 nA that remains is M14's
+own leakage with its gate and well at vdd. A wider clamp would leak into x3 through Rw
+in active mode at the hot corners, as the first cut's 20/1 clamp did.
+
+Slew enhancer on the input stage
+--------------------------------
+
+The enhancer now takes its trigger from x1a. M19, a copy of the load diode M7, sinks
+k times M18's current at rest, so n19 sits a few mV above vss and M20 is off. A
+rising input error pulls x1a down, M19 lets go, and M18's excess lands in the diode
+M20D, which M20 copies 50 times into the M21 M22 mirror (1:20). The boost is
+therefore bounded by 1000 times I18 wherever the mirror is not saturated. At sf_cold
+the mirror saturates, and the boost is what M22 gives with its gate near vss and its
+well forward biased. The notes below are the failures met while it was sized, each
+from ``signoff sim signoff/ataslewbuffer.toml slew --corner CORNER`` unless they say
+otherwise.
+
+Late trip with k near 4
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With M19 at 16/4 (two fingers) and M21 M22 at 50/1 and 400/1 with their wells at
+vdd, the rising slew was 0.63 V/ms at tt and 0.39 V/ms at sf_cold, and the boost
+was gone while the error was still near 70 mV.
+
+* Cause: during a 200 mV step x1a falls only 65 to 85 mV, so the trip at a few
+  thermal voltages of x1a sits at about twice that in input error.
+* Fix: M19 at 8/4, which gives k = 1.6 to 2.2 over the corners and the input window
+  (n19 held at 0.2 V, operating point). Over 30 mismatch samples k has a sigma of
+  5 to 7 % at ss_cold and fs_hot, where it is lowest (1.56), so it stays above 1.2
+  at 3 sigma. With M19 24 % narrower the enhancer still rests: its rest current
+  rises from 20 to 28 nA at tt and from 1.12 to 1.18 uA at fs_hot, with no overshoot.
+
+No boost at sf_cold
+~~~~~~~~~~~~~~~~~~~
+
+With the wells of M21 M22 at vdd, M22 (400/1) gave 0.52 uA at sf_cold even with
+d21 at vss.
+
+* Cause: an L = 1 um lvt PMOS gives about 1 nA per um at sf_cold with its gate at
+  vss and its well at vdd.
+* Fix: M21 and M22 share a well, nw22, that M20W (a copy of M20D) pulls down against
+  RW22 while the boost is on, and M22 is 800/1. M22 leaks 0.96 uA at fs_hot with its
+  gate at vdd (the first cut's 320/0.5 leaked about 2.5 uA).
+
+Well forward bias over 0.3 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M20W at 80/1 and a 20/1 NMOS clamp from vdd, nw22 fell 0.34 V below vdd at
+sf_cold, over the 0.3 V the plan allows there.
+
+* Cause: the clamp needed 0.34 V of Vgs for the excess of M20W's current.
+* Fix: RW22 at 2 Mohm, M20W at 40/1 and the clamp MWC at 120/0.5. The largest
+  forward bias at sf_cold is now 0.287 V. At ss_cold it is 0.351 V, because the
+  slow NMOS clamps less. A clamp of 400/0.5 brings ss_cold to 0.315 V and costs
+  0.03 V/ms at sf_cold, so it was not kept; at 0 C the source junctions of M21 M22
+  pass a few nA at 0.35 V.
+
+Probe switch starving M18
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the series switch MS18 at 20/1, the rising slew at sf_cold was 0.54 V/ms.
+
+* Cause: the switch dropped 11.7 mV at sf_cold, so M18 gave 6.7 nA instead of about
+  9 nA, k rose to 2.4 there, and the boost let go at 69 mV of error.
+* Fix: MS18 at 40/0.5, which drops 2.3 mV at sf_cold. Its leakage does not matter,
+  because M18 is a current source and MCN holds n19 in standby. The boost now lets
+  go at 53 mV at sf_cold.
+
+Boost mirror saturating early at sf_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M20 at 100/1 and M21 at 100/1 (1:8), the rising slew at sf_cold was 0.63 V/ms.
+
+* Cause: at sf_cold M20 holds d21 near vss only while its current exceeds what M21
+  can carry, so a wide M21 lets d21 rise, and M22 fall, early in the edge.
+* Fix: M21 at 40/1 (1:20) with M20 halved to 50/1, so the bound stays at 1000 times
+  I18 and n19 carries less gate. The rising slew at sf_cold is 0.66 V/ms, against
+  0.37 V/ms with M20 disabled, and 0.56 to 0.75 V/ms over 30 mismatch samples
+  (sigma 0.043 V/ms). M21 at 40/1 with M20 kept at 100/1 gave 0.76 V/ms, but the
+  margin with the enhancer part tripped fell to 32 degrees at fs_hot (next note).
+  M21 at 80/1 with M20 at 100/1 gave 0.67 V/ms and 43 degrees.
+
+Attempts that were not kept:
+
+* M20D, M20 and M20W at L = 0.5 um, to speed up n19: the narrow M20D broke the 100:1
+  ratio, sf_cold fell to 0.52 V/ms and the rest current at ff_hot rose from 297 to
+  445 nA.
+* I18 at 20 nA with M20 and M20W halved: the boost let go earlier, 0.59 V/ms at
+  sf_cold against 0.63.
+* M19 at 7/4 in one finger: the wider finger raised k, 0.52 V/ms at sf_cold.
+
+Enhancer near its trip
+~~~~~~~~~~~~~~~~~~~~~~
+
+The pole at n19 moves with M20D's current, so close to the trip it sits below four
+times the loop's unity-gain frequency. We checked the margin with a copy of the
+loop_gain testbench at 4.7 nF and larger sourced loads, which part-trip the
+enhancer. With 4 uA sourced at tt, M22 carries 0.15 uA, the n19 pole is at 4.5 kHz
+and the unity-gain frequency 3.2 kHz (66 degrees). The lowest margins with the
+enhancer part tripped are 61 degrees at tt, 62 at ss_cold, 63 at ff_hot and 66 at
+sf_cold. At fs_hot it is 49 degrees with 20 uA sourced, seven times the printed
+3 uA, and the margin is already 46 degrees with 10 uA, before the enhancer trips.
+With 1 and 3 uA sourced, M22 stays within 3 nA of its rest current at every corner.
+
+Wake hold removed
+~~~~~~~~~~~~~~~~~
+
+The hold (MHP, MHN, CH and its clamp) was removed, because x1a is live in standby
+and the trigger reads the real input error on wake. We checked it with a copy of the
+function testbench: 0.3 ms of standby, the input moved 100 mV above or below the
+line, then wake. With the input above, the enhancer fires (4.4 to 9.4 uA) and the
+line rises past both its value at the wake edge and its settled value by at most
+1.9 mV (ss_cold), as on an ordinary rising step. With the input below, M22 stays at
+its leakage. At sf_cold the line drifts up by about 45 mV in 0.3 ms of standby
+through M14, so that case was run with the input 200 mV above mid-supply.
+
+The clamps were checked the same way over 4 ms of standby and of off, with the input
+100 mV above and then below the held line. At every corner n19 stays under 7.7 mV,
+d21 within 2.2 mV of vdd and nw22 within 2.5 mV of vdd.
+
+Over the function testbench's 2 ms of standby the line rises 71 mV at ff_hot, 81 mV
+at sf_cold and 241 mV at fs_hot, against 147, 99 and 268 mV with the first cut's
+enhancer. What is left comes from M14 and, at the hot corners, from M22's own
+leakage with its gate and well at vdd (0.26 uA at ff_hot and 0.96 uA at fs_hot).
+
+Steady sourcing load with the new trigger
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``pm_source_1u_deg`` still reads 35 degrees at tt and 26 and 27 degrees at ss_cold
+and sf_cold (4.7 nF).
+
+* Cause: not the enhancer. With 1 uA and 3 uA sourced at sf_cold, n19 stays at 22 and
+  43 mV and M22 within 3 nA of its rest current, and the figure moves by at most
+  0.5 degrees with M20 and M20W disabled. M17 is cut off (14 nA at sf_cold with 1 uA
+  sourced), so the loop runs through M14's well and gate alone.
+* Fix: none in the enhancer. It belongs to the output stage.

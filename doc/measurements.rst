@@ -16,6 +16,17 @@ Slew rate
     crossing after t10, so ringing does not lengthen it. ``slew_min_vpms`` is the
     smaller of the rising and the falling rate.
 
+Pull-up on the rising step
+    ``i14_peak_ua`` and ``i22_peak_ua`` are the largest drain currents of M14 and
+    M22 between the rising input edge and the falling one. ``enhancer_share_pct``
+    is the charge that M22 delivers between t10 and t90 of the rising step, over the
+    charge that M14 and M22 deliver together in the same interval.
+    ``error_half_boost_mv`` is v(inp) - v(out) at the first sample where M22 reaches
+    half its peak, interpolated, and ``error_half_release_mv`` the same where M22
+    last falls below half its peak. ``overshoot_rise_mv`` is the largest output
+    above the final level of the rising window, and ``enhancer_rest_na`` the sum of
+    the currents of M18, M21 and M22 just before the rising edge.
+
 Settling time
     The time from the input edge until the output last leaves the final level
     plus or minus 1 % of the step. A window whose last 2 % is still outside the band
@@ -48,5 +59,12 @@ Loop gain
     to inn in one copy of the closed buffer and a current source into inn in a
     second copy at the same operating point, one AC analysis, and
     T = (Tv Ti - 1)/(Tv + Ti + 2). ``x3_pole_hz`` is the 3 dB frequency of v(x3)
-    over v(x1a) - v(x1b). ``pm_source_*`` repeat the phase margin with the output
-    sourcing 0.1, 0.3, 1 and 3 uA.
+    over v(x1a) - v(x1b), and ``nw14_pole_hz`` that of v(nw14) over v(x3).
+    ``pm_source_1u_deg`` and ``pm_sink_1u_deg`` repeat the phase margin with the
+    output sourcing or sinking a steady 1 uA, and ``pm_*_3u_deg`` with 3 uA. Each
+    ``enhancer_*_na`` is M22's current at the operating point of that load.
+
+Offset
+    The output less the input at mid-supply, from an operating point, for each
+    mismatch sample. The same run prints the supply current (less the 10 Mohm
+    line leakage) and M22's rest current of that sample.
