@@ -1,8 +1,8 @@
 # SIZES
 # W and L in um as in cells/, fingers as drawn. LVS merges parallel fingers and series segments
-# and holds the merged W and L to the schematic, so M6 and M17 are folded into fewer and wider
-# fingers than cells/ gives. Resistors give W, total L and segment count, capacitors W and L of
-# the MIM plate.
+# and holds the merged W and L to the schematic, so the large devices are folded into fewer and
+# wider fingers than cells/ gives, to even out the row heights. Resistors give W, total L and
+# segment count, capacitors W and L of the MIM plate.
 set sizes {
     MR    pfet  200   2    10
     MCB   pfet  1     1    1
@@ -11,36 +11,40 @@ set sizes {
     M2    pfet  200   2    10
     M3    nfet  52    4    4
     M4    nfet  52    4    4
-    M7    nfet  28    4    4
-    M8    nfet  28    4    4
-    R1    res   0.35  2000 80
-    R2    res   0.35  2000 80
+    M7    nfet  28    4    2
+    M8    nfet  28    4    2
+    R1    res   0.35  2000 100
+    R2    res   0.35  2000 100
     MCI   nfet  0.42  0.5  1
-    M9    nfet  40    4    4
-    M10   nfet  40    4    4
-    M5    pfet  200   4    10
-    M6    pfet  210   4    10
+    M9    nfet  40    4    2
+    M10   nfet  40    4    2
+    M5    pfet  200   4    8
+    M6    pfet  210   4    8
     M11   nfet  5     2    1
-    MCM   nfet  5     0.5  1
-    M17   nfet  300   2    20
-    M15   nfet  20    4    2
+    MC3   nfet  20    0.5  2
+    MD    nfet  40    0.5  4
+    MDS   nfet  20    0.5  2
+    M17   nfet  420   1    21
+    M15   nfet  24    4    2
+    MS    nfet  60    0.5  6
     M13   pfet  30    1    3
-    M14   pfet  360   1    36
-    RW    res   0.35  1000 40
+    M14   pfet  560   1    28
+    RW    res   0.35  1000 50
     CC    cap   12    12   1
-    MCG   pfet  20    1    2
+    MCG   pfet  4     1    1
     MCW   pfet  3     1    1
+    MS18  pfet  40    0.5  4
     M18   pfet  10    2    1
-    M19   nfet  15    2    3
-    M20D  nfet  2     0.5  1
-    M20   nfet  200   0.5  20
-    M21   pfet  40    0.5  4
-    M22   pfet  320   0.5  32
-    MHP   pfet  0.42  1    1
-    MHN   nfet  4     4    1
-    CH    cap   10    10   1
+    M19   nfet  8     4    2
+    M20D  nfet  1     1    1
+    M20   nfet  50    1    5
+    M21   pfet  40    1    2
+    M22   pfet  800   1    40
+    M20W  nfet  40    1    4
+    MWC   nfet  120   0.5  6
+    RW22  res   0.35  2000 100
     MCN   nfet  1     0.5  1
-    MCP   pfet  0.42  1    1
+    MCP   pfet  2     1    1
     P1    pfet  1     0.5  1
     N1    nfet  2     0.5  1
     P2    pfet  1     0.5  1
@@ -51,6 +55,12 @@ set sizes {
     N4    nfet  4     0.5  1
     P5    pfet  1     0.5  1
     N5    nfet  2     0.5  1
+    P6    pfet  1     0.5  1
+    P7    pfet  1     0.5  1
+    N6    nfet  4     0.5  1
+    N7    nfet  4     0.5  1
+    P8    pfet  1     0.5  1
+    N8    nfet  2     0.5  1
 }
 
 # PLACEMENT
@@ -67,29 +77,35 @@ set rows {
         {nwell inn  {{M2 0.5 x1b vbp vdd}}}
         {nwell inp  {{M1 0.5 x1a vbp vdd}}}
         {nwell vdd  {{M1 dummy}}}
-        {nwell inn  {{MR 1 ibias ibias vdd} {M18 1 n19 vbp vdd}}}
+        {nwell inn  {{MR 1 ibias ibias vdd} {M18 1 n19 vbp s18}}}
         {nwell x2   {{M5 1 x2 x2 vdd} {M6 1 x3 x2 vdd}}}
     }
     {
-        {pwell x1a  {{M15 1 g13 x1b vss} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss} {M4 0.5 x1b g34 vss}}}
+        {pwell x1a  {{M19 1 n19 x1a vss} {M15 1 g13 x1b s15} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss} {M4 0.5 x1b g34 vss}}}
         {pwell x1b  {{M3 0.5 x1a g34 vss} {M3 0.5 x1a g34 vss}}}
         {pwell x1a  {{M4 0.5 x1b g34 vss}}}
-        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss}}}
-        {pwell x3   {{M11 1 x3 x3 vss} {M19 1 n19 x3 vss} {M17 1 out x3 vss}}}
+        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss} {M20W 1 nw22 n19 vss}}}
+        {pwell x3   {{M11 1 x3 x3 vss} {MD 1 x3 x3 d3} {M17 1 out x3 vss}}}
+        {pwell nw22 {{MWC 1 vdd vdd nw22}}}
     }
     {
-        {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RW x3 nw14}} {bank {RF ibias vbp}}}}
+        {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RF ibias vbp}}}}
     }
     {
-        {psub vss   {{MCI 1 g34 on_b vss} {MCM 1 x3 act_b vss} {MHN 1 hold x1b vss} {MCN 1 n19 hold vss}
-                     {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}}}
-        {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
-                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MHP 1 hold act vdd}
-                     {MCP 1 d21 act vdd} {M22 0.5 out d21 vdd} {M21 1 d21 d21 vdd} {M22 0.5 out d21 vdd}}}
-        {psub vss   {{CC x3 out} {CH hold vss}}}
+        {psub vss   {{bank {RW x3 nw14}} {bank {RW22 vdd nw22}}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
         {nwell x1b  {{M13 1 g13 g13 vdd}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
+    }
+    {
+        {psub vss   {{MCI 1 g34 on_b vss} {MC3 1 x3 stb vss} {MDS 1 d3 on_b vss} {MCN 1 n19 act_b vss} {MS 1 s15 act vss}
+                     {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}
+                     {N6 1 stb_b on n6} {N7 1 n6 act_b vss} {N8 1 stb stb_b vss}}}
+        {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
+                     {P6 1 stb_b on vdd} {P7 1 stb_b act_b vdd} {P8 1 stb stb_b vdd}
+                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 stb_b vdd} {MCP 1 d21 act vdd} {MS18 1 s18 act_b vdd}}}
+        {psub vss   {{CC x3 out}}}
+        {nwell nw22 {{M22 0.5 out d21 vdd} {M21 1 d21 d21 vdd} {M22 0.5 out d21 vdd}}}
     }
 }
 
@@ -97,7 +113,7 @@ set cell ataslewbuffer
 set ports {vdd vss inp inn out ibias pd en}
 
 # RULES
-set piece_gap 0.4                    ;# between pieces of one well region
+set piece_gap 0.0                    ;# between pieces of one well region
 set well_gap 1.4                     ;# between n-wells, or n-well and p-well, of different nets
 set row_gap 5.0                      ;# clears 4.5 um from deep n-well to any other n-well
 set track_pitch 0.65
@@ -332,7 +348,7 @@ set seen {}
 foreach layout_row $layout_rows {
     foreach net [lsort -unique [lmap stub [lindex $layout_row 4] {lindex $stub 0}]] {
         if {[dict exists $seen $net] && ![dict exists $spine_x $net]} {
-            dict set spine_x $net [expr {-3.0 - [dict size $spine_x] * $spine_pitch}]
+            dict set spine_x $net [expr {-1.0 - [dict size $spine_x] * $spine_pitch}]
         }
         dict set seen $net 1
     }
@@ -401,7 +417,7 @@ foreach layout_row $layout_rows {
         if {$slot == [llength $ends]} {lappend ends $x1} else {lset ends $slot $x1}
         dict set slot_of $net $slot
     }
-    set base [expr {$row_top + 0.6}]
+    set base [expr {$row_top + 0.4}]
     foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
 
     foreach span $spans {
@@ -431,7 +447,7 @@ foreach layout_row $layout_rows {
             lappend labelled $net
         }
     }
-    set y [expr {max($row_top + $row_gap, $base + [llength $ends] * $track_pitch + 0.6)}]
+    set y [expr {max($row_top + $row_gap, $base + [llength $ends] * $track_pitch + 0.4)}]
 }
 
 # SPINES
