@@ -32,4 +32,5 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1100, 620)
+extent = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 1000, round(1000 * extent.height() / extent.width()))
