@@ -17,8 +17,10 @@ Every size sits in the table at the top of the script: W and L as in ``cells/``,
 the number of fingers or resistor segments as drawn. LVS merges parallel fingers and
 series segments and then holds W and L to the schematic within 1 %, so a resize in
 ``cells/`` is a table edit, and LVS fails until the table follows. The finger count
-is free: M6 and M17 are drawn with fewer and wider fingers than the schematic gives,
-to keep the rows short. A new device needs a line in the table and a place in a row.
+is free, and the large devices are drawn with fewer and wider fingers than the
+schematic gives, to even out the row heights. M14 has 20 um fingers and M13 10 um
+fingers, so the pull-up mirror matches by width and not finger for finger. A new
+device needs a line in the table and a place in a row.
 
 The rows, from the bottom up:
 
@@ -31,13 +33,16 @@ The rows, from the bottom up:
      - dummy, M1, M2, M2, M1, dummy (ABBA), then MR with M18 (well on inn) and
        M5 with M6 (well on x2)
    * - 2, deep n-well
-     - p-well regions on x1a (M15 M9 M7 and half of M4), x1b (both halves of M3),
-       x1a (the other half of M4), x1b (M8 M10 M20D M20) and x3 (M11 M19 M17)
+     - p-well regions on x1a (M19 M15 M9 M7 and half of M4), x1b (both halves of M3),
+       x1a (the other half of M4), x1b (M8 M10 M20D M20 M20W), x3 (M11 MD M17) and
+       nw22 (MWC)
    * - 3, substrate
-     - R1 R2 interleaved, Rw and RF, each bank with a dummy segment at both ends
+     - R1 and R2 interleaved, and RF
    * - 4, substrate and n-well
-     - the vss-body clamps and the control NMOS, the vdd island (control PMOS,
-       clamps, M22 M21 M22), CC and CH, and M14 M13 M14 in their own wells
+     - Rw and RW22, then M14, M13, M14 in wells of their own
+   * - 5, substrate and n-well
+     - the vss-body clamps and switches with the control NMOS, the vdd island
+       (control PMOS, clamps, MS18), CC, and M22, M21, M22 in the nw22 island
 
 Every PMOS whose well is not vdd has an n-well island of its own net in plain
 substrate. Every NMOS whose body is not vss sits in a p-well region of its body net
@@ -56,8 +61,8 @@ metal4, and the channel tracks keep 1.34 um from their plates. The ports are lab
 on their metal3 tracks in the top cell.
 
 R1 and R2 alternate segment by segment, R1 jumpered on metal1 and R2 on metal2. Each
-0.35 x 25 um segment adds one end resistance of the kit's model, so the extracted R1
-and R2 are about 2 % higher than the one-piece resistors of the schematic.
+0.35 x 20 um segment adds one end resistance of the kit's model (590 ohm), so the
+extracted resistors are about 3 % higher than the one-piece resistors of the schematic.
 
 Checks
 ------
@@ -77,13 +82,17 @@ refuses it.
    * - Figure
      - Value
    * - cell, including the metal4 spines
-     - 228.75 x 123.73 um, 28,302 um2
+     - 191.63 x 167.66 um, 32,129 um2 (the target is 30,000 um2)
    * - extracted wiring and well capacitance
-     - 3.47 pF in all
+     - 4.33 pF in all
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
-     - 1.48 / 1.58 / 1.90 uA
+     - 1.97 / 2.12 / 2.50 uA
 
 ``signoff extract signoff/ataslewbuffer_layout.toml ataslewbuffer`` writes the
-extracted netlist to ``build/extracted/ataslewbuffer.spice``. Its largest loads are the
-wells: about 0.3 to 0.4 pF on each of x1a, x1b, x2 and x3, against the 10 to 20 fF
-that the schematic estimated.
+extracted netlist to ``build/extracted/ataslewbuffer.spice``. Its largest loads, 0.3 to
+0.45 pF each and mostly well and junction capacitance, are on out, x1a, x1b, x2, x3
+and nw22, against the 10 to 30 fF that the schematic estimated. With the layout key added to a copy of
+``signoff/ataslewbuffer.toml``, the extracted buffer gives a phase margin of 73 to
+82 degrees at 4.7 nF and a gain error of 0.21 to 0.65 % over the five corners. The
+benches that probe devices by their schematic names (iq, slew, noise, offset and
+loop_gain) cannot run on it as they stand.
