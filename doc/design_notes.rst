@@ -166,8 +166,71 @@ degrees at tt with 0.1, 0.3, 1 and 3 uA sourced, and -47 degrees at ss_cold with
 * A larger trip ratio (M19 at 20 fingers) with a quarter of the boost raised the margin
   at tt with 1 uA to 30 degrees, but it stayed negative at ss_cold and the rising slew
   fell to 0.63 V/ms there, so it was not kept.
-* No fix within the plan. The specified load sources at most 55 nA, where the margin is
-  at least 67 degrees. The item stays in signoff/pending.
+* No fix within the first plan. The enhancer now takes its trigger from x1a (see the
+  notes on the enhancer below), and with 1 uA sourced M22 stays within 3 nA of its rest
+  current at every corner.
+
+With the x1a trigger, the wider M14 and M17, and the first cut's M11 and Cc, the margin
+with 1 uA sourced at 4.7 nF was still 39.8 degrees at sf_cold and 42.7 at ss_cold
+(``signoff sim signoff/ataslewbuffer.toml loop_gain --corner sf_cold --at cload=4.7n``).
+
+* Cause: with 1 uA sourced M17 is nearly cut off and M14, through its well, carries
+  the loop. The output stage's transconductance and the unity-gain frequency rise, and
+  the x3 pole (15.6 kHz at sf_cold) sat only twice above the 7.4 kHz crossover at rest.
+* Attempts, each a loop_gain run at sf_cold and ss_cold, 4.7 nF, on a copy of the cells
+  (margin at rest and with 1 uA sourced, sf_cold):
+
+  ============================  ==========  ==========  ============
+  change                        PM (deg)    1 uA (deg)  A0 (dB)
+  ============================  ==========  ==========  ============
+  none (M11 5/2, Cc 12x12)      65.2        39.8        46.0
+  Cc 2x2                        66.4        41.2        46.0
+  Cc 24x24                      61.9        36.5        46.0
+  Rw halved                     65.3        40.2        46.0
+  M11 6/2                       71.2        44.5        44.4
+  M11 7/2                       75.3        48.8        43.2
+  M11 8/2                       78.1        52.6        42.2
+  M11 10/2                      81.7        59.1        40.5
+  M11 7/2, Cc 6x6 (kept)        76.0        50.0        43.2
+  ============================  ==========  ==========  ============
+
+* Fix: M11 at 7/2 and Cc at 6x6. Cc loads x3 once the line is an AC ground, so it
+  lowers the x3 pole rather than splitting it. A wider M11 lowers A2, so A0 falls by
+  about 3 dB. The gain error at fs_hot rose from 0.4 to 0.83 % and the offset row's
+  worst figure from 11.0 to 12.9 mV, both inside their limits, so M11 was not taken
+  wider than 7/2.
+
+Gain error at the hot corners of the low supply
+-----------------------------------------------
+
+After the steady-load fix above, the crossing run (``make crossings``) read a gain
+error of 1.06 % at ff, 0.45 V, 70 C and 1.39 % at fs, 0.45 V, 70 C.
+
+* Cause: the error bends at the top of the window, where M14 keeps only 0.135 V of
+  |Vds| and its output conductance sets A3. budget.py gave A0 = 35.8 dB at 70 % input
+  at fs, 0.45 V, 70 C, with A2 at 4.8.
+* Attempts, each the gain_error testbench at the two crossings and at fs_hot, slew and
+  loop_gain at sf_cold, on a copy of the cells (gain errors in %, margins in degrees):
+
+  =======================================  ========  ========  ======  ========  =========
+  change                                   ff 0.45   fs 0.45   fs_hot  PM rest   PM 1 uA
+  =======================================  ========  ========  ======  ========  =========
+  none                                     1.06      1.39      0.86    76.0      50.0
+  M14 at 840/1.5                           0.88      1.49      0.56    70.3      37.4
+  M3 M4 at 60/4, M7 M8 at 20/4             0.42      0.37      0.64    51.9      28.7
+  M3 M4 at 56/4, M7 M8 at 24/4             0.74      0.87      0.75    69.1      43.0
+  the same, M11 at 8/2                     0.70      0.58      1.17    72.6      46.6
+  the same, M11 at 10/2                    0.62      0.47      2.01    77.5      53.1
+  M3 M4 56/4, M7 M8 24/4, M6 220/4, M11    0.86      0.86      0.87    72.4      46.9
+  8/2 (kept)
+  =======================================  ========  ========  ======  ========  =========
+
+* Fix: a larger share of the branch in the cross-coupled loads raises x and A1, and
+  A0 rises to 45 to 46 dB at sf_cold. The higher unity-gain frequency costs margin,
+  which a wider M11 wins back. At fs_hot a wider M11 alone pulls x3 down until M17
+  can no longer sink M14's rest current across the window, so the mirror M5:M6 goes
+  to 20:22 and M11 carries twice its former share. The offset row improved from 12.9
+  to 10.2 mV and every crossing meets the gain-error row.
 
 Open findings
 -------------

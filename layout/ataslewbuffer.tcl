@@ -9,18 +9,18 @@ set sizes {
     RF    res   0.35  60   3
     M1    pfet  200   2    10
     M2    pfet  200   2    10
-    M3    nfet  52    4    4
-    M4    nfet  52    4    4
-    M7    nfet  28    4    2
-    M8    nfet  28    4    2
+    M3    nfet  56    4    4
+    M4    nfet  56    4    4
+    M7    nfet  24    4    2
+    M8    nfet  24    4    2
     R1    res   0.35  2000 100
     R2    res   0.35  2000 100
     MCI   nfet  0.42  0.5  1
     M9    nfet  40    4    2
     M10   nfet  40    4    2
     M5    pfet  200   4    8
-    M6    pfet  210   4    8
-    M11   nfet  5     2    1
+    M6    pfet  220   4    8
+    M11   nfet  8     2    1
     MC3   nfet  20    0.5  2
     MD    nfet  40    0.5  4
     MDS   nfet  20    0.5  2
@@ -30,7 +30,7 @@ set sizes {
     M13   pfet  30    1    3
     M14   pfet  560   1    28
     RW    res   0.35  1000 50
-    CC    cap   12    12   1
+    CC    cap   6     6    1
     MCG   pfet  4     1    1
     MCW   pfet  3     1    1
     MS18  pfet  40    0.5  4
