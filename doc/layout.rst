@@ -82,17 +82,38 @@ refuses it.
    * - Figure
      - Value
    * - cell, including the metal4 spines
-     - 191.63 x 167.66 um, 32,129 um2 (the target is 30,000 um2)
+     - 191.63 x 168.91 um, 32,368 um2 (the target is 30,000 um2)
    * - extracted wiring and well capacitance
-     - 4.33 pF in all
+     - 4.35 pF in all
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
      - 1.97 / 2.12 / 2.50 uA
 
 ``signoff extract signoff/ataslewbuffer_layout.toml ataslewbuffer`` writes the
 extracted netlist to ``build/extracted/ataslewbuffer.spice``. Its largest loads, 0.3 to
 0.45 pF each and mostly well and junction capacitance, are on out, x1a, x1b, x2, x3
-and nw22, against the 10 to 30 fF that the schematic estimated. With the layout key added to a copy of
-``signoff/ataslewbuffer.toml``, the extracted buffer gives a phase margin of 73 to
-82 degrees at 4.7 nF and a gain error of 0.21 to 0.65 % over the five corners. The
+and nw22, against the 10 to 30 fF that the schematic estimated.
+
+With the layout key added to a copy of ``signoff/ataslewbuffer.toml``, the extracted
+buffer and the schematic without its wire-load estimates compare as follows. The
 benches that probe devices by their schematic names (iq, slew, noise, offset and
-loop_gain) cannot run on it as they stand.
+loop_gain) cannot run on the extraction as they stand, so the loop gain came from a
+copy of ``benches/loop_gain.sp`` without its probe of M22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic
+   * - phase margin, 4.7 nF, over the five corners (deg)
+     - 70.5 to 76.9
+     - 72.5 to 76.9
+   * - phase margin with 1 uA sourced, 4.7 nF, sf_cold (deg)
+     - 43.6
+     - 47.1
+   * - phase margin with 1 uA sourced, 4.7 nF, ss_cold (deg)
+     - 47.1
+     - 50.2
+   * - gain error, worst corner fs_hot (%)
+     - 1.07
+     - 0.88
