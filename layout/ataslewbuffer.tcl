@@ -181,6 +181,9 @@ proc mos_piece {cellname kind w l fingers nets} {
     set device sky130_fd_pr__${kind}_01v8_lvt
     set wf [expr {$w / double($fingers)}]
     lassign [draw_device $cellname $device [list w $wf l $l nf $fingers botc 0]] fixed extent
+
+    # The generator centres each finger together with its top poly contact, so the diffusion
+    # sits below the origin by half of what the contact adds over the bottom gate extension.
     set gate_to_contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
     set yoff [expr {-($gate_to_contact + 0.035) / 2}]
     set yg [expr {$yoff + $wf / 2 + $gate_to_contact}]
