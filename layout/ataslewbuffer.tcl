@@ -92,7 +92,7 @@ set rows {
         {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RF ibias vbp}}}}
     }
     {
-        {psub vss   {{bank {RW x3 nw14}} {bank {RW22 vdd nw22}}}}
+        {psub vss   {{bank {RW x3 nw14} {RW22 vdd nw22}}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
         {nwell x1b  {{M13 1 g13 g13 vdd}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
@@ -116,7 +116,7 @@ set ports {vdd vss inp inn out ibias pd en}
 set piece_gap 0.0                    ;# between pieces of one well region
 set well_gap 1.4                     ;# between n-wells, or n-well and p-well, of different nets
 set row_gap 5.0                      ;# clears 4.5 um from deep n-well to any other n-well
-set track_pitch 0.65
+set track_pitch 0.64
 set track_width 0.33
 set spine_pitch 0.65
 set stub_width 0.14
@@ -211,17 +211,25 @@ proc mos_piece {cellname kind w l fingers nets} {
     return [list $terminals $extent]
 }
 
-# A bank of res_high_po_0p35 segments with a dummy at each end, shorted to the guard ring.
-# Two resistors are interleaved A B A B, the first jumpered on metal1 and the second on metal2.
-# An interleaved pair needs one segment length and an even segment count, which puts all four
-# ends at the top, clear of the other resistor's jumpers.
+# A bank of res_high_po_0p35 segments of one length, with a dummy at each end shorted to the
+# guard ring. Two resistors of one segment count are interleaved A B A B, the first jumpered on
+# metal1 and the second on metal2; otherwise the resistors follow one another. An interleaved
+# pair needs an even segment count, which puts all four ends at the top, clear of the other
+# resistor's jumpers.
 proc bank_piece {cellname resistors} {
     global sizes_of
     set count [llength $resistors]
     set segments {}
-    foreach resistor $resistors {lappend segments [lindex $sizes_of([lindex $resistor 0]) 3]}
-    lassign $sizes_of([lindex $resistors 0 0]) kind w total_length
-    set length [expr {$total_length / double([lindex $segments 0])}]
+    set lengths {}
+    foreach resistor $resistors {
+        lassign $sizes_of([lindex $resistor 0]) kind w total_length n
+        lappend segments $n
+        lappend lengths [expr {$total_length / double($n)}]
+    }
+    if {[llength [lsort -unique -real $lengths]] > 1} {error "segments of $cellname differ in length: $lengths"}
+    set length [lindex $lengths 0]
+    set interleaved [expr {$count == 2 && [lindex $segments 0] == [lindex $segments 1]}]
+    set offset 1
     set total [expr {[::tcl::mathop::+ {*}$segments] + 2}]
     lassign [draw_device $cellname sky130_fd_pr__res_high_po_0p35 [list l $length nx $total]] fixed extent
     load $cellname -silent
@@ -237,9 +245,10 @@ proc bank_piece {cellname resistors} {
         set n [lindex $segments $r]
         set xs {}
         for {set i 0} {$i < $n} {incr i} {
-            set index [expr {$count == 1 ? $i + 1 : 2 * $i + 1 + $r}]
+            set index [expr {$interleaved ? 2 * $i + 1 + $r : $offset + $i}]
             lappend xs [expr {($index - ($total - 1) / 2.0) * 0.83}]
         }
+        set offset [expr {$offset + $n}]
         lappend terminals [list $first [lindex $xs 0] [expr {$yend - 0.3}] metal1]
         set side [expr {$n % 2 ? -1 : 1}]
         lappend terminals [list $last [lindex $xs end] [expr {$side * ($yend - 0.3)}] metal1]
@@ -247,7 +256,7 @@ proc bank_piece {cellname resistors} {
             set s [expr {$i % 2 ? 1 : -1}]
             set xa [lindex $xs $i]
             set xb [lindex $xs [expr {$i + 1}]]
-            if {$r == 0} {
+            if {$r == 0 || !$interleaved} {
                 foreach x [list $xa $xb] {
                     paint_box metal1 [expr {$x - 0.125}] [expr {$s * ($yend - 0.2)}] [expr {$x + 0.125}] [expr {$s * ($yend + 0.55)}]
                 }
@@ -286,8 +295,9 @@ cd build/layout
 # pieces, wells and terminals of each row, relative to its left end and centre line
 set serial 0
 set layout_rows {}
+set mim_ranges {}
 foreach row $rows {
-    set x 0.0
+    set x [expr {[lindex $row 0 0] eq "pwell" ? 1.43 : 0.0}]
     set placed {}
     set well_boxes {}
     foreach group $row {
@@ -304,6 +314,7 @@ foreach row $rows {
                 lassign $sizes_of($name) kind w l count
                 if {$kind eq "cap"} {
                     lassign [cap_piece $cellname $w $l {*}[lrange $piece 1 2]] terminals extent
+                    lappend mim_ranges [list [expr {$x - 0.5}] [expr {$x + [lindex $extent 2] - [lindex $extent 0] + 0.5}]]
                 } else {
                     lassign $piece name share drain gate source
                     if {$share eq "dummy"} {
@@ -345,13 +356,18 @@ foreach row $rows {
 
 # Every row sends straight stubs up into the channel above it, metal2 from the terminals and
 # metal4 from the MIM plates, to one metal3 track per net. Nets that reach more than one row
-# are joined by metal4 spines left of the cell.
+# are joined by metal4 spines that run over the left end of the rows, clear of the MIM plates.
 set spine_x {}
 set seen {}
+set x 1.0
 foreach layout_row $layout_rows {
     foreach net [lsort -unique [lmap stub [lindex $layout_row 4] {lindex $stub 0}]] {
         if {[dict exists $seen $net] && ![dict exists $spine_x $net]} {
-            dict set spine_x $net [expr {-1.0 - [dict size $spine_x] * $spine_pitch}]
+            foreach range $mim_ranges {
+                if {$x > [lindex $range 0] && $x < [lindex $range 1]} {set x [expr {[lindex $range 1] + 0.5}]}
+            }
+            dict set spine_x $net $x
+            set x [expr {$x + $spine_pitch}]
         }
         dict set seen $net 1
     }
@@ -420,8 +436,8 @@ foreach layout_row $layout_rows {
         if {$slot == [llength $ends]} {lappend ends $x1} else {lset ends $slot $x1}
         dict set slot_of $net $slot
     }
-    set base [expr {$row_top + 0.4}]
-    foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.6)}]}
+    set base [expr {$row_top + 0.3}]
+    foreach stub $stubs {set base [expr {max($base, [lindex $stub 2] + 0.5)}]}
 
     foreach span $spans {
         lassign $span net x0 x1
@@ -450,7 +466,7 @@ foreach layout_row $layout_rows {
             lappend labelled $net
         }
     }
-    set y [expr {max($row_top + $row_gap, $base + [llength $ends] * $track_pitch + 0.4)}]
+    set y [expr {max($row_top + $row_gap, $base + [llength $ends] * $track_pitch + 0.3)}]
 }
 
 # SPINES
