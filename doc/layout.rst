@@ -39,7 +39,7 @@ The rows, from the bottom up:
    * - 3, substrate
      - R1 and R2 interleaved, and RF
    * - 4, substrate and n-well
-     - Rw and RW22, then M14, M13, M14 in wells of their own
+     - Rw and RW22 in one bank, then M14, M13, M14 in wells of their own
    * - 5, substrate and n-well
      - the vss-body clamps and switches with the control NMOS, the vdd island
        (control PMOS, clamps, MS18), CC, and M22, M21, M22 in the nw22 island
@@ -56,8 +56,9 @@ Wiring
 Each device terminal sends one straight metal2 stub up into a channel above its row,
 where every net of the row has one metal3 track. The stubs also strap the fingers of
 a device, and a metal1 strap joins its gate contacts. Nets that reach more than one
-channel are joined by metal4 spines left of the cell. The MIM capacitors come up on
-metal4, and the channel tracks keep 1.34 um from their plates. The ports are labelled
+channel are joined by metal4 spines, which run over the left end of the rows and keep
+clear of the MIM capacitors. The capacitors come up on metal4, and the channel tracks
+keep 1.34 um from their plates. The ports are labelled
 on their metal3 tracks in the top cell.
 
 R1 and R2 alternate segment by segment, R1 jumpered on metal1 and R2 on metal2. Each
@@ -81,10 +82,10 @@ refuses it.
 
    * - Figure
      - Value
-   * - cell, including the metal4 spines
-     - 191.63 x 168.91 um, 32,368 um2 (the target is 30,000 um2)
+   * - cell
+     - 176.54 x 167.06 um, 29,493 um2
    * - extracted wiring and well capacitance
-     - 4.35 pF in all
+     - 4.25 pF in all
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
      - 1.97 / 2.12 / 2.50 uA
 
@@ -106,13 +107,13 @@ copy of ``benches/loop_gain.sp`` without its probe of M22.
      - Extracted
      - Schematic
    * - phase margin, 4.7 nF, over the five corners (deg)
-     - 70.5 to 76.9
+     - 70.6 to 77.0
      - 72.5 to 76.9
    * - phase margin with 1 uA sourced, 4.7 nF, sf_cold (deg)
-     - 43.6
+     - 43.7
      - 47.1
    * - phase margin with 1 uA sourced, 4.7 nF, ss_cold (deg)
-     - 47.1
+     - 47.2
      - 50.2
    * - gain error, worst corner fs_hot (%)
      - 1.07
