@@ -65,6 +65,7 @@ The split of the budgets over the blocks comes from `make budget` (`python3 budg
 ```
 make bench     # every testbench at tt, results in build/bench/results.md
 make test      # the extractor tests (pytest)
+make layout    # the drawn buffer, build/layout/ataslewbuffer.gds (doc/layout.rst)
 ```
 
-`make signoff` runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. The project needs the `signoff` command on the PATH, ngspice 45, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`make signoff` runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. `signoff run signoff/ataslewbuffer_layout.toml` judges the layout (DRC, LVS, extraction and area) after `make layout`. The project needs the `signoff` command on the PATH, ngspice 45, Magic, Python 3.11 with numpy and pytest, the KLayout Python module for `make layout-png`, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
