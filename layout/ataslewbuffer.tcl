@@ -297,7 +297,7 @@ set serial 0
 set layout_rows {}
 set mim_ranges {}
 foreach row $rows {
-    set x [expr {[lindex $row 0 0] eq "pwell" ? 1.43 : 0.0}]
+    set x [expr {[lindex $row 0 0] eq "pwell" ? 1.43 : 0.0}]   ;# room for the deep n-well's ring
     set placed {}
     set well_boxes {}
     foreach group $row {
