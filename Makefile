@@ -1,9 +1,12 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq slew gain_error offset noise loop_gain startup function psrr
 CORNER ?= tt
 
-.PHONY: all deps budget crossings bench test signoff pending clean twin
+.PHONY: all deps budget crossings bench test twin layout layout-png signoff pending clean
 
 all: test bench
 
@@ -11,7 +14,7 @@ all: test bench
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
-budget: deps twin
+budget: deps twin layout
 	$(PYTHON) budget/budget.py
 
 # the buffer's schematic under a second name, so that a testbench can probe its devices
@@ -25,7 +28,7 @@ $(TWIN): cells/ataslewbuffer.spice
 
 # once, outside CI: every row at the crossings, judged by signoff; its table goes into doc/crossings.rst
 CROSSINGS := build/signoff/ataslewbuffer_crossings/spec/table.md
-crossings: twin
+crossings: twin layout
 	-signoff run crossings/ataslewbuffer_crossings.toml --only spec
 	test -s $(CROSSINGS)
 	sed -n '1,/^The last run wrote this table::/p' doc/crossings.rst > build/crossings.rst
@@ -34,7 +37,7 @@ crossings: twin
 	mv build/crossings.rst doc/crossings.rst
 
 # every testbench at one corner, each in its own folder, then one results table
-bench: deps twin
+bench: deps twin layout
 	@mkdir -p build/bench
 	@for name in $(BENCHES); do \
 		signoff sim $(CONFIG) $$name --corner $(CORNER) --out build/bench/$$name > build/bench/$$name.log 2>&1 \
@@ -47,7 +50,18 @@ bench: deps twin
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: twin
+# the drawn buffer, with Magic's output in build/layout/magic.log
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ataslewbuffer.gds
+	@$(MAGIC) layout/ataslewbuffer.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/ataslewbuffer.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep -E "um2|^warning" build/layout/magic.log
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ataslewbuffer.gds doc/layout.png
+
+signoff: twin layout
 	signoff run $(CONFIG)
 
 pending:

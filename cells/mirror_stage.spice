@@ -26,8 +26,4 @@ XMC x3 stb vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=
 * line at fs_hot. Its switch sits at vss with full gate drive.
 XMD x3 x3 d3 x3 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMDS d3 on_b vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-
-* estimated wire load, until drawn
-CW2 x2 vss 10f
-CW3 x3 vss 20f
 .ends mirror_stage

@@ -30,9 +30,4 @@ XMCG g13 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd
 * nw14 follows x3 instead. 3 um holds nw14 at the hot corners, where M14 leaks; a wider
 * clamp leaks into x3 through Rw in active mode.
 XMCW nw14 stb_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* estimated wire load, until drawn
-CWG g13 vss 10f
-CWW nw14 vss 5f
-CWO out vss 30f
 .ends output_stage

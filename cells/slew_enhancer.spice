@@ -27,11 +27,4 @@ XRW22 vdd nw22 vss sky130_fd_pr__res_high_po W=0.35 L=2000 $ about 2 Mohm
 * drive, and MCP holds d21 against their leakage only.
 XMCN n19 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage only
 XMCP d21 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leakage only, L for its own
-
-* estimated wire load, until drawn
-CW18 s18 vss 2f
-CW19 n19 vss 5f
-CW21 d21 vss 5f
-* well of M21 M22 to substrate, estimated
-CW22 nw22 vss 300f
 .ends slew_enhancer
