@@ -27,6 +27,15 @@ ILOAD2 out2 0 dc 0
 VZ2 inn2 out2 dc 0
 IZ2 0 inn2 dc 0 ac 1
 
+* the schematic at the same load, for the enhancer's current
+RIN3 vin inp3 100k
+XIB3 ibias3 0 bias_source
+RPD3 pds pd3 10k
+REN3 ens en3 10k
+X3 vdd 0 inp3 out3 out3 ibias3 pd3 en3 ataslewbuffer_schematic
+XL3 out3 0 electrode_load cload={cload}
+ILOAD3 out3 0 dc 0
+
 .control
 set num_threads=1
 
@@ -70,8 +79,9 @@ print phase_margin_deg gain_margin_db
 while index < 4
   alter iload1 dc = loads[index]
   alter iload2 dc = loads[index]
+  alter iload3 dc = loads[index]
   op
-  let boost[index] = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+  let boost[index] = @m.x3.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
   ac dec 20 1 10Meg
   let tv = -v(out1)/v(inn1)
   let iy = -i(vz2)

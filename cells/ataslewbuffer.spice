@@ -1,9 +1,9 @@
 * ataslewbuffer
 .subckt ataslewbuffer vdd vss inp inn out ibias pd en
-xctl vdd vss pd en on on_b act act_b stb_b stb control
+xctl vdd vss pd en on on_b act act_b control
 xbias vdd vss ibias inn vbp on bias_mirror
 xin vdd vss inp inn vbp x1a x1b on_b input_stage
-xmir vdd vss x1a x1b x3 stb on_b mirror_stage
-xout vdd vss x1a x1b x3 out act act_b stb_b output_stage
+xmir vdd vss x1a x1b x3 act_b mirror_stage
+xout vdd vss x1a x1b x3 out act act_b output_stage
 xsre vdd vss vbp inn x1a x1b out act act_b slew_enhancer
 .ends ataslewbuffer

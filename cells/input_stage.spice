@@ -12,8 +12,8 @@ XM4 x1b g34 vss x1a sky130_fd_pr__nfet_01v8_lvt W=56 L=4 nf=4 ad=8.12 as=12.18 p
 
 * well-tied diodes, 30 % of the branch; they set the differential load as 1/gm, so
 * the positive-feedback factor gmb3/(gm7 + gmb7) is a ratio and cannot reach 1
-XM7 x1a x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XM8 x1b x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XM7 x1a x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM8 x1b x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * common gate node, about 2 Mohm each side, well above 1/gm7
 XR1 x1a g34 vss sky130_fd_pr__res_high_po W=0.35 L=2000

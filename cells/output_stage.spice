@@ -1,10 +1,10 @@
 * output_stage
-.subckt output_stage vdd vss x1a x1b x3 out act act_b stb_b
+.subckt output_stage vdd vss x1a x1b x3 out act act_b
 * pull-down. Its rest current is I14, so it is sized for I17/I11 = I14 at rest over
 * the leftover that M6 leaves for M11, or the wider M14 costs offset and gain error at
 * fs_hot. L of 1 um, not 2 like M11, keeps its gate from pulling the x3 pole into the
 * crossover band.
-XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=420 L=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
+XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=420 L=1 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
 
 * M15 copies M4 (gate x1b, well x1a) at 6/13, about 60 nA into M13
 XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -15,7 +15,7 @@ XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 p
 * at sf, 0.45 V, 0 C with 20 mV of input error and is no wider, because its leakage at
 * fs_hot counts in the held line.
 XM13 g13 g13 vdd x1b sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
+XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
 
 * M14's well follows x3 through Rw, about 1 Mohm
 XRW x3 nw14 vss sky130_fd_pr__res_high_po W=0.35 L=1000
@@ -26,8 +26,8 @@ XCC x3 out sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 * standby and off: M14 off
 * g13 clamp, small because M15's branch is open and only leakage opposes it
 XMCG g13 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The nw14 clamp acts in standby only. In off it would drive vdd/Rw into x3, so there
-* nw14 follows x3 instead. 3 um holds nw14 at the hot corners, where M14 leaks; a wider
-* clamp leaks into x3 through Rw in active mode.
-XMCW nw14 stb_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nw14 clamp. It holds in off too, where a well that followed x3 down let M14 drive the
+* line, so off draws vdd/Rw through it and the x3 clamp. 3 um holds nw14 at the hot
+* corners, where M14 leaks; a wider clamp leaks into x3 through Rw in active mode.
+XMCW nw14 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends output_stage

@@ -19,7 +19,7 @@ XM22 out d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=800 L=1 nf=40 ad=116 as=121.
 * share a well that M20W pulls down while the boost is on. MWC keeps the forward bias
 * under 0.3 V at sf_cold, and RW22 returns the well to vdd at rest.
 XM20W nw22 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 x M20D
-XMWC vdd vdd nw22 nw22 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ well clamp
+XMWC vdd vdd nw22 nw22 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ well clamp
 XRW22 vdd nw22 vss sky130_fd_pr__res_high_po W=0.35 L=2000 $ about 2 Mohm
 
 * STANDBY AND OFF

@@ -232,6 +232,55 @@ error of 1.06 % at ff, 0.45 V, 70 C and 1.39 % at fs, 0.45 V, 70 C.
   to 20:22 and M11 carries twice its former share. The offset row improved from 12.9
   to 10.2 mV and every crossing meets the gain-error row.
 
+Finger counts of the drawn devices
+----------------------------------
+
+The first extracted sign-off read a gain error of 1.07 % at fs_hot and a margin of 43.7
+degrees with 1 uA sourced at sf_cold, against 0.88 % and 47.1 degrees on the
+schematic.
+
+* Cause: the layout folds several devices into fewer, wider fingers than the
+  schematic gave (M5 and M6 eight fingers each instead of 10 and 22, M14 28 instead
+  of 56, M17 21 instead of 84, M7 to M10 two instead of four, MWC six instead of 12).
+  LVS holds only the total W and L, but the models bin by finger width, so the 20:22
+  mirror and the x3 level moved. The extraction also adds 0.3 to 0.45 pF on out, x1a,
+  x1b, x2, x3 and nw22, most of it well and junction capacitance.
+* Fix: the schematic gives the drawn finger counts, so the schematic and the extracted
+  layout differ by the parasitics alone. With the drawn fingers the schematic read
+  1.14 % at fs_hot. The mirror and M11 were then tuned on the extracted netlist; each
+  attempt below is ``make layout`` on a copy with the sizes changed in the cells and the
+  layout's size table, then gain_error at fs_hot and at the two hot crossings of the
+  low supply (``signoff sim crossings/ataslewbuffer_crossings.toml``), and loop_gain at
+  sf_cold, 4.7 nF:
+
+  ==================================  ======  ========  ========  =========
+  M6 (W), M11 (W), other              fs_hot  fs 0.45   ff 0.45   PM 1 uA
+                                      (%)     V (%)     V (%)     (deg)
+  ==================================  ======  ========  ========  =========
+  220, 8                              1.07    0.87      0.93      43.7
+  225, 8 (kept)                       0.92    1.01      1.02      43.8
+  225, 9                              1.38    0.69      0.97      47.1
+  230, 9                              1.23    0.83      1.05      47.2
+  230, 10                             1.68    0.52      1.00      50.3
+  240, 9                              0.93    1.09      1.20      47.3
+  240, 10                             1.37    0.79      1.15      50.4
+  250, 12                             1.93    0.47      1.20      56.2
+  225, 9, M3 M4 58/4, M7 M8 22/4      1.26    0.55      0.83      43.6
+  225, 10, the same                   1.67    0.27      0.79      46.7
+  225, 11, M3 M4 60/4, M7 M8 20/4     1.87    0.33      0.61      45.1
+  240, 9, M17 315/0.75                1.74    0.56      1.18      54.7
+  240, 9, M14 672/1.2                 0.72    1.18      1.15      40.4
+  240, 9, both                        1.51    0.65      1.11      45.8
+  ==================================  ======  ========  ========  =========
+
+* At fs_hot M17 must sink M14's rest current and M22's leakage, several microamps,
+  and the level of x3 that this takes moves with M11's width and M6's surplus. A wider
+  M11 raises the x3 pole and the margin under a sourced load, and pulls the fs_hot
+  gain error up. The two hot crossings move the other way. No attempt met all four.
+* We kept M6 at 225/4 and M11 at 8/2, which meets the gain-error row at the five
+  corners. The margin with 1 uA sourced (43.8 degrees at sf_cold, project target 45)
+  and the crossings at 1.01 and 1.02 % stay listed in signoff/pending.
+
 Open findings
 -------------
 
@@ -339,20 +388,22 @@ diode XMD 40/0.5 on x3 (kept)                     85          16 uA       -1620
   pulls 43 uA from the held line.
 * The diode holds x3 at 94 mV at tt, where M14 leaks 65 nA and M17 carries only a
   multiple of the leakage into x3. Its switch XMDS sits at vss with full gate drive.
-* The target is not met. The off lines at tt (input 100 mV below the line):
+* The off lines at tt with the diode (input 100 mV below the line) were M14 65.0 nA,
+  the vbp clamp 4.9 nA, M1 4.8 nA, M22 4.5 nA, M2 1.7 nA, the g13 clamp 1.3 nA and
+  2.6 nA else, 84.8 nA in all.
 
-  ==============================================  ==========
-  device                                          off (nA)
-  ==============================================  ==========
-  M14 (well at 94 mV through Rw)                  65.0
-  vbp clamp, into the bias source's 100 Mohm      4.9
-  M1                                              4.8
-  M22                                             4.5
-  M2                                              1.7
-  g13 clamp                                       1.3
-  the rest                                        2.6
-  total                                           84.8
-  ==============================================  ==========
+The design review of this cut (fourth round in the review notes) showed that the 65 nA
+of M14 is channel current into the line, not leakage to vss. With its well a diode drop
+above vss, M14 conducts with its gate at vdd. It drove the held line up to 449 mV at tt,
+and sourced 7.6 uA into it at fs_hot, so the output was not high impedance in off.
+
+* Fix: the nw14 clamp MCW acts in off as well as in standby (gate act), the x3 clamp
+  MC acts in both (gate act_b), and the diode XMD with its switch is gone, together
+  with the stb and stb_b gates of the control block. Off now draws vdd/Rw through the
+  two clamps: 425 nA at tt on the extracted layout (``off_supply_na``). The project's
+  50 nA target stays listed in signoff/pending, because a switch in Rw's path would sit
+  at x3's level and a larger Rw does not fit the area (20 Mohm of res_high_po is about
+  20 mm of 0.35 um strip).
 
 Wake glitch
 -----------

@@ -19,11 +19,9 @@ set sizes {
     M9    nfet  40    4    2
     M10   nfet  40    4    2
     M5    pfet  200   4    8
-    M6    pfet  220   4    8
+    M6    pfet  225   4    8
     M11   nfet  8     2    1
     MC3   nfet  20    0.5  2
-    MD    nfet  40    0.5  4
-    MDS   nfet  20    0.5  2
     M17   nfet  420   1    21
     M15   nfet  24    4    2
     MS    nfet  60    0.5  6
@@ -55,12 +53,6 @@ set sizes {
     N4    nfet  4     0.5  1
     P5    pfet  1     0.5  1
     N5    nfet  2     0.5  1
-    P6    pfet  1     0.5  1
-    P7    pfet  1     0.5  1
-    N6    nfet  4     0.5  1
-    N7    nfet  4     0.5  1
-    P8    pfet  1     0.5  1
-    N8    nfet  2     0.5  1
 }
 
 # PLACEMENT
@@ -85,7 +77,7 @@ set rows {
         {pwell x1b  {{M3 0.5 x1a g34 vss} {M3 0.5 x1a g34 vss}}}
         {pwell x1a  {{M4 0.5 x1b g34 vss}}}
         {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss} {M20W 1 nw22 n19 vss}}}
-        {pwell x3   {{M11 1 x3 x3 vss} {MD 1 x3 x3 d3} {M17 1 out x3 vss}}}
+        {pwell x3   {{M11 1 x3 x3 vss} {M17 1 out x3 vss}}}
         {pwell nw22 {{MWC 1 vdd vdd nw22}}}
     }
     {
@@ -98,12 +90,10 @@ set rows {
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
     }
     {
-        {psub vss   {{MCI 1 g34 on_b vss} {MC3 1 x3 stb vss} {MDS 1 d3 on_b vss} {MCN 1 n19 act_b vss} {MS 1 s15 act vss}
-                     {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}
-                     {N6 1 stb_b on n6} {N7 1 n6 act_b vss} {N8 1 stb stb_b vss}}}
+        {psub vss   {{MCI 1 g34 on_b vss} {MC3 1 x3 act_b vss} {MCN 1 n19 act_b vss} {MS 1 s15 act vss}
+                     {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}}}
         {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
-                     {P6 1 stb_b on vdd} {P7 1 stb_b act_b vdd} {P8 1 stb stb_b vdd}
-                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 stb_b vdd} {MCP 1 d21 act vdd} {MS18 1 s18 act_b vdd}}}
+                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MCP 1 d21 act vdd} {MS18 1 s18 act_b vdd}}}
         {psub vss   {{CC x3 out}}}
         {nwell nw22 {{M22 0.5 out d21 vdd} {M21 1 d21 d21 vdd} {M22 0.5 out d21 vdd}}}
     }
