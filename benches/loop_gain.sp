@@ -27,14 +27,6 @@ ILOAD2 out2 0 dc 0
 VZ2 inn2 out2 dc 0
 IZ2 0 inn2 dc 0 ac 1
 
-* the schematic at the same load, for the enhancer's current
-RIN3 vin inp3 100k
-XIB3 ibias3 0 bias_source
-RPD3 pds pd3 10k
-REN3 ens en3 10k
-X3 vdd 0 inp3 out3 out3 ibias3 pd3 en3 ataslewbuffer_schematic
-XL3 out3 0 electrode_load cload={cload}
-ILOAD3 out3 0 dc 0
 
 .control
 set num_threads=1
@@ -46,7 +38,6 @@ let loads[1] = -1u
 let loads[2] = 3u
 let loads[3] = -3u
 let margin = vector(4)
-let boost = vector(4)
 let index = 0
 
 * AT REST
@@ -74,14 +65,10 @@ let gain_margin_db = -gain_at_f180
 print phase_margin_deg gain_margin_db
 
 * STEADY LOAD
-* 1 uA sourced or sunk is the rated steady load, with the enhancer at rest; 3 uA may wake
-* the enhancer, whose gain is bounded, so its current is printed beside each margin.
+* 1 uA sourced or sunk is the rated steady load; 3 uA is printed beside it
 while index < 4
   alter iload1 dc = loads[index]
   alter iload2 dc = loads[index]
-  alter iload3 dc = loads[index]
-  op
-  let boost[index] = @m.x3.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
   ac dec 20 1 10Meg
   let tv = -v(out1)/v(inn1)
   let iy = -i(vz2)
@@ -97,11 +84,6 @@ let pm_source_1u_deg = margin[0]
 let pm_sink_1u_deg = margin[1]
 let pm_source_3u_deg = margin[2]
 let pm_sink_3u_deg = margin[3]
-let enhancer_source_1u_na = 1e9*boost[0]
-let enhancer_sink_1u_na = 1e9*boost[1]
-let enhancer_source_3u_na = 1e9*boost[2]
-let enhancer_sink_3u_na = 1e9*boost[3]
 print pm_source_1u_deg pm_sink_1u_deg pm_source_3u_deg pm_sink_3u_deg
-print enhancer_source_1u_na enhancer_sink_1u_na enhancer_source_3u_na enhancer_sink_3u_na
 .endc
 .end

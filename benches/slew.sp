@@ -11,26 +11,14 @@ REN ens en 10k
 X1 vdd 0 inp out out ibias pd en ataslewbuffer
 XL out 0 electrode_load cload=10n
 
-* the schematic beside it on the same step, for the currents of its devices
-RIN2 vin inp2 100k
-XIB2 ibias2 0 bias_source
-X2 vdd 0 inp2 out2 out2 ibias2 pd en ataslewbuffer_schematic
-XL2 out2 0 electrode_load cload=10n
 
-.save v(out) v(inp) v(out2) v(inp2) @m.x2.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(out) v(inp)
 
 .control
 set num_threads=1
 tran 2u 7m
-let i13 = @m.x2.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
-let i14 = @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
-let i22 = @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-let i17 = @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
-let i18 = @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
-let i21 = @m.x2.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
-wrdata slew.dat v(out) v(inp) v(out2) v(inp2) i13 i14 i22 i17 i18 i21
+wrdata slew.dat v(out) v(inp)
 .endc
 .end

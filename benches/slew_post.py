@@ -26,7 +26,7 @@ def error_at(current, error, level, first, second):
     return error[first] + share * (error[second] - error[first])
 
 
-def figures(path):
+def buffer_figures(path):
     scale, vectors = read_wrdata(path)
     time = vectors[scale]
     out = vector(vectors, "v(out)", path)
@@ -37,9 +37,21 @@ def figures(path):
     times, values = window(time, out, *RISE)
     overshoot = values.max() - final_level(times, values)
 
-    # device currents come from the schematic copy, whose own step sets the window
-    out = vector(vectors, "v(out2)", path)
-    error = vector(vectors, "v(inp2)", path) - out
+    return {
+        "slew_rise_vpms": result.rise * 1e-3,
+        "slew_fall_vpms": result.fall * 1e-3,
+        "slew_min_vpms": result.minimum * 1e-3,
+        "settle_rise_us": settle_rise * 1e6,
+        "settle_fall_us": settle_fall * 1e6,
+        "overshoot_rise_mv": overshoot * 1e3,
+    }
+
+
+def device_figures(path):
+    scale, vectors = read_wrdata(path)
+    time = vectors[scale]
+    out = vector(vectors, "v(out)", path)
+    error = vector(vectors, "v(inp)", path) - out
     i13, i14, i22 = (vector(vectors, name, path) for name in ("i13", "i14", "i22"))
 
     # pull-up current at its peak on the rising step, and each device's own peak
@@ -65,12 +77,6 @@ def figures(path):
     ratio = i14 / i13
 
     return {
-        "slew_rise_vpms": result.rise * 1e-3,
-        "slew_fall_vpms": result.fall * 1e-3,
-        "slew_min_vpms": result.minimum * 1e-3,
-        "settle_rise_us": settle_rise * 1e6,
-        "settle_fall_us": settle_fall * 1e6,
-        "overshoot_rise_mv": overshoot * 1e3,
         "pullup_peak_ua": pull_up[inside][peak] * 1e6,
         "i14_peak_ua": i14[inside].max() * 1e6,
         "i22_peak_ua": i22_peak * 1e6,
@@ -85,4 +91,8 @@ def figures(path):
 
 if __name__ == "__main__":
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    sys.exit(run("slew_post", lambda: figures(folder / "slew.dat")))
+    if sys.argv[1:] == ["devices"]:
+        sys.exit(run("slew_post", lambda: device_figures(folder / "slew_probe.dat")))
+    if sys.argv[1:]:
+        sys.exit(f"slew_post: unknown arguments {' '.join(sys.argv[1:])}")
+    sys.exit(run("slew_post", lambda: buffer_figures(folder / "slew.dat")))

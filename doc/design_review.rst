@@ -258,3 +258,84 @@ and ``make crossings`` on the schematic of the commit that added this round, and
      - An off-current line per leaking device.
      - budget: 79 nA at tt with the line and the input at mid-supply, of which M14
        65 nA, the vbp clamp 4.9 nA, M1 and M2 1.7 nA each, M22 1.9 nA.
+
+Fourth round
+------------
+
+The second transistor cut changed the plan in a few places while it was sized: M21 and
+M22 share a well (nw22) that M20W pulls down during a boost, the wake hold is gone,
+M15's branch has a series switch, the nw14 clamp acted in standby only, and a switched
+diode held x3 in off. One reader who had no part in the design got the specification,
+the plan and a list of these changes, with no netlist, and worked cases through them
+with single-device and small-circuit runs of its own on the kit's models. Its figures
+are its own; the last column gives ours, on the extracted layout unless it says
+otherwise, from ``signoff run signoff/ataslewbuffer.toml`` at the commit that added
+this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and our figure
+   * - 22
+     - In off the nw14 clamp was released and nw14 followed x3 to a diode drop above
+       vss, so M14 conducted with its gate at vdd. It sourced 7.6 uA into a line held
+       at mid-supply at fs_hot, and 72 nA at tt, which drove a free line to 449 mV.
+     - high
+     - The nw14 and x3 clamps hold in off as well as in standby, and the switched
+       diode on x3 is removed. Off then draws vdd/Rw.
+     - function: off supply 425 nA at tt against the project's 50 nA, listed. The
+       output is high impedance in off up to the leakage of finding 23.
+   * - 23
+     - With their gates and wells at vdd, M14 and M22 leak 0.73 and 0.96 uA at fs_hot,
+       so a held 4.7 nF line drifts at about 0.36 V/ms. The leakage per um at fs_hot
+       equals the drive per um at sf_cold at any length.
+     - medium
+     - None by size. The hold current is printed per corner, and the datasheet
+       states it.
+     - function prints the standby and off leakage into the held line at every
+       corner, and the standby droop on 4.7 nF.
+   * - 24
+     - At sf_cold g13 sits at 47 mV at rest, so the pull-up mirror is saturated and
+       M14's peak comes from its well, whose forward bias passes the plan's 0.3 V.
+     - high
+     - None in this cut. The rising slew holds (1.06 V/ms at sf_cold, extracted), and
+       the pull-up row holds M14's own peak to 5 uA. A wider or shorter M13 would
+       lower the rest current and M17 with it, and is left for a later cut.
+     - slew_probe: M14's peak 7.5 uA at sf_cold (schematic), row pullup_m14.
+   * - 25
+     - The margin with 1 uA sourced is under 45 degrees at sf_cold and ss_cold,
+       because the x3 pole sits 2.2 to 2.4 times above the unity-gain frequency.
+     - high
+     - M11 wider, the PMOS mirror at 20:22.5 and Cc smaller; the x3 pole trades
+       against the gain error at fs_hot (design notes).
+     - loop_gain: 43.9 degrees at sf_cold, 4.7 nF, listed; the x3 pole 3.1 to 3.6
+       times the unity-gain frequency at rest.
+   * - 26
+     - The enhancer's incremental transconductance at its steepest point is 130 to
+       320 uS referred to the input, against a loop Gm of about 290 uS, and its path
+       has a pole near 13 to 15 kHz, because the M20D bound scales with I18, which
+       runs 2 to 6 times high at fs_hot.
+     - medium
+     - None in this cut. With a steady load the enhancer stays at rest (row
+       enhancer_load); a test that parks it at its steepest point is not built yet.
+     - probe: M22's current with 1 uA sourced over its rest current at most 1.12
+       (schematic). Not run: the loop gain with the enhancer parked part-tripped.
+   * - 27
+     - In standby nw14 is set by MCW against Rw, a ratio; it sits at 7 mV at sf_cold
+       and 24 mV at ss_cold, and the path draws about 0.42 uA at tt.
+     - low
+     - Accepted: at the cold corners M14 leaks under 2 nA whatever its well does.
+       The current is counted in the standby current.
+     - function prints the standby supply current (2.4 uA at tt, schematic, before
+       this round's fix).
+   * - 28
+     - The plan's single-device figures for the lvt devices at 0.45 V and 0 C are 2.5
+       to 3.7 times optimistic for the PMOS.
+     - low
+     - None in the project: the clamps are sized by their own runs, not from that table.
+     - Not rerun here.

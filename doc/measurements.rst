@@ -16,16 +16,26 @@ Slew rate
     crossing after t10, so ringing does not lengthen it. ``slew_min_vpms`` is the
     smaller of the rising and the falling rate.
 
+Device probes
+    The extraction renumbers the devices, so the testbenches of the rows run the
+    buffer alone and two testbenches probe the schematic copy
+    ``ataslewbuffer_schematic`` (``make twin``): ``slew_probe`` on the same step as
+    ``slew``, and ``probe`` from operating points and a .noise run. ``probe`` prints
+    the pair current, the enhancer's rest current, the noise of R1 R2 and of the pair
+    referred to the input (the run fails if R1 R2 show none), and M22's current with
+    1 and 3 uA sourced or sunk (``enhancer_*_na``). ``enhancer_load_ratio`` is M22's
+    current with 1 uA sourced over its rest current.
+
 Pull-up on the rising step
-    ``i14_peak_ua`` and ``i22_peak_ua`` are the largest drain currents of M14 and
+    From ``slew_probe``. ``i14_peak_ua`` and ``i22_peak_ua`` are the largest drain currents of M14 and
     M22 between the rising input edge and the falling one. ``enhancer_share_pct``
     is the charge that M22 delivers between t10 and t90 of the rising step, over the
     charge that M14 and M22 deliver together in the same interval.
     ``error_half_boost_mv`` is v(inp) - v(out) at the first sample where M22 reaches
     half its peak, interpolated, and ``error_half_release_mv`` the same where M22
-    last falls below half its peak. ``overshoot_rise_mv`` is the largest output
-    above the final level of the rising window, and ``enhancer_rest_na`` the sum of
-    the currents of M18, M21 and M22 just before the rising edge.
+    last falls below half its peak. ``enhancer_rest_na`` is the sum of the currents
+    of M18, M21 and M22 just before the rising edge. ``overshoot_rise_mv``, printed
+    by ``slew``, is the largest output above the final level of the rising window.
 
 Settling time
     The time from the input edge until the output last leaves the final level
@@ -50,9 +60,21 @@ Quiescent current
 Tracking error
     In the function testbench, out - inp sampled 50 us before each input step, before
     standby and at the end of the run; ``track_error_mv`` is the largest magnitude.
-    ``wake_glitch_mv`` is the largest abs(out - inp) in the first millisecond after
-    en returns high, which includes the standby droop, and ``standby_droop_mv`` is
-    the fall of out over the 2 ms standby interval.
+    Three wakes are judged, one on the 10 nF run and two on a 4.7 nF copy whose
+    input moves 100 mV up, then down, during standby. For each, the excursion of
+    the line beyond both its value at the wake edge and its value 1.95 ms later is
+    taken, so a monotonic slew to a new input counts as none, and
+    ``wake_glitch_mv`` is the largest. ``standby_droop_mv`` is the fall of the
+    4.7 nF line over the first 2 ms of standby with the input on it (negative where
+    the line rises).
+
+Standby and off
+    A third copy holds its line at mid-supply with a source, with the input 100 mV
+    above and then below it, in standby and then in off, where the 200 nA bias
+    source is off as well. ``standby_leak_*_na`` and ``off_leak_*_na`` are the mean
+    currents that the buffer drives into the line (positive upwards) over the last
+    0.5 ms of each interval, and ``standby_ua`` and ``off_supply_na`` the larger of
+    the two supply currents of each mode.
 
 Loop gain
     Middlebrook's double injection at the inn pin: a 0 V source in series from out
@@ -61,10 +83,10 @@ Loop gain
     T = (Tv Ti - 1)/(Tv + Ti + 2). ``x3_pole_hz`` is the 3 dB frequency of v(x3)
     over v(x1a) - v(x1b), and ``nw14_pole_hz`` that of v(nw14) over v(x3).
     ``pm_source_1u_deg`` and ``pm_sink_1u_deg`` repeat the phase margin with the
-    output sourcing or sinking a steady 1 uA, and ``pm_*_3u_deg`` with 3 uA. Each
-    ``enhancer_*_na`` is M22's current at the operating point of that load.
+    output sourcing or sinking a steady 1 uA, and ``pm_*_3u_deg`` with 3 uA.
 
 Offset
     The output less the input at mid-supply, from an operating point, for each
-    mismatch sample. The same run prints the supply current (less the 10 Mohm
-    line leakage) and M22's rest current of that sample.
+    mismatch sample. The same run prints the supply current less the 10 Mohm line
+    leakage. ``probe`` prints the schematic's offset beside the enhancer's rest
+    current of the same sample (``offset_schematic_mv``, ``enhancer_rest_na``).
