@@ -16,11 +16,12 @@ Sizes and placement
 Every size sits in the table at the top of the script: W and L as in ``cells/``, and
 the number of fingers or resistor segments as drawn. LVS merges parallel fingers and
 series segments and then holds W and L to the schematic within 1 %, so a resize in
-``cells/`` is a table edit, and LVS fails until the table follows. The finger count
-is free, and the large devices are drawn with fewer and wider fingers than the
-schematic gives, to even out the row heights. M14 has 20 um fingers and M13 10 um
-fingers, so the pull-up mirror matches by width and not finger for finger. A new
-device needs a line in the table and a place in a row.
+``cells/`` is a table edit, and LVS fails until the table follows. The large devices
+are drawn with fewer and wider fingers than a unit device would give, to even out the
+row heights, and the schematic gives the same finger counts, because the models bin
+by finger width. M14 has 20 um fingers and M13 10 um fingers, so the pull-up mirror
+matches by width and not finger for finger. A new device needs a line in the table
+and a place in a row.
 
 The rows, from the bottom up:
 
@@ -34,7 +35,7 @@ The rows, from the bottom up:
        M5 with M6 (well on x2)
    * - 2, deep n-well
      - p-well regions on x1a (M19 M15 M9 M7 and half of M4), x1b (both halves of M3),
-       x1a (the other half of M4), x1b (M8 M10 M20D M20 M20W), x3 (M11 MD M17) and
+       x1a (the other half of M4), x1b (M8 M10 M20D M20 M20W), x3 (M11 M17) and
        nw22 (MWC)
    * - 3, substrate
      - R1 and R2 interleaved, and RF
@@ -72,10 +73,17 @@ Checks
 kit's KLayout deck and in Magic's full rules, LVS against ``cells/``, the
 capacitance-only extraction, the cell area against the 30,000 um2 target, and the
 supply current of the extracted buffer. signoff wants one row measured by a testbench
-in a configuration of this kind, so ``benches/iq_drawn.sp`` gives that current without
-probing devices, whose names the extraction does not keep. The planted fault
+in a configuration of this kind, so the row iq_drawn runs ``benches/iq.sp``, which
+probes no device, because the extraction does not keep their names. The planted fault
 ``tests/faults/m1_half_well_on_inn.patch`` ties one M1 half's island to inn, and LVS
 refuses it.
+
+The sign-off configuration ``signoff/ataslewbuffer.toml`` names the same GDS as the
+layout of ``ataslewbuffer``, so every testbench there simulates the extracted netlist
+(``signoff extract signoff/ataslewbuffer_layout.toml ataslewbuffer`` writes it to
+``build/extracted/ataslewbuffer.spice``). Its largest loads, 0.3 to 0.45 pF each and
+mostly well and junction capacitance, are on out, x1a, x1b, x2, x3 and nw22. The
+figures of the drawn buffer are in the README, and the cell's own below.
 
 .. list-table::
    :header-rows: 1
@@ -83,38 +91,6 @@ refuses it.
    * - Figure
      - Value
    * - cell
-     - 176.54 x 167.06 um, 29,493 um2
-   * - extracted wiring and well capacitance
-     - 4.25 pF in all
+     - 176.54 x 165.77 um, 29,265 um2
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
-     - 1.97 / 2.12 / 2.50 uA
-
-``signoff extract signoff/ataslewbuffer_layout.toml ataslewbuffer`` writes the
-extracted netlist to ``build/extracted/ataslewbuffer.spice``. Its largest loads, 0.3 to
-0.45 pF each and mostly well and junction capacitance, are on out, x1a, x1b, x2, x3
-and nw22, against the 10 to 30 fF that the schematic estimated.
-
-With the layout key added to a copy of ``signoff/ataslewbuffer.toml``, the extracted
-buffer and the schematic without its wire-load estimates compare as follows. The
-benches that probe devices by their schematic names (iq, slew, noise, offset and
-loop_gain) cannot run on the extraction as they stand, so the loop gain came from a
-copy of ``benches/loop_gain.sp`` without its probe of M22.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Extracted
-     - Schematic
-   * - phase margin, 4.7 nF, over the five corners (deg)
-     - 70.6 to 77.0
-     - 72.5 to 76.9
-   * - phase margin with 1 uA sourced, 4.7 nF, sf_cold (deg)
-     - 43.7
-     - 47.1
-   * - phase margin with 1 uA sourced, 4.7 nF, ss_cold (deg)
-     - 47.2
-     - 50.2
-   * - gain error, worst corner fs_hot (%)
-     - 1.07
-     - 0.88
+     - FIGURE_IQ

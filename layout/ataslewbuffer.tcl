@@ -7,8 +7,8 @@ set sizes {
     MR    pfet  200   2    10
     MCB   pfet  1     1    1
     RF    res   0.35  60   3
-    M1    pfet  200   2    10
-    M2    pfet  200   2    10
+    M1    pfet  200   2    12
+    M2    pfet  200   2    12
     M3    nfet  56    4    4
     M4    nfet  56    4    4
     M7    nfet  24    4    2

@@ -2,7 +2,7 @@
 
 ataslewbuffer is a 0.5 V bulk-driven class-AB unity-gain buffer for SKY130. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor from an energy-harvesting rail of 0.45 to 0.55 V, over 0 to 70 C, slews at least 0.5 V/ms into 10 nF and rests at no more than 3 uA. Every device is a pfet_01v8_lvt or an nfet_01v8_lvt in deep n-well, so the NMOS bodies are free nodes and every device runs in subthreshold.
 
-The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), and a slew-rate enhancer that is off at rest (M18 to M22). The load capacitor sets the dominant pole.
+The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M22). The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.029 mm2, and every testbench of the sign-off runs on its extracted netlist.
 
 ```
              ibias (200 nA drawn to vss)
@@ -14,7 +14,7 @@ The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands be
   inp, inn --> [input_stage] --x1a, x1b--> [mirror_stage] --x3--> [output_stage] --> out --> CL
                        |                                     ^        ^   ^
                        +--x1a, x1b (M15 gate, M13 body)------+--------+   |
-                       +--x1b, x3--> [slew_enhancer] (pull-up boost) -----+
+                       +--x1a, x1b--> [slew_enhancer] (pull-up boost) ----+
 ```
 
 | Port | Direction | Function |
@@ -28,37 +28,48 @@ The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands be
 | pd | input | power-down, active high |
 | en | input | output enable, active high; low is standby, with out high impedance |
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file, with the reason for each size beside the device. `doc/design_notes.rst` keeps the design failures met while sizing, `doc/design_review.rst` the review findings, `doc/measurements.rst` the definitions of the figures and `doc/crossings.rst` the crossing run.
+| pd | en | Mode | What is on |
+|---|---|---|---|
+| 1 | x | off | nothing but the nw14 and x3 clamps; out is high impedance up to the output devices' leakage, and the bias source is off too |
+| 0 | 0 | standby | bias, input and mirror stages; out is high impedance and the capacitor holds the line |
+| 0 | 1 | active | everything; the enhancer acts only while the input error exceeds its trip |
+
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file, with the reason for each size beside the device. `doc/design_notes.rst` keeps the design failures met while sizing, `doc/design_review.rst` the review findings, `doc/measurements.rst` the definitions of the figures and `doc/crossings.rst` the crossing run and `doc/layout.rst` the layout. The layout comes from `layout/ataslewbuffer.tcl`, one Magic script that draws the whole buffer from the kit's device generators.
 
 ## Results
 
-Every figure below is from the schematic (`cells/*.spice` with estimated wire loads); nothing is drawn yet, so there is no extracted figure. The table is the one that `signoff run signoff/ataslewbuffer.toml` wrote at the corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high) and ff_hot (ff, 0.55 V, 70 C, R and C low). The whole run took 16 s on 8 cores. Its last line is SIGNOFF OPEN: the Verilog-A model, its rows and the layout are not built yet, and they stand in `signoff/pending` together with two gain-error misses at crossings outside the three corners (`doc/crossings.rst`) and two findings of the design review (a steady sourcing load of 1 uA or more makes the loop oscillate, and the held line rises in standby at ff_hot).
+The table is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The whole run took 1 min 42 s on 8 cores. Its last line is SIGNOFF OPEN: the Verilog-A model and its rows, the model fault and the datasheet are not built yet, and two project targets are missed (the margin with 1 uA sourced at sf_cold and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 1.8898 | uA | tt temp=70 | 1.4752 | 1.8898 | met on the schematic |
-| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 1.8898 | uA | tt temp=70 | 1.4752 | 1.8898 | met on the schematic |
-| smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 0.85926 | V/ms | ss_cold | 0.85926 | 2.2717 | met on the schematic |
-| magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.65135 | % | ff_hot | 0.15933 | 0.65135 | met on the schematic |
-| input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 9.5346 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -4.9861 | 9.5346 | met on the schematic |
-| input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.44108 | uV/rtHz | tt temp=70 vdd=0.45 | 0.3647 | 0.44108 | met on the schematic |
-| phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 69.501 | deg | ss_cold cload=4.7n | 69.501 | 88.399 | met on the schematic |
-| output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 4.2986 | mV | ss_cold | 1.9026 | 4.2986 | met on the schematic |
-| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 2.1552 | mV | tt | 2.1552 | 2.1552 | met on the schematic |
-| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 4.3297 | mV | ss_cold | 2.1552 | 4.3297 | met on the schematic |
+| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.5091 | uA | tt temp=70 | 1.9761 | 2.5091 | met |
+| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.489 | uA | tt temp=70 | 1.9762 | 2.489 | met on the schematic |
+| smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 1.0627 | V/ms | sf_cold | 1.0627 | 5.4687 | met |
+| magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.91348 | % | fs_hot | 0.20961 | 0.91348 | met |
+| input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 13.232 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -7.6663 | 13.232 | met |
+| input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.4297 | uV/rtHz | tt temp=70 vdd=0.45 | 0.35544 | 0.4297 | met |
+| phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 70.534 | deg | sf_cold cload=4.7n | 70.534 | 87.49 | met |
+| output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 3.9659 | mV | fs_hot | 1.7061 | 3.9659 | met |
+| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 2.1309 | mV | tt | 2.1309 | 2.1309 | met |
+| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 4.9615 | mV | fs_hot | 2.1309 | 4.9615 | met |
 | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 |  | % |  |  |  | not measured |
-| DC power-supply rejection in unity gain, on transistors | at least 30 | 32.484 | dB | ss_cold | 32.484 | 43.205 | met on the schematic (stretch) |
+| DC power-supply rejection in unity gain, on transistors | at least 30 | 35.043 | dB | ff_hot | 35.043 | 44.164 | met (stretch) |
 | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 |  | % |  |  |  | not measured (stretch) |
+| phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 43.919 | deg | sf_cold cload=4.7n | 43.919 | 87.149 | missed |
+| phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 76.649 | deg | ff_hot cload=4.7n | 76.649 | 87.93 | met |
+| M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 7.4705 | uA | sf_cold | 7.4705 | 31.52 | met on the schematic |
+| rest current of the enhancer (M18, M21, M22), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 22.955 | nA | tt, 3sigma of 30 samples | 16.285 | 22.955 | met on the schematic |
+| M22's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1863 |  | ss_cold | 1.0026 | 1.1863 | met on the schematic |
+| supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.25 | nA | tt | 425.25 | 425.25 | missed |
+| excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.0024 | mV | ss_cold | 0.0379 | 9.0024 | met |
 
-The split of the budgets over the blocks comes from `make budget` (`python3 budget/budget.py`), on the schematic:
+Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 29,265 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges.
 
-| Budget | Allotted | Computed at tt |
-|---|---|---|
-| offset sigma, all blocks (mV) | 3.9 | 2.85 by equation, 2.70 by stepping each device |
-| offset sigma of M1 M2 (mV) | 2.8 | 2.20 |
-| noise at 1 kHz, all blocks (uV/rtHz) | 1.19 | 0.40 |
-| loop transconductance Gm at 10 nF (uS) | 68.7 for 0.5 V/ms | 186 (159 at ss_cold) |
-| peak pull-up, M14 + M22 (uA) | 5 | 15.0 (9.6 at ss_cold) |
+![layout](doc/layout.png)
+
+The split of the budgets over the blocks comes from `make budget` (`python3 budget/budget.py`), which runs one plain deck (`benches/budget.sp`) through `signoff sim` on the schematic at the five corners. Its main figures:
+
+BUDGET_TABLE
 
 ## Set-up and use
 
@@ -66,6 +77,8 @@ The split of the budgets over the blocks comes from `make budget` (`python3 budg
 make bench     # every testbench at tt, results in build/bench/results.md
 make test      # the extractor tests (pytest)
 make layout    # the drawn buffer, build/layout/ataslewbuffer.gds (doc/layout.rst)
+make twin      # the schematic copy that the device probes simulate
+make budget    # operating points, gain split, slew integration, off lines
 ```
 
-`make signoff` runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. `signoff run signoff/ataslewbuffer_layout.toml` judges the layout (DRC, LVS, extraction and area) after `make layout`. The project needs the `signoff` command on the PATH, ngspice 45, Magic, Python 3.11 with numpy and pytest, the KLayout Python module for `make layout-png`, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`make signoff` builds the layout and the schematic copy and runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. `signoff run signoff/ataslewbuffer_layout.toml` judges the layout (DRC, LVS, extraction and area) after `make layout`. The project needs the `signoff` command on the PATH, ngspice 45, Magic, Python 3.11 with numpy and pytest, the KLayout Python module for `make layout-png`, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
