@@ -44,23 +44,23 @@ The last run wrote this table::
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
     |---|---|---|---|---|---|---|---|
-    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.5091 | uA | tt temp=70 | 1.9761 | 2.5091 | met |
-    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.489 | uA | tt temp=70 | 1.9762 | 2.489 | met on the schematic |
-    | smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 0.93108 | V/ms | sf_hot_0v45 | 0.93108 | 5.5519 | met |
-    | magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 1.1393 | % | ss_hot_0v55 | 0.20961 | 1.1393 | missed |
-    | input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 13.232 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -7.6663 | 13.232 | met |
-    | input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.4297 | uV/rtHz | tt temp=70 vdd=0.45 | 0.35544 | 0.4297 | met |
-    | phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 68.951 | deg | sf_cold_0v55 cload=4.7n | 68.951 | 88.269 | met |
-    | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 3.9659 | mV | fs_hot | 1.2231 | 3.9659 | met |
-    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 2.1309 | mV | tt | 2.1309 | 2.1309 | met |
-    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 4.9615 | mV | fs_hot | 1.6795 | 4.9615 | met |
+    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.5042 | uA | tt temp=70 | 1.9717 | 2.5042 | met |
+    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.4842 | uA | tt temp=70 | 1.9714 | 2.4842 | met on the schematic |
+    | smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 0.93091 | V/ms | sf_hot_0v45 | 0.93091 | 5.5773 | met |
+    | magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 1.018 | % | ff_hot_0v45 | 0.25259 | 1.018 | missed |
+    | input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 9.9156 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -4.9706 | 9.9156 | met |
+    | input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.43004 | uV/rtHz | tt temp=70 vdd=0.45 | 0.35588 | 0.43004 | met |
+    | phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 68.925 | deg | sf_cold_0v55 cload=4.7n | 68.925 | 88.26 | met |
+    | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 3.9656 | mV | fs_hot | 1.2228 | 3.9656 | met |
+    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 2.1301 | mV | tt | 2.1301 | 2.1301 | met |
+    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 4.9624 | mV | fs_hot | 1.6793 | 4.9624 | met |
     | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 |  | % |  |  |  | not measured |
-    | DC power-supply rejection in unity gain, on transistors | at least 30 | 35.043 | dB | ff_hot | 35.043 | 54.611 | met (stretch) |
+    | DC power-supply rejection in unity gain, on transistors | at least 30 | 35.605 | dB | ff_hot | 35.605 | 50.506 | met (stretch) |
     | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 |  | % |  |  |  | not measured (stretch) |
-    | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 43.919 | deg | sf_cold cload=4.7n | 43.919 | 87.857 | missed |
-    | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 75.301 | deg | ff_hot_rc_high cload=4.7n | 75.301 | 88.58 | met |
-    | M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 4.3654 | uA | sf_hot_0v55 | 4.3654 | 31.52 | missed on the schematic |
-    | rest current of the enhancer (M18, M21, M22), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 22.955 | nA | tt, 3sigma of 30 samples | 16.285 | 22.955 | met on the schematic |
-    | M22's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1894 |  | ss_cold_rc_low | 1.0026 | 1.1894 | met on the schematic |
-    | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.25 | nA | tt | 425.25 | 425.25 | missed |
-    | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 14.007 | mV | fs_cold_0v55 | 0.0161 | 14.007 | missed |
+    | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 43.715 | deg | sf_cold cload=4.7n | 43.715 | 87.847 | missed |
+    | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 75.25 | deg | ff_hot_rc_high cload=4.7n | 75.25 | 88.572 | met |
+    | M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 4.3539 | uA | sf_hot_0v55 | 4.3539 | 31.463 | missed on the schematic |
+    | rest current of the enhancer (M18, M21, M22), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 23 | nA | tt, 3sigma of 30 samples | 16.285 | 23 | met on the schematic |
+    | M22's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1921 |  | ss_cold_rc_low | 1.0026 | 1.1921 | met on the schematic |
+    | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.15 | nA | tt | 425.15 | 425.15 | missed |
+    | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 14.115 | mV | fs_cold_0v55 | 0.0161 | 14.115 | missed |

@@ -200,101 +200,6 @@ with 1 uA sourced at 4.7 nF was still 39.8 degrees at sf_cold and 42.7 at ss_col
   worst figure from 11.0 to 12.9 mV, both inside their limits, so M11 was not taken
   wider than 7/2.
 
-Gain error at the hot corners of the low supply
------------------------------------------------
-
-After the steady-load fix above, the crossing run (``make crossings``) read a gain
-error of 1.06 % at ff, 0.45 V, 70 C and 1.39 % at fs, 0.45 V, 70 C.
-
-* Cause: the error bends at the top of the window, where M14 keeps only 0.135 V of
-  |Vds| and its output conductance sets A3. budget.py gave A0 = 35.8 dB at 70 % input
-  at fs, 0.45 V, 70 C, with A2 at 4.8.
-* Attempts, each the gain_error testbench at the two crossings and at fs_hot, slew and
-  loop_gain at sf_cold, on a copy of the cells (gain errors in %, margins in degrees):
-
-  =======================================  ========  ========  ======  ========  =========
-  change                                   ff 0.45   fs 0.45   fs_hot  PM rest   PM 1 uA
-  =======================================  ========  ========  ======  ========  =========
-  none                                     1.06      1.39      0.86    76.0      50.0
-  M14 at 840/1.5                           0.88      1.49      0.56    70.3      37.4
-  M3 M4 at 60/4, M7 M8 at 20/4             0.42      0.37      0.64    51.9      28.7
-  M3 M4 at 56/4, M7 M8 at 24/4             0.74      0.87      0.75    69.1      43.0
-  the same, M11 at 8/2                     0.70      0.58      1.17    72.6      46.6
-  the same, M11 at 10/2                    0.62      0.47      2.01    77.5      53.1
-  M3 M4 56/4, M7 M8 24/4, M6 220/4, M11    0.86      0.86      0.87    72.4      46.9
-  8/2 (kept)
-  =======================================  ========  ========  ======  ========  =========
-
-* Fix: a larger share of the branch in the cross-coupled loads raises x and A1, and
-  A0 rises to 45 to 46 dB at sf_cold. The higher unity-gain frequency costs margin,
-  which a wider M11 wins back. At fs_hot a wider M11 alone pulls x3 down until M17
-  can no longer sink M14's rest current across the window, so the mirror M5:M6 goes
-  to 20:22 and M11 carries twice its former share. The offset row improved from 12.9
-  to 10.2 mV and every crossing meets the gain-error row.
-
-Finger counts of the drawn devices
-----------------------------------
-
-The first extracted sign-off read a gain error of 1.07 % at fs_hot and a margin of 43.7
-degrees with 1 uA sourced at sf_cold, against 0.88 % and 47.1 degrees on the
-schematic.
-
-* Cause: the layout folds several devices into fewer, wider fingers than the
-  schematic gave (M5 and M6 eight fingers each instead of 10 and 22, M14 28 instead
-  of 56, M17 21 instead of 84, M7 to M10 two instead of four, MWC six instead of 12).
-  LVS holds only the total W and L, but the models bin by finger width, so the 20:22
-  mirror and the x3 level moved. The extraction also adds 0.3 to 0.45 pF on out, x1a,
-  x1b, x2, x3 and nw22, most of it well and junction capacitance.
-* Fix: the schematic gives the drawn finger counts, so the schematic and the extracted
-  layout differ by the parasitics alone. With the drawn fingers the schematic read
-  1.14 % at fs_hot. The mirror and M11 were then tuned on the extracted netlist; each
-  attempt below is ``make layout`` on a copy with the sizes changed in the cells and the
-  layout's size table, then gain_error at fs_hot and at the two hot crossings of the
-  low supply (``signoff sim crossings/ataslewbuffer_crossings.toml``), and loop_gain at
-  sf_cold, 4.7 nF:
-
-  ==================================  ======  ========  ========  =========
-  M6 (W), M11 (W), other              fs_hot  fs 0.45   ff 0.45   PM 1 uA
-                                      (%)     V (%)     V (%)     (deg)
-  ==================================  ======  ========  ========  =========
-  220, 8                              1.07    0.87      0.93      43.7
-  225, 8 (kept)                       0.92    1.01      1.02      43.8
-  225, 9                              1.38    0.69      0.97      47.1
-  230, 9                              1.23    0.83      1.05      47.2
-  230, 10                             1.68    0.52      1.00      50.3
-  240, 9                              0.93    1.09      1.20      47.3
-  240, 10                             1.37    0.79      1.15      50.4
-  250, 12                             1.93    0.47      1.20      56.2
-  225, 9, M3 M4 58/4, M7 M8 22/4      1.26    0.55      0.83      43.6
-  225, 10, the same                   1.67    0.27      0.79      46.7
-  225, 11, M3 M4 60/4, M7 M8 20/4     1.87    0.33      0.61      45.1
-  240, 9, M17 315/0.75                1.74    0.56      1.18      54.7
-  240, 9, M14 672/1.2                 0.72    1.18      1.15      40.4
-  240, 9, both                        1.51    0.65      1.11      45.8
-  ==================================  ======  ========  ========  =========
-
-* At fs_hot M17 must sink M14's rest current and M22's leakage, several microamps,
-  and the level of x3 that this takes moves with M11's width and M6's surplus. A wider
-  M11 raises the x3 pole and the margin under a sourced load, and pulls the fs_hot
-  gain error up. The two hot crossings move the other way. No attempt met all four.
-* We kept M6 at 225/4 and M11 at 8/2, which meets the gain-error row at the five
-  corners. The margin with 1 uA sourced (43.8 degrees at sf_cold, project target 45)
-  and the crossings at 1.01 and 1.02 % stay listed in signoff/pending.
-
-Open findings
--------------
-
-The budget script still flags these; none fails a row at the three corners.
-
-* MR runs at 20 to 64 mV of Vds at ff_hot, so the pair carries up to 2.4 times its
-  ratio at 30 % input.
-* MR leaves 63 to 92 mV for the bias source at ss_cold with the input at 50 to 70 %.
-* M13 runs at 24 to 45 mV of Vds at ff_hot, so M14 carries up to 1.9 times its ratio.
-* The lvt PMOS leaks about a fifth of its ss_cold on-current (0.4 V of |Vgs|) at
-  70 C with its gate at vdd. M22 therefore carries 0.87 uA at rest at ff_hot and the
-  held line rises 147 mV over 2 ms of standby there. The iq row is at tt only, where
-  the enhancer's rest current is 18 nA at 27 C and 160 nA at 70 C.
-
 Pull-up short at sf_cold
 ------------------------
 
@@ -559,3 +464,117 @@ and sf_cold (4.7 nF).
   0.5 degrees with M20 and M20W disabled. M17 is cut off (14 nA at sf_cold with 1 uA
   sourced), so the loop runs through M14's well and gate alone.
 * Fix: none in the enhancer. It belongs to the output stage.
+
+Gain error at the hot corners of the low supply
+-----------------------------------------------
+
+After the steady-load fix above, the crossing run (``make crossings``) read a gain
+error of 1.06 % at ff, 0.45 V, 70 C and 1.39 % at fs, 0.45 V, 70 C.
+
+* Cause: the error bends at the top of the window, where M14 keeps only 0.135 V of
+  |Vds| and its output conductance sets A3. budget.py gave A0 = 35.8 dB at 70 % input
+  at fs, 0.45 V, 70 C, with A2 at 4.8.
+* Attempts, each the gain_error testbench at the two crossings and at fs_hot, slew and
+  loop_gain at sf_cold, on a copy of the cells (gain errors in %, margins in degrees):
+
+  =======================================  ========  ========  ======  ========  =========
+  change                                   ff 0.45   fs 0.45   fs_hot  PM rest   PM 1 uA
+  =======================================  ========  ========  ======  ========  =========
+  none                                     1.06      1.39      0.86    76.0      50.0
+  M14 at 840/1.5                           0.88      1.49      0.56    70.3      37.4
+  M3 M4 at 60/4, M7 M8 at 20/4             0.42      0.37      0.64    51.9      28.7
+  M3 M4 at 56/4, M7 M8 at 24/4             0.74      0.87      0.75    69.1      43.0
+  the same, M11 at 8/2                     0.70      0.58      1.17    72.6      46.6
+  the same, M11 at 10/2                    0.62      0.47      2.01    77.5      53.1
+  M3 M4 56/4, M7 M8 24/4, M6 220/4, M11    0.86      0.86      0.87    72.4      46.9
+  8/2 (kept)
+  =======================================  ========  ========  ======  ========  =========
+
+* Fix: a larger share of the branch in the cross-coupled loads raises x and A1, and
+  A0 rises to 45 to 46 dB at sf_cold. The higher unity-gain frequency costs margin,
+  which a wider M11 wins back. At fs_hot a wider M11 alone pulls x3 down until M17
+  can no longer sink M14's rest current across the window, so the mirror M5:M6 goes
+  to 20:22 and M11 carries twice its former share. The offset row improved from 12.9
+  to 10.2 mV and every crossing meets the gain-error row.
+
+Finger counts of the drawn devices
+----------------------------------
+
+The first extracted sign-off read a gain error of 1.07 % at fs_hot and a margin of 43.7
+degrees with 1 uA sourced at sf_cold, against 0.88 % and 47.1 degrees on the
+schematic.
+
+* Cause: the layout folds several devices into fewer, wider fingers than the
+  schematic gave (M5 and M6 eight fingers each instead of 10 and 22, M14 28 instead
+  of 56, M17 21 instead of 84, M7 to M10 two instead of four, MWC six instead of 12).
+  LVS holds only the total W and L, but the models bin by finger width, so the 20:22
+  mirror and the x3 level moved. The extraction also adds 0.3 to 0.45 pF on out, x1a,
+  x1b, x2, x3 and nw22, most of it well and junction capacitance.
+* Fix: the schematic gives the drawn finger counts, so the schematic and the extracted
+  layout differ by the parasitics alone. With the drawn fingers the schematic read
+  1.14 % at fs_hot. The mirror and M11 were then tuned on the extracted netlist; each
+  attempt below is ``make layout`` on a copy with the sizes changed in the cells and the
+  layout's size table, then gain_error at fs_hot and at the two hot crossings of the
+  low supply (``signoff sim crossings/ataslewbuffer_crossings.toml``), and loop_gain at
+  sf_cold, 4.7 nF:
+
+  ==================================  ======  ========  ========  =========
+  M6 (W), M11 (W), other              fs_hot  fs 0.45   ff 0.45   PM 1 uA
+                                      (%)     V (%)     V (%)     (deg)
+  ==================================  ======  ========  ========  =========
+  220, 8                              1.07    0.87      0.93      43.7
+  225, 8 (kept)                       0.92    1.01      1.02      43.8
+  225, 9                              1.38    0.69      0.97      47.1
+  230, 9                              1.23    0.83      1.05      47.2
+  230, 10                             1.68    0.52      1.00      50.3
+  240, 9                              0.93    1.09      1.20      47.3
+  240, 10                             1.37    0.79      1.15      50.4
+  250, 12                             1.93    0.47      1.20      56.2
+  225, 9, M3 M4 58/4, M7 M8 22/4      1.26    0.55      0.83      43.6
+  225, 10, the same                   1.67    0.27      0.79      46.7
+  225, 11, M3 M4 60/4, M7 M8 20/4     1.87    0.33      0.61      45.1
+  240, 9, M17 315/0.75                1.74    0.56      1.18      54.7
+  240, 9, M14 672/1.2                 0.72    1.18      1.15      40.4
+  240, 9, both                        1.51    0.65      1.11      45.8
+  ==================================  ======  ========  ========  =========
+
+* At fs_hot M17 must sink M14's rest current and M22's leakage, several microamps,
+  and the level of x3 that this takes moves with M11's width and M6's surplus. A wider
+  M11 raises the x3 pole and the margin under a sourced load, and pulls the fs_hot
+  gain error up. The two hot crossings move the other way. No attempt met all four.
+* We kept M6 at 225/4 and M11 at 8/2, which meets the gain-error row at the five
+  corners. The margin with 1 uA sourced (43.8 degrees at sf_cold, project target 45)
+  and the crossings at 1.01 and 1.02 % stay listed in signoff/pending.
+
+Input current of the drawn pair
+-------------------------------
+
+The first crossing run on the extracted layout read gain errors of 1.12 to 1.14 % at
+tt, ss and sf at 0.55 V and 70 C, against 0.78 % on the schematic at ss, 0.55 V,
+70 C, and the gain_error testbench printed 15.4 nA of input current there against
+2.4 nA.
+
+* Cause: each M1 half had five fingers, so one end strip was a source on vdd. Its
+  outer sidewall faces the n-well on inp and is forward biased by up to 0.385 V at
+  30 % input, and the extraction counts that sidewall (a perimeter of 40.6 um per end
+  strip against 20.3 um inside). Two such strips drew 6.8 nA each at ss, 0.55 V,
+  70 C, and the 100 kohm source turned it into a slope.
+* Fix: M1 and M2 at 12 fingers, six a half, with the drains on x1a or x1b at both
+  ends of each half. The input current fell to 2.5 nA, and the gain error to 0.69 %
+  at ss, 0.55 V, 70 C and 0.72 % at tt, 0.55 V, 70 C (``signoff sim
+  crossings/ataslewbuffer_crossings.toml gain_error --corner CORNER``, extracted).
+  MR, M14, M22 and M21 already have even finger counts per piece with their drains at
+  the ends.
+
+Open findings
+-------------
+
+budget.py prints these; none fails a row at the five corners.
+
+* MR runs at 8 to 65 mV of |Vgs| at ff_hot and fs_hot, so the pair carries up to 5.8
+  times its ratio at 30 % input there, and leaves 10 to 70 mV for the bias source at
+  sf_cold. No fixed diode spans the kit's lvt PMOS from sf, 0 C to fs, 70 C.
+* M13 runs at 17 to 56 mV of |Vgs| at the hot corners, so M14 carries more than its
+  ratio there, and at sf_cold g13 sits near vss at rest (fourth review round).
+* The lvt PMOS leaks with its gate at vdd at 70 C about as much as it drives at sf,
+  0 C, so M14 and M22 cannot hold a line in standby or off at ff_hot and fs_hot.

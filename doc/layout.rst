@@ -91,6 +91,6 @@ figures of the drawn buffer are in the README, and the cell's own below.
    * - Figure
      - Value
    * - cell
-     - 176.54 x 165.77 um, 29,265 um2
+     - 179.87 x 165.77 um, 29,817 um2
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
      - FIGURE_IQ
