@@ -12,11 +12,18 @@ X1 vdd 0 inp out out ibias pd en ataslewbuffer
 XL out 0 electrode_load cload=10n
 
 
-.save v(out) v(inp)
+.save v(out) v(inp) i(vdd)
 
 .control
 set num_threads=1
 tran 2u 7m
+
+* supply current at rest before the first edge, less the line's 10 Mohm leakage
+meas tran irest avg i(vdd) from=0.8m to=1m
+meas tran vrest avg v(out) from=0.8m to=1m
+let iq_ua = -1e6*irest - 1e6*vrest/10Meg
+print iq_ua
+
 set wr_singlescale
 set wr_vecnames
 wrdata slew.dat v(out) v(inp)

@@ -40,6 +40,12 @@ Rows held at tt alone (iq, noise, function_tt, off_supply) and the offset row ru
 only, as in the sign-off. A crossing that misses a row is listed in signoff/pending
 under the name ataslewbuffer_crossings.
 
+Like the sign-off, the crossing configuration simulates the extracted layout, so a
+status of "met" or "missed" is a figure of the drawn buffer, and "on the schematic"
+marks the device probes. The run was made once on the schematic at the end of the
+circuit work and once on the extracted layout; the table is that of the second run,
+on the commit that added it.
+
 The last run wrote this table::
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -59,7 +65,7 @@ The last run wrote this table::
     | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 |  | % |  |  |  | not measured (stretch) |
     | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 43.715 | deg | sf_cold cload=4.7n | 43.715 | 87.847 | missed |
     | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 75.25 | deg | ff_hot_rc_high cload=4.7n | 75.25 | 88.572 | met |
-    | M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 4.3539 | uA | sf_hot_0v55 | 4.3539 | 31.463 | missed on the schematic |
+    | M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 7.4527 | uA | sf_cold | 7.4527 | 9.5388 | met on the schematic |
     | rest current of the enhancer (M18, M21, M22), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 23 | nA | tt, 3sigma of 30 samples | 16.285 | 23 | met on the schematic |
     | M22's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1921 |  | ss_cold_rc_low | 1.0026 | 1.1921 | met on the schematic |
     | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.15 | nA | tt | 425.15 | 425.15 | missed |

@@ -14,7 +14,10 @@ Slew rate
     0.8 times the step over t90 - t10. The step runs from the output at the input
     edge to the mean of the last 2 % of the window, and t90 is the first 90 %
     crossing after t10, so ringing does not lengthen it. ``slew_min_vpms`` is the
-    smaller of the rising and the falling rate.
+    smaller of the rising and the falling rate. The slew testbench also prints
+    ``iq_ua``, the supply current over the 0.2 ms before the first edge less the
+    line's 10 Mohm leakage, so the quiescent current is printed at every corner and
+    not only at tt, where the iq row holds it.
 
 Device probes
     The extraction renumbers the devices, so the testbenches of the rows run the
