@@ -93,4 +93,4 @@ figures of the drawn buffer are in the README, and the cell's own below.
    * - cell
      - 179.87 x 165.77 um, 29,817 um2
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
-     - FIGURE_IQ
+     - 1.97 / 2.12 / 2.50 uA
