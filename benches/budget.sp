@@ -63,17 +63,12 @@ end
 * PULL-UP AGAINST THE INPUT ERROR, MID-SUPPLY
 * device currents are vectors of a sweep only when saved by name
 save all @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xsre.xm19.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vstep $&sweep_from $&sweep_to 2m
 let error = v(vstep) - v(line)
 let pullup = i(vline)
 let i14 = @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
 let i22 = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-let i17 = @m.x1.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
-let i18 = @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
-let i19 = @m.x1.xsre.xm19.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata pullup.dat error pullup i14 i22 i17 i18 i19 v(x1.x1a)
+wrdata pullup.dat error pullup i14 i22 v(x1.x1a)
 
 * sizes of the trip pair, in m
 wrdata trip.dat @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[l]

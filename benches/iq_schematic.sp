@@ -11,8 +11,7 @@ X1 vdd 0 inp out out ibias pd en ataslewbuffer_schematic
 VLOAD out load 0
 XL load 0 electrode_load cload=10n
 
-.save i(vdd) i(vload) @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vdd) i(vload)
 
 .control
 set num_threads=1
@@ -24,14 +23,6 @@ let iload = i(vload)
 meas tran isup avg isupply from=2m to=3m
 meas tran iout avg iload from=2m to=3m
 let iq_ua = 1e6*(isup - iout)
-
-* pair current, and the enhancer's rest current in its three branches
-let ipair = @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-let ienhancer = abs(@m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran pair avg ipair from=2m to=3m
-meas tran enhancer avg ienhancer from=2m to=3m
-let pair_na = 1e9*abs(pair)
-let enhancer_rest_na = 1e9*enhancer
-print iq_ua pair_na enhancer_rest_na
+print iq_ua
 .endc
 .end

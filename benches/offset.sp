@@ -10,7 +10,6 @@ REN ens en 10k
 X1 vdd 0 inp out out ibias pd en ataslewbuffer
 XL out 0 electrode_load cload=10n
 
-
 .control
 set num_threads=1
 op

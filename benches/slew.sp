@@ -11,7 +11,6 @@ REN ens en 10k
 X1 vdd 0 inp out out ibias pd en ataslewbuffer
 XL out 0 electrode_load cload=10n
 
-
 .save v(out) v(inp) i(vdd)
 
 .control
