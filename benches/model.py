@@ -1,0 +1,208 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.common import MeasureError  # noqa: E402
+from measure.slew import slews  # noqa: E402
+from measure.thd import thd  # noqa: E402
+from measure.waveform import read_wrdata, run, vector  # noqa: E402
+from models.characterise import crossover, fit_side, offset_polynomial, rest_error, second_pole  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+SOURCE = ROOT / "models" / "ataslewbuffer.va"
+RISE = (1e-3, 4e-3)  # input edges of benches/model/step.sp, in s
+FALL = (4e-3, 7e-3)
+BIAS_SOURCE_A = 200e-9  # bias_source in benches/fixture.spice: 200 nA with 100 Mohm beside it
+BIAS_SOURCE_OHM = 100e6
+THD_FREQUENCY = 500.0
+
+
+def simulate(folder, deck, outputs):
+    shutil.copy(DECKS / deck, folder / deck)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise MeasureError(f"{deck}: wrote no {name}, see {log}")
+
+
+def read_modes(path):
+    fields = path.read_text().split()
+    if len(fields) != 9 or fields[0] != "modes":
+        raise MeasureError(f"{path}: not the nine fields that the modes testbench writes")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a field is not a number") from None
+    names = ["i_active", "v_out", "v_bias", "i_standby", "v_bias_standby", "i_leak_standby", "i_off", "i_leak_off"]
+    return dict(zip(names, values))
+
+
+def bias_pin(vdd, voltage):
+    """Current drawn from the bias pin by the fixture's source, and the pin's resistance to vdd."""
+    current = BIAS_SOURCE_A + voltage / BIAS_SOURCE_OHM
+    return current, (vdd - voltage) / current
+
+
+def mode_currents(modes, vdd):
+    """Supply currents of the three modes as the model has them: less the bias pin and the line."""
+    pin, _ = bias_pin(vdd, modes["v_bias"])
+    pin_standby, _ = bias_pin(vdd, modes["v_bias_standby"])
+    return {
+        "iq": -modes["i_active"] - modes["v_out"] / 10e6 - pin,
+        "istb": -modes["i_standby"] - modes["i_leak_standby"] - pin_standby,
+        "ioff": -modes["i_off"] - modes["i_leak_off"],
+    }
+
+
+# CHARACTERISATION
+
+def characterise(folder, vdd):
+    simulate(folder, "sweep.sp", ["transconductance.dat", "transfer.dat"])
+    scale, columns = read_wrdata(folder / "transconductance.dat")
+    error = vdd * vector(columns, "v(error)", folder / "transconductance.dat")
+    source = vector(columns, "isource", folder / "transconductance.dat")
+    rest = rest_error(error, source)
+    (folder / "rest.spice").write_text(f"* written by benches/model.py\n.param rest_error={rest:.6e}\n")
+
+    simulate(folder, "ac.sp", ["transadmittance.dat"])
+    path = folder / "transadmittance.dat"
+    scale, columns = read_wrdata(path)
+    frequency = columns[scale]
+    gm = float(vector(columns, "y_mag", path)[0])
+    fp2 = second_pole(frequency, vector(columns, "y_phase", path))
+    rout = 1 / float(vector(columns, "g_out", path)[0])
+
+    # each side of the curve about the rest point, as magnitudes
+    offset_error = error - rest
+    up = offset_error > 0
+    down = offset_error < 0
+    ipu, kpu, misfit_up = fit_side(offset_error[up], source[up], gm)
+    ipd, kpd, misfit_down = fit_side(-offset_error[down][::-1], -source[down][::-1], gm)
+
+    path = folder / "transfer.dat"
+    scale, columns = read_wrdata(path)
+    vos0, vos1, vos2 = offset_polynomial(vector(columns, "v(inp2)", path), vector(columns, "v(out2)", path), vdd, gm, rout)
+
+    simulate(folder, "modes.sp", ["modes.txt"])
+    modes = read_modes(folder / "modes.txt")
+    _, rbias = bias_pin(vdd, modes["v_bias"])
+    parameters = {
+        "gm": gm, "vos0": vos0, "vos1": vos1, "vos2": vos2,
+        "ipu": ipu, "kpu": kpu, "ipd": ipd, "kpd": kpd,
+        "fp2": fp2, "rout": rout,
+        **mode_currents(modes, vdd),
+        "ileak_stb": modes["i_leak_standby"], "ileak_off": modes["i_leak_off"],
+        "rbias": rbias,
+    }
+    return parameters, {"fit_up_pct": 100 * misfit_up, "fit_down_pct": 100 * misfit_down}, modes
+
+
+def write_parameters(folder, parameters, corner):
+    cards = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
+    (folder / "model_parameters.spice").write_text(
+        f"* {corner}, written by benches/model.py from the block runs at this corner\n"
+        f".model ataslewbuffer_model ataslewbuffer_va {cards}\n")
+    lines = ["parameter,value"] + [f"{name},{value:.6e}" for name, value in parameters.items()]
+    (folder / "parameters.csv").write_text("\n".join(lines) + "\n")
+
+
+# COMPARISON
+
+def compare(folder, vdd):
+    figures = {}
+
+    simulate(folder, "step.sp", ["step.dat"])
+    path = folder / "step.dat"
+    scale, columns = read_wrdata(path)
+    time = columns[scale]
+    transistors = slews(time, vector(columns, "v(out)", path), [RISE, FALL])
+    model = slews(time, vector(columns, "v(outm)", path), [RISE, FALL])
+    figures["slew_rise_vpms"] = transistors.rise * 1e-3
+    figures["slew_rise_model_vpms"] = model.rise * 1e-3
+    figures["slew_rise_error_pct"] = 100 * abs(model.rise / transistors.rise - 1)
+    figures["slew_fall_vpms"] = transistors.fall * 1e-3
+    figures["slew_fall_model_vpms"] = model.fall * 1e-3
+    figures["slew_fall_error_pct"] = 100 * abs(model.fall / transistors.fall - 1)
+
+    simulate(folder, "loop.sp", ["loop.dat"])
+    path = folder / "loop.dat"
+    scale, columns = read_wrdata(path)
+    frequency = columns[scale]
+    ugf, margin = crossover(frequency, vector(columns, "loop_mag", path), vector(columns, "loop_phase", path))
+    ugf_model, margin_model = crossover(frequency, vector(columns, "loop_mag_model", path),
+                                        vector(columns, "loop_phase_model", path))
+    figures.update(ugf_khz=ugf * 1e-3, ugf_model_khz=ugf_model * 1e-3,
+                   pm_deg=margin, pm_model_deg=margin_model)
+
+    transistor_modes = read_modes(folder / "modes.txt")
+    (folder / "modes.txt").rename(folder / "modes_transistors.txt")
+    simulate(folder, "modes_model.sp", ["modes.txt"])
+    model_modes = read_modes(folder / "modes.txt")
+    (folder / "modes.txt").rename(folder / "modes_model.txt")
+    for suffix, modes in (("", transistor_modes), ("_model", model_modes)):
+        currents = mode_currents(modes, vdd)
+        pin, _ = bias_pin(vdd, modes["v_bias"])
+        figures[f"iq{suffix}_ua"] = 1e6 * (currents["iq"] + pin)
+        figures[f"standby{suffix}_ua"] = -1e6 * modes["i_standby"]
+        figures[f"off{suffix}_na"] = -1e9 * modes["i_off"]
+
+    simulate(folder, "thd.sp", ["thd.dat"])
+    path = folder / "thd.dat"
+    scale, columns = read_wrdata(path)
+    figures["thd_pct"] = thd(columns[scale], vector(columns, "v(out)", path), THD_FREQUENCY)
+    figures["thd_input_pct"] = thd(columns[scale], vector(columns, "v(inp)", path), THD_FREQUENCY)
+    return figures
+
+
+def link_inputs(folder):
+    """The decks include header.spice and cells.spice from the run folder."""
+    for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        source = Path(os.environ[variable]).resolve()
+        target = folder / name
+        if target.resolve() != source:
+            target.unlink(missing_ok=True)
+            target.symlink_to(source)
+
+
+def main():
+    def body():
+        for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+            if variable not in os.environ:
+                raise MeasureError(f"{variable} is not set; run this testbench through signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        link_inputs(folder)
+
+        # the model is compiled afresh in every run folder
+        compiled = subprocess.run(["openvaf", str(SOURCE), "-o", str(folder / "ataslewbuffer.osdi")],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise MeasureError(f"openvaf failed:\n{compiled.stdout}{compiled.stderr}")
+
+        parameters, fits, _ = characterise(folder, vdd)
+        write_parameters(folder, parameters, os.environ["SIGNOFF_CORNER"])
+        figures = compare(folder, vdd)
+        figures.update(fits)
+        figures.update({f"param_{name}": value for name, value in parameters.items()})
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+        return figures
+
+    return run("model", body)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
