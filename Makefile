@@ -6,7 +6,7 @@ CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq iq_schematic slew slew_probe probe gain_error offset noise loop_gain startup function psrr
 CORNER ?= tt
 
-.PHONY: all deps budget crossings bench test twin layout layout-png signoff pending clean
+.PHONY: all deps budget crossings bench test twin layout layout-png signoff datasheet-table pending clean
 
 all: test bench
 
@@ -63,6 +63,10 @@ layout-png: layout
 
 signoff: twin layout
 	signoff run $(CONFIG)
+
+# the tables of doc/datasheet.md, from the record that the last sign-off run left in build/
+datasheet-table:
+	$(PYTHON) doc/datasheet_table.py --config $(CONFIG) --record build/signoff/ataslewbuffer --doc doc/datasheet.md
 
 pending:
 	@cat signoff/pending

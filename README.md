@@ -38,7 +38,11 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one a file, with the 
 
 ## Results
 
-The table is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The whole run took 1 min 40 s on 8 cores, and `.ci/run` on a fresh clone 1 min 44 s. Its last line is SIGNOFF OPEN: the Verilog-A model and its rows, the model fault and the datasheet are not built yet, and two project targets are missed (the margin with 1 uA sourced at sf_cold and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, the electrical characteristics at every corner (written by `make datasheet-table` from the record of the sign-off run) and the application notes on the load, the rated output current and the standby hold.
+
+The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
+
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The whole run took 1 min 40 s on 8 cores, and `.ci/run` on a fresh clone 1 min 44 s. Its last line is SIGNOFF OPEN: the Verilog-A model and its rows and the model fault are not built yet, the datasheet waits for the model's section and its plots, and two project targets are missed (the margin with 1 uA sourced at sf_cold and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,6 +91,7 @@ make test      # the extractor tests (pytest)
 make layout    # the drawn buffer, build/layout/ataslewbuffer.gds (doc/layout.rst)
 make twin      # the schematic copy that the device probes simulate
 make budget    # operating points, gain split, slew integration, off lines
+make datasheet-table  # the tables of doc/datasheet.md, after make signoff
 ```
 
 `make signoff` builds the layout and the schematic copy and runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. `signoff run signoff/ataslewbuffer_layout.toml` judges the layout (DRC, LVS, extraction and area) after `make layout`. The project needs the `signoff` command on the PATH, ngspice 45, Magic, Python 3.11 with numpy and pytest, the KLayout Python module for `make layout-png`, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
