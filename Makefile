@@ -6,7 +6,7 @@ CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq iq_schematic slew slew_probe probe gain_error offset noise loop_gain startup function psrr
 CORNER ?= tt
 
-.PHONY: all deps budget crossings bench test twin layout layout-png signoff datasheet-table pending clean
+.PHONY: all deps model-table budget crossings bench test twin layout layout-png signoff datasheet-table pending clean
 
 all: test bench
 
@@ -60,6 +60,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ataslewbuffer.gds doc/layout.png
+
+# the model's parameter sets at the five corners, from the last whole signoff run
+model-table:
+	$(PYTHON) doc/model_table.py
 
 signoff: twin layout
 	signoff run $(CONFIG)

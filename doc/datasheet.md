@@ -128,7 +128,53 @@ At tt and the cold corners the buffer's own current is 0.3 to 4.3 nA and the lin
 
 ## Verilog-A model
 
-To be written with the model.
+`models/ataslewbuffer.va` is a behavioural model of the buffer for OpenVAF, with the same eight pins. It contains only continuous-time terms:
+
+| Term | Parameters | Stands for |
+|---|---|---|
+| input error with offset | vos0, vos1, vos2 | the systematic offset and its change with the output level, which carries the gain error and the THD |
+| second pole | fp2 | the mirror and gate nodes, as a pole on the input error |
+| pull-up | gm, ipu, kpu | ipu tanh((gm e + kpu e^2)/ipu), where kpu is the enhancer's boost growing with the error e |
+| pull-down | gm, ipd, kpd | the same form, where kpd is the class-AB growth of M17's current |
+| output resistance | rout | open-loop output resistance about mid-supply |
+| supply | iq, istb, ioff, rbias | supply current of each mode, less the bias pin's current, and the bias pin as a resistor to vdd |
+| leakage | ileak_stb, ileak_off | the current the output drives into a released line in standby and off |
+
+The pd and en pins are decoded with smooth thresholds at half the supply, so they must be static.
+
+The testbench `model` (`benches/model.py`) makes a parameter set at each corner from runs of the drawn buffer's extracted netlist: a sweep of the output current against the input error with the output held, the closed-loop transfer over 30 to 70 % of the supply, the transadmittance and output conductance at the rest point, and the supply and leakage currents of each mode. It then runs the model and the transistors side by side. The sets of the last sign-off run are in [model_parameters.md](model_parameters.md), written by `make model-table`.
+
+<!-- model: figures typed from the run signoff run signoff/ataslewbuffer.toml, testbench model, extracted layout -->
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| rising slew, transistors (V/ms) | 1.70 | 1.60 | 2.22 | 1.06 | 5.84 |
+| rising slew, model (V/ms) | 1.74 | 1.62 | 2.26 | 1.09 | 5.50 |
+| rising-slew error (%) | 1.9 | 1.1 | 2.1 | 3.2 | 5.8 |
+| falling slew, transistors (V/ms) | 2.07 | 1.61 | 3.42 | 1.72 | 5.49 |
+| falling slew, model (V/ms) | 2.88 | 1.94 | 4.08 | 2.04 | 6.04 |
+| unity-gain frequency, transistors / model, 10 nF (kHz) | 3.71 / 3.72 | 3.03 / 3.05 | 5.55 / 5.66 | 3.32 / 3.33 | 9.06 / 9.45 |
+| phase margin, transistors / model, 10 nF (deg) | 80.8 / 80.2 | 81.8 / 81.2 | 82.7 / 81.1 | 80.3 / 79.7 | 83.8 / 81.9 |
+| supply current at rest, transistors / model (uA) | 2.12 / 2.12 | 1.73 / 1.73 | 4.75 / 4.76 | 1.71 / 1.72 | 9.32 / 9.34 |
+| THD of the model, 200 mVpp, 500 Hz, 10 nF (%) | 0.099 | 0.38 | 0.063 | 0.053 | 0.036 |
+
+The rising slew, which the specification holds the model to, is within 6 % at every corner. The model's falling edge is 10 to 39 % faster than the transistors'. The model takes its pull-down from the DC sweep, while on a falling edge the gate of M17 cannot follow the error at once, so a falling edge that the model gives must be taken as optimistic. The THD of 0.38 % at ss_cold misses our own target of 0.3 %, while it is within the specification's 1 %.
+
+To use the model in an ngspice deck, compile it and load it before the netlist is read, then take one corner's `.model` card from the run folder of that corner (`model_parameters.spice`, or the table in model_parameters.md):
+
+```
+openvaf models/ataslewbuffer.va -o ataslewbuffer.osdi
+```
+
+```
+.model ataslewbuffer_model ataslewbuffer_va gm=2.3708e-04 vos0=-1.8198e-03 ...
+NBUF vdd 0 inp out out ibias pd en ataslewbuffer_model
+.control
+pre_osdi ataslewbuffer.osdi
+.endc
+```
+
+The instance needs the same bias current from ibias as the buffer (200 nA to vss).
 
 ## Plots
 
