@@ -6,13 +6,13 @@ CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq iq_schematic slew slew_probe probe gain_error offset noise loop_gain startup function psrr
 CORNER ?= tt
 
-.PHONY: all deps budget crossings bench test twin layout layout-png signoff pending clean
+.PHONY: all deps budget crossings bench plots test twin layout layout-png signoff pending clean
 
 all: test bench
 
-# Python packages of the extractors and their tests
+# Python packages of the extractors, their tests and the plots
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 budget: deps twin layout
 	$(PYTHON) budget/budget.py
@@ -46,6 +46,10 @@ bench: deps twin layout
 	done
 	@$(PYTHON) benches/results_table.py build/bench $(BENCHES) > build/bench/results.md
 	@echo "results table: build/bench/results.md"
+
+# datasheet plots in doc/plots, from the benches on the extracted layout; runs in build/plots
+plots: deps twin layout
+	$(PYTHON) doc/plots.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -63,6 +63,9 @@ meas ac nw14_pole_hz when nw14_db=-3 fall=1
 let phase_margin_deg = 180 + phase_at_ugf
 let gain_margin_db = -gain_at_f180
 print phase_margin_deg gain_margin_db
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loop_db loop_phase
 
 * STEADY LOAD
 * 1 uA sourced or sunk is the rated steady load; 3 uA is printed beside it

@@ -87,6 +87,7 @@ make test      # the extractor tests (pytest)
 make layout    # the drawn buffer, build/layout/ataslewbuffer.gds (doc/layout.rst)
 make twin      # the schematic copy that the device probes simulate
 make budget    # operating points, gain split, slew integration, off lines
+make plots     # datasheet plots in doc/plots, with their captions in doc/plots/captions.md
 ```
 
-`make signoff` builds the layout and the schematic copy and runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. `signoff run signoff/ataslewbuffer_layout.toml` judges the layout (DRC, LVS, extraction and area) after `make layout`. The project needs the `signoff` command on the PATH, ngspice 45, Magic, Python 3.11 with numpy and pytest, the KLayout Python module for `make layout-png`, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`make signoff` builds the layout and the schematic copy and runs `signoff run signoff/ataslewbuffer.toml`, the project's sign-off, and `make crossings` the once-only crossing run. `signoff run signoff/ataslewbuffer_layout.toml` judges the layout (DRC, LVS, extraction and area) after `make layout`. The project needs the `signoff` command on the PATH, ngspice 45, Magic, Python 3.11 with numpy, pytest and matplotlib, the KLayout Python module for `make layout-png`, and the SKY130 kit under `$PDK_ROOT`. signoff is the judge: only a last line reading SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
