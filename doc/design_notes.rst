@@ -566,6 +566,21 @@ tt, ss and sf at 0.55 V and 70 C, against 0.78 % on the schematic at ss, 0.55 V,
   MR, M14, M22 and M21 already have even finger counts per piece with their drains at
   the ends.
 
+Falling edge of the Verilog-A model
+-----------------------------------
+
+The first model run read a falling slew 39 % faster than the transistors' at tt
+(2.88 against 2.07 V/ms), while the rising slew agreed within 2 %
+(``signoff sim signoff/ataslewbuffer.toml model --corner tt``, extracted).
+
+* Cause: the model takes its pull-down from the DC sweep with the output held, where
+  M17 sinks 76 uA at 200 mV of error. On a falling edge the gate of M17 has to be
+  charged first, so the transistors' pull-down lags the error and the DC curve
+  overstates it.
+* Fix: none yet. The rising slew is the figure that the model is held to, and it is
+  within 6 % at every corner. The datasheet gives the model's falling edge as
+  optimistic, with the figures of each corner.
+
 Open findings
 -------------
 

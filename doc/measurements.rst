@@ -93,3 +93,23 @@ Offset
     mismatch sample. The same run prints the supply current less the 10 Mohm line
     leakage. ``probe`` prints the schematic's offset beside the enhancer's rest
     current of the same sample (``offset_schematic_mv``, ``enhancer_rest_na``).
+
+Model
+    ``benches/model.py`` compiles the Verilog-A model and runs the decks of
+    ``benches/model/`` on the drawn buffer at the corner: the output current against
+    the input error from -vdd/2 to vdd/2 with out and inn held at mid-supply, the
+    closed-loop transfer over 30 to 70 % of the supply, the transadmittance and
+    output conductance at the error of zero output current, and the supply and
+    leakage currents of each mode with the line and the input at mid-supply. The
+    input-error zero crossing gives vos, the transadmittance at 1 Hz gives gm, the
+    frequency where its phase has fallen 45 degrees gives fp2, and each side of the
+    sweep is fitted to limit*tanh((gm e + k e^2)/limit) by a search over the limit
+    with k by least squares. The offset polynomial comes from the closed-loop
+    transfer, less the error that the gain and the line's 10 Mohm leave.
+    ``slew_rise_error_pct`` is the magnitude of the model's rising 10-90 % slew over
+    the transistors' less one, on one 200 mV step that feeds both through their own
+    100 kohm, and ``thd_pct`` is the THD of the model's output over the last four of
+    six periods of a 500 Hz, 200 mVpp sine, from harmonics 2 to 9 of a resampled
+    record. ``ugf_*_khz`` and ``pm_*_deg`` come from an AC run with the loop opened at
+    inn for AC alone (1 GH from out, 1 F to the test source).
+

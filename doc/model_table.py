@@ -41,6 +41,8 @@ def main():
         "",
         "Written by doc/model_table.py (`make model-table`) from the parameter sets that the testbench",
         "`model` wrote in the run `signoff run signoff/ataslewbuffer.toml`, on the extracted layout.",
+        "The pull-down does not saturate within the sweep, so ipd is the fitted limit beyond the",
+        "largest sunk current seen. The leakage currents are positive into the line.",
         "",
         "| parameter | unit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),

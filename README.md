@@ -34,7 +34,7 @@ The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands be
 | 0 | 0 | standby | bias, input and mirror stages; out is high impedance and the capacitor holds the line |
 | 0 | 1 | active | everything; the enhancer acts only while the input error exceeds its trip |
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file, with the reason for each size beside the device. `doc/design_notes.rst` keeps the design failures met while sizing, `doc/design_review.rst` the review findings, `doc/measurements.rst` the definitions of the figures and `doc/crossings.rst` the crossing run and `doc/layout.rst` the layout. The layout comes from `layout/ataslewbuffer.tcl`, one Magic script that draws the whole buffer from the kit's device generators.
+The blocks are hand-written SPICE subcircuits in `cells/`, one a file, with the reason for each size beside the device. `doc/design_notes.rst` keeps the design failures met while sizing, `doc/design_review.rst` the review findings, `doc/measurements.rst` the definitions of the figures and `doc/crossings.rst` the crossing run and `doc/layout.rst` the layout. The Verilog-A model is `models/ataslewbuffer.va`. The testbench `model` (`benches/model.py`, decks in `benches/model/`) extracts its parameters from the drawn buffer at each corner and runs it beside the transistors, and the datasheet describes its terms and how to use it. The layout comes from `layout/ataslewbuffer.tcl`, one Magic script that draws the whole buffer from the kit's device generators.
 
 ## Results
 
@@ -42,7 +42,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, 
 
 The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
 
-The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The whole run took 1 min 40 s on 8 cores, and `.ci/run` on a fresh clone 1 min 44 s. Its last line is SIGNOFF OPEN: the Verilog-A model and its rows and the model fault are not built yet, the datasheet waits for the model's section and its plots, and two project targets are missed (the margin with 1 uA sourced at sf_cold and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`.
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took 5 min 46 s on 8 cores. Its last line is SIGNOFF OPEN: two project targets are missed (the margin with 1 uA sourced at sf_cold and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,12 +56,12 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 3.9656 | mV | fs_hot | 1.7051 | 3.9656 | met |
 | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 2.1301 | mV | tt | 2.1301 | 2.1301 | met |
 | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 4.9624 | mV | fs_hot | 2.1301 | 4.9624 | met |
-| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 |  | % |  |  |  | not measured |
+| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 5.8055 | % | fs_hot | 1.0946 | 5.8055 | met |
 | DC power-supply rejection in unity gain, on transistors | at least 30 | 35.605 | dB | ff_hot | 35.605 | 45.895 | met (stretch) |
-| THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 |  | % |  |  |  | not measured (stretch) |
+| THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.3815 | % | ss_cold | 0.035806 | 0.3815 | met (stretch) |
 | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 43.715 | deg | sf_cold cload=4.7n | 43.715 | 87.137 | missed |
 | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 76.602 | deg | ff_hot cload=4.7n | 76.602 | 87.929 | met |
-| M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 7.4527 | uA | sf_cold | 7.4527 | 31.463 | met on the schematic |
+| M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 7.4527 | uA | sf_cold | 7.4527 | 9.5388 | met on the schematic |
 | rest current of the enhancer (M18, M21, M22), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 23 | nA | tt, 3sigma of 30 samples | 16.285 | 23 | met on the schematic |
 | M22's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1893 |  | ss_cold | 1.0026 | 1.1893 | met on the schematic |
 | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.15 | nA | tt | 425.15 | 425.15 | missed |

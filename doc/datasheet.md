@@ -47,9 +47,9 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 1.71 | 1.71 | 3.97 | mV | at most 20 | extracted, C only |
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 2.13 | 2.13 | 2.13 | mV | at most 20 | extracted, C only |
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 2.13 | 2.13 | 4.96 | mV | at most 20 | extracted, C only |
-| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | not built | not built | not built | % | at most 20 | model |
+| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 1.09 | 1.90 | 5.81 | % | at most 20 | model |
 | DC power-supply rejection | unity gain | 35.6 | 43.1 | 45.9 | dB | at least 30, stretch | extracted, C only |
-| THD of the model | 200 mVpp at 500 Hz, 10 nF | not built | not built | not built | % | at most 1, stretch | model |
+| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0358 | 0.0989 | 0.382 | % | at most 1, stretch | model |
 | Phase margin | 1 uA sourced, 4.7 nF | 43.7 | 55.7 | 75.5 | deg | at least 45, project target | extracted, C only |
 | Phase margin | 1 uA sourced, 22 nF | 72.4 | 80.1 | 87.1 | deg | at least 45, project target | extracted, C only |
 | Phase margin | 1 uA sunk, 4.7 nF | 76.6 | 76.7 | 79.0 | deg | at least 45, project target | extracted, C only |
@@ -77,7 +77,7 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 
 <!-- end of table -->
 
-A limit without a qualifier is the specification's. Rows marked "project target" are our own targets and not limits of the specification, "stretch" rows gate nothing, and "printed only" lines are figures that the testbenches print beside the rows and that nothing judges. The model rows read "not built" until the Verilog-A model lands.
+A limit without a qualifier is the specification's. Rows marked "project target" are our own targets and not limits of the specification, "stretch" rows gate nothing, and "printed only" lines are figures that the testbenches print beside the rows and that nothing judges.
 
 ### Missed targets
 

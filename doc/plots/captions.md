@@ -19,3 +19,7 @@ Output less the source voltage over 30 % to 70 % of the supply at tt, ss_cold, f
 ## noise.png
 
 Input-referred noise density of the buffer from 1 Hz to 100 kHz at tt, 0.5 V and 27 C, with 10 nF on the output and a noiseless 100 kohm source.
+
+## model_step.png
+
+The Verilog-A model against the extracted transistors on one 200 mV rising step into 10 nF at tt.
