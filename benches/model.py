@@ -120,7 +120,7 @@ def write_parameters(folder, parameters, corner):
 
 # COMPARISON
 
-def compare(folder, vdd):
+def compare(folder, vdd, transistor_modes):
     figures = {}
 
     simulate(folder, "step.sp", ["step.dat"])
@@ -146,7 +146,6 @@ def compare(folder, vdd):
     figures.update(ugf_khz=ugf * 1e-3, ugf_model_khz=ugf_model * 1e-3,
                    pm_deg=margin, pm_model_deg=margin_model)
 
-    transistor_modes = read_modes(folder / "modes.txt")
     (folder / "modes.txt").rename(folder / "modes_transistors.txt")
     simulate(folder, "modes_model.sp", ["modes.txt"])
     model_modes = read_modes(folder / "modes.txt")
@@ -191,9 +190,9 @@ def main():
         if compiled.returncode != 0:
             raise MeasureError(f"openvaf failed:\n{compiled.stdout}{compiled.stderr}")
 
-        parameters, fits, _ = characterise(folder, vdd)
+        parameters, fits, modes = characterise(folder, vdd)
         write_parameters(folder, parameters, os.environ["SIGNOFF_CORNER"])
-        figures = compare(folder, vdd)
+        figures = compare(folder, vdd, modes)
         figures.update(fits)
         figures.update({f"param_{name}": value for name, value in parameters.items()})
         for name, value in figures.items():

@@ -126,6 +126,17 @@ def parse_where(where, context):
     return head[0], tuple(sorted(at))
 
 
+def finite(text, context):
+    """A finite float, or an error that names where the text came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{context} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{context} is {text!r}, not finite")
+    return value
+
+
 def read_values(path):
     """values.csv as {row: [(corner, at, value, unit, netlist)]}."""
     path = Path(path)
@@ -141,12 +152,7 @@ def read_values(path):
         if len(fields) != 5:
             raise DatasheetError(f"{context}: {len(fields)} fields, expected 5: {fields}")
         row, where, text, unit, netlist = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{context}: value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{context}: value {text!r} is not finite")
+        value = finite(text, f"{context}: value")
         if netlist not in ("configured", "schematic"):
             raise DatasheetError(f"{context}: unknown netlist {netlist!r}")
         corner, at = parse_where(where, context)
@@ -172,12 +178,7 @@ def read_log(path, names):
         name, text = match.groups()
         if name not in names:
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{line_number}: {name} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{line_number}: {name} is {text!r}")
+        value = finite(text, f"{path}:{line_number}: {name}")
         if name in found:
             raise DatasheetError(f"{path}:{line_number}: {name} printed twice")
         found[name] = value
