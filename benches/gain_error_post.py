@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.gain_error import sweep_gain_error  # noqa: E402
+from measure.gain_error import sweep_report  # noqa: E402
 from measure.waveform import read_wrdata, run, vector  # noqa: E402
 
 
@@ -20,10 +20,16 @@ def figures(folder, vdd):
         current.append(vector(vectors, "iin", path))
 
     # against the source, so the input current's drop across 100 kohm counts as error
-    error, hysteresis = sweep_gain_error(np.concatenate(vin), np.concatenate(vout), vdd)
+    report = sweep_report(np.concatenate(vin), np.concatenate(vout), vdd)
+    start, stop = report["window"]
     return {
-        "gain_error_pct": error,
-        "hysteresis_mv": hysteresis,
+        "gain_error_pct": report["error"],
+        "gain_error_up_pct": report["errors"][0],
+        "gain_error_down_pct": report["errors"][1],
+        "gain_error_whole_pct": report["whole"],
+        "worst_window_from_pct": 100 * start,
+        "worst_window_to_pct": 100 * stop,
+        "hysteresis_mv": report["hysteresis"],
         "input_current_na": 1e9 * max(np.max(np.abs(part)) for part in current),
     }
 

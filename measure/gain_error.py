@@ -6,8 +6,10 @@ import numpy as np
 from measure.common import MeasureError, branches
 from measure.waveform import read_wrdata, run, vector
 
-MIN_POINTS = 5  # per half window
+MIN_POINTS = 5  # per window
 SLACK = 1e-6  # of vdd, because sweep points such as 0.3 * 0.5 land a few ulps off the window's ends
+WIDTH = 0.1  # of vdd, each sliding window
+STEP = 0.01  # of vdd, between sliding windows
 
 
 def transfer(vin, vout):
@@ -25,29 +27,44 @@ def slope(vin, vout):
     return np.dot(spread, vout - vout.mean()) / np.dot(spread, spread)
 
 
-def gain_error(vin, vout, vdd, lo=0.3, hi=0.7):
-    """Gain error in percent of one sweep direction over lo * vdd to hi * vdd."""
+def windows(lo, hi, width=WIDTH, step=STEP):
+    """The whole window first, then the sliding windows, as (start, stop) fractions of vdd."""
+    count = int(round((hi - lo - width) / step)) if hi - lo > width else -1
+    return [(lo, hi)] + [(lo + index * step, lo + index * step + width) for index in range(count + 1)]
+
+
+def window_errors(vin, vout, vdd, lo=0.3, hi=0.7, width=WIDTH, step=STEP):
+    """Slope error in percent of a least-squares fit over each window of one sweep direction.
+
+    Returns a list of ((start, stop), error) with start and stop as fractions of vdd,
+    the whole window first.
+    """
     vin, vout = transfer(vin, vout)
     if not (vdd > 0 and 0 <= lo < hi <= 1):
         raise MeasureError(f"window {lo:g} to {hi:g} of vdd = {vdd:g} V is not a window")
-    bottom, top = lo * vdd, hi * vdd
-    middle = 0.5 * (bottom + top)
+    if not (0 < width and 0 < step):
+        raise MeasureError(f"sliding windows of {width:g} in steps of {step:g} of vdd are not windows")
 
     slack = SLACK * vdd
-    if vin.size == 0 or vin.min() > bottom + slack or vin.max() < top - slack:
-        raise MeasureError(f"vin does not cover the window {bottom:.4g} V to {top:.4g} V")
+    if vin.size == 0 or vin.min() > lo * vdd + slack or vin.max() < hi * vdd - slack:
+        raise MeasureError(f"vin does not cover the window {lo * vdd:.4g} V to {hi * vdd:.4g} V")
 
     errors = []
-    for start, stop in ((bottom, top), (bottom, middle), (middle, top)):
-        inside = (vin >= start - slack) & (vin <= stop + slack)
+    for start, stop in windows(lo, hi, width, step):
+        inside = (vin >= start * vdd - slack) & (vin <= stop * vdd + slack)
         if np.count_nonzero(inside) < MIN_POINTS:
             raise MeasureError(
-                f"{np.count_nonzero(inside)} sweep points from {start:.4g} V to {stop:.4g} V, "
+                f"{np.count_nonzero(inside)} sweep points from {start * vdd:.4g} V to {stop * vdd:.4g} V, "
                 f"at least {MIN_POINTS} are needed")
         if np.ptp(vin[inside]) == 0:
-            raise MeasureError(f"vin does not move from {start:.4g} V to {stop:.4g} V")
-        errors.append(abs(slope(vin[inside], vout[inside]) - 1))
-    return 100 * max(errors)
+            raise MeasureError(f"vin does not move from {start * vdd:.4g} V to {stop * vdd:.4g} V")
+        errors.append(((start, stop), 100 * abs(slope(vin[inside], vout[inside]) - 1)))
+    return errors
+
+
+def gain_error(vin, vout, vdd, lo=0.3, hi=0.7, width=WIDTH, step=STEP):
+    """Largest slope error in percent of one sweep direction, over the whole window and every sliding one."""
+    return max(error for _, error in window_errors(vin, vout, vdd, lo, hi, width, step))
 
 
 def hysteresis(first, second, bottom, top):
@@ -71,22 +88,48 @@ def hysteresis(first, second, bottom, top):
     return np.max(np.abs(difference))
 
 
-def sweep_gain_error(vin, vout, vdd, lo=0.3, hi=0.7, scale=None):
+def sweep_gain_error(vin, vout, vdd, lo=0.3, hi=0.7, scale=None, width=WIDTH, step=STEP):
     """Worse gain error in percent of the sweep's directions and the hysteresis in mV.
 
     The sweep is split where scale turns (vin when no scale is given). The
     hysteresis is None for a sweep in one direction.
     """
+    report = sweep_report(vin, vout, vdd, lo, hi, scale, width, step)
+    return report["error"], report["hysteresis"]
+
+
+def sweep_report(vin, vout, vdd, lo=0.3, hi=0.7, scale=None, width=WIDTH, step=STEP):
+    """Gain error of a sweep with where it lies.
+
+    Returns a dict: error (percent, the worst window of the worse direction), window
+    (its start and stop as fractions of vdd), direction (index of the worse part of
+    the sweep, 0 for the first), whole (the worse whole-window error), errors (the
+    worst error of each direction) and hysteresis (mV, None for one direction).
+    """
     vin, vout = transfer(vin, vout)
     if scale is not None and np.shape(scale) != vin.shape:
         raise MeasureError(f"scale of shape {np.shape(scale)} does not match vin of shape {vin.shape}")
     parts = branches(vin if scale is None else scale)
-    worst = max(gain_error(vin[part], vout[part], vdd, lo, hi) for part in parts)
-    if len(parts) == 1:
-        return worst, None
-    first, second = ((vin[part], vout[part]) for part in parts)
-    slack = SLACK * vdd
-    return worst, 1e3 * hysteresis(first, second, lo * vdd - slack, hi * vdd + slack)
+    worst = []
+    whole = []
+    for part in parts:
+        errors = window_errors(vin[part], vout[part], vdd, lo, hi, width, step)
+        whole.append(errors[0][1])
+        worst.append(max(errors, key=lambda item: item[1]))
+    direction = max(range(len(parts)), key=lambda index: worst[index][1])
+    report = {
+        "error": worst[direction][1],
+        "window": worst[direction][0],
+        "direction": direction,
+        "whole": max(whole),
+        "errors": [error for _, error in worst],
+        "hysteresis": None,
+    }
+    if len(parts) == 2:
+        first, second = ((vin[part], vout[part]) for part in parts)
+        slack = SLACK * vdd
+        report["hysteresis"] = 1e3 * hysteresis(first, second, lo * vdd - slack, hi * vdd + slack)
+    return report
 
 
 def main(argv=None):
@@ -105,10 +148,10 @@ def main(argv=None):
 
         # A transient sweep turns in vin, not in its time scale
         turns = None if scale == "time" else vectors[scale]
-        error, spread = sweep_gain_error(vector(vectors, args.vin, args.file),
-                                         vector(vectors, args.vout, args.file),
-                                         args.vdd, args.lo, args.hi, scale=turns)
-        figures = {"gain_error_pct": error}
+        report = sweep_report(vector(vectors, args.vin, args.file), vector(vectors, args.vout, args.file),
+                              args.vdd, args.lo, args.hi, scale=turns)
+        figures = {"gain_error_pct": report["error"]}
+        spread = report["hysteresis"]
         if spread is None:
             print("measure.gain_error: one sweep direction, so no hysteresis", file=sys.stderr)
         else:

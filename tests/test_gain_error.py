@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.gain_error import gain_error, sweep_gain_error
+from measure.gain_error import gain_error, sweep_gain_error, sweep_report, window_errors
 
 VDD = 0.5
 UP = np.linspace(0, VDD, 501)
@@ -24,17 +24,32 @@ def test_offset_alone():
     assert gain_error(UP, line(UP, 1.0, offset=0.02), VDD) == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("bend", ["top", "bottom"])
-def test_bend_in_outer_fifth(bend):
-    # Slope 0.95 beyond 0.31 V (or below 0.19 V), the outer 20 % of the 0.15 V to 0.35 V window.
-    # The whole-window fit sees 0.53 %; the half-window fit sees 0.05 * 0.352 = 1.76 %.
+@pytest.mark.parametrize("bend, window", [("top", (0.6, 0.7)), ("bottom", (0.3, 0.4))])
+def test_bend_inside_half_window(bend, window):
+    # Slope 0.98 beyond 0.30 V (or below 0.20 V), inside one half of the 0.15 V to 0.35 V window.
+    # The sliding window from 0.30 V to 0.35 V (or 0.15 V to 0.20 V) lies wholly on the bent part,
+    # while the whole-window and half-window fits dilute it.
     if bend == "top":
-        vout = UP - 0.05 * np.clip(UP - 0.31, 0, None)
+        vout = UP - 0.02 * np.clip(UP - 0.30, 0, None)
+        half = (UP >= 0.25) & (UP <= 0.35)
     else:
-        vout = UP + 0.05 * np.clip(0.19 - UP, 0, None)
-    inside = (UP >= 0.15) & (UP <= 0.35)
-    assert abs(np.polyfit(UP[inside], vout[inside], 1)[0] - 1) < 0.006
-    assert gain_error(UP, vout, VDD) == pytest.approx(1.76, rel=0.01)
+        vout = UP + 0.02 * np.clip(0.20 - UP, 0, None)
+        half = (UP >= 0.15) & (UP <= 0.25)
+    whole = (UP >= 0.15) & (UP <= 0.35)
+    assert 100 * abs(np.polyfit(UP[whole], vout[whole], 1)[0] - 1) < 0.7
+    assert 100 * abs(np.polyfit(UP[half], vout[half], 1)[0] - 1) < 1.9
+    assert gain_error(UP, vout, VDD) == pytest.approx(2.0, rel=1e-6)
+    report = sweep_report(UP, vout, VDD)
+    assert report["window"] == pytest.approx(window)
+    assert report["whole"] < 0.7
+
+
+def test_straight_line_every_window():
+    errors = window_errors(UP, line(UP, 1.005, offset=3e-3), VDD)
+    assert len(errors) == 1 + 31
+    assert errors[0][0] == (0.3, 0.7)
+    assert errors[-1][0] == pytest.approx((0.6, 0.7))
+    assert [error for _, error in errors] == pytest.approx([0.5] * 32, rel=1e-6)
 
 
 def test_custom_window():
@@ -54,6 +69,27 @@ def test_worse_direction(up_slope, down_slope):
     assert error == pytest.approx(2.0, rel=1e-6)
     # The lines cross at 0.25 V and are 0.03 * 0.1 V apart at the window's ends
     assert hysteresis == pytest.approx(3.0, rel=1e-6)
+
+
+def test_hysteresis_loop():
+    # The rising sweep lags by 1 mV and bends by 1 % near 35 % of vdd, the falling one leads by
+    # 1 mV and bends by 3 % near 65 %, so the loop is 2 mV wide and the falling sweep is worse.
+    def bent(vin, centre, depth):
+        inside = np.clip(vin - (centre - 0.025) * VDD, 0, 0.05 * VDD)
+        return vin - depth * inside
+    up = bent(UP, 0.35, 0.01) - 1e-3
+    down = bent(DOWN, 0.65, 0.03) + 1e-3
+    report = sweep_report(np.concatenate((UP, DOWN)), np.concatenate((up, down)), VDD)
+    assert report["direction"] == 1
+    assert report["errors"][0] < report["errors"][1]
+    assert report["window"][0] <= 0.65 <= report["window"][1]
+    assert report["error"] > 1.5
+    assert report["hysteresis"] == pytest.approx(2.0 + 1e3 * 0.05 * VDD * 0.01, rel=1e-6)
+
+    # the same loop with its directions swapped picks the first part
+    swapped = sweep_report(np.concatenate((UP, DOWN)), np.concatenate((bent(UP, 0.65, 0.03), bent(DOWN, 0.35, 0.01))), VDD)
+    assert swapped["direction"] == 0
+    assert swapped["error"] == pytest.approx(report["error"], rel=1e-6)
 
 
 def test_hysteresis_inside_window_only():

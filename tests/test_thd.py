@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.thd import thd
+from measure.thd import harmonics, thd
 
 FREQUENCY = 500.0
 OMEGA = 2 * math.pi * FREQUENCY
@@ -59,3 +59,18 @@ def test_damaged_record_fails(damage):
         signal = signal[:-1]
     with pytest.raises(MeasureError):
         thd(time, signal, FREQUENCY)
+
+
+def test_harmonic_amplitudes():
+    # 100 mV fundamental, 2 mV second and 1 mV third, each read in volts
+    time, signal = record(2e-3, 1e-3)
+    amplitudes = harmonics(time, signal, FREQUENCY)
+    assert amplitudes[:3] == pytest.approx([0.1, 2e-3, 1e-3], rel=3e-3)
+    assert np.all(amplitudes[3:] < 2e-5)
+
+
+def test_second_and_third_not_swapped():
+    second = harmonics(*record(2e-3, 0.0), FREQUENCY)
+    third = harmonics(*record(0.0, 2e-3), FREQUENCY)
+    assert second[1] > 100 * second[2]
+    assert third[2] > 100 * third[1]
