@@ -44,7 +44,22 @@ REN3 ens3 en3 10k
 X3 vdd3 0 inp3 out3 out3 ibias3 pd3 en3 ataslewbuffer
 VLK3 out3 0 {0.5*vdd}
 
-.save v(out) v(inp) i(vdd) v(out2) i(vdd2) i(vdd3) i(vlk3)
+* RELEASED LINE IN OFF, 4.7 nF
+* active and settled at mid-supply, then off at 3 ms with the system's bias source off too;
+* the input moves 100 mV above the line at 3.5 ms and 100 mV below it at 5.5 ms
+VDD4 vdd4 0 {vdd}
+VIN4 vin4 0 pwl(0 {0.5*vdd} 3.5m {0.5*vdd} 3.501m {0.5*vdd+0.1} 5.5m {0.5*vdd+0.1} 5.501m {0.5*vdd-0.1})
+RIN4 vin4 inp4 100k
+IB4 ibias4 0 pwl(0 200n 3m 200n 3.001m 0)
+RIB4 ibias4 0 100Meg
+VPDS4 pds4 0 pwl(0 {vdd} 0.2m {vdd} 0.201m 0 3m 0 3.001m {vdd})
+RPD4 pds4 pd4 10k
+VENS4 ens4 0 {vdd}
+REN4 ens4 en4 10k
+X4 vdd4 0 inp4 out4 out4 ibias4 pd4 en4 ataslewbuffer
+XL4 out4 0 electrode_load cload=4.7n
+
+.save v(out) v(inp) i(vdd) v(out2) i(vdd2) i(vdd3) i(vlk3) v(out4)
 
 .control
 set num_threads=1
@@ -84,6 +99,24 @@ meas tran d_start find v(out2) at=3m
 meas tran d_end find v(out2) at=5m
 let standby_droop_mv = 1000*(d_start - d_end)
 
+* DRIFT OF A RELEASED LINE
+* largest move of the 4.7 nF line from its value at release, with the electrode's 10 Mohm in
+* place: standby from 3 to 7 ms (input on the line, then 100 mV above) and from 9 to 11 ms
+* (100 mV below), off from 3 to 7.5 ms (100 mV above, then below)
+meas tran s1_start find v(out2) at=3.005m
+meas tran s1_max max v(out2) from=3.005m to=7m
+meas tran s1_min min v(out2) from=3.005m to=7m
+meas tran s2_start find v(out2) at=9.005m
+meas tran s2_max max v(out2) from=9.005m to=11m
+meas tran s2_min min v(out2) from=9.005m to=11m
+meas tran o_start find v(out4) at=3.005m
+meas tran o_max max v(out4) from=3.005m to=7.5m
+meas tran o_min min v(out4) from=3.005m to=7.5m
+let s1 = max(s1_max - s1_start, s1_start - s1_min)
+let s2 = max(s2_max - s2_start, s2_start - s2_min)
+let standby_drift_mv = 1000*max(s1, s2)
+let off_drift_mv = 1000*max(o_max - o_start, o_start - o_min)
+
 * LEAKAGE AND SUPPLY CURRENT
 * leakage is the current the buffer drives into the held line, positive upwards
 meas tran lk_sup avg i(vlk3) from=1.5m to=2m
@@ -101,7 +134,7 @@ let off_leak_down_na = 1e9*lk_odn
 let standby_ua = -1e6*min(is_up, is_dn)
 let off_supply_na = -1e9*min(io_up, io_dn)
 
-print track_error_mv wake_glitch_mv standby_droop_mv standby_ua off_supply_na
+print track_error_mv wake_glitch_mv standby_droop_mv standby_drift_mv off_drift_mv standby_ua off_supply_na
 print standby_leak_up_na standby_leak_down_na off_leak_up_na off_leak_down_na
 .endc
 .end

@@ -20,9 +20,9 @@ set wr_singlescale
 set wr_vecnames
 dc vin $&vlo $&vhi $&vstep
 let iin = (v(vin) - v(inp))/100k
-wrdata sweep_up.dat v(vin) v(inp) v(out) iin
+wrdata sweep_up.dat v(vin) v(inp) v(out) iin v(ibias)
 dc vin $&vhi $&vlo -$&vstep
 let iin = (v(vin) - v(inp))/100k
-wrdata sweep_down.dat v(vin) v(inp) v(out) iin
+wrdata sweep_down.dat v(vin) v(inp) v(out) iin v(ibias)
 .endc
 .end
