@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 HOLD_DROOP = 10e-3   # V, the droop that ends a hold
 HOLD_LOAD = 10e-9    # F, the line of the hold figures
+HOLD_TEMPERATURES = (0, 70)  # C, the runs of the hold table
 
 # WORDING OF THE ROWS
 # row name: (quantity, condition); the load of a row run at several loads is added to the condition
@@ -34,6 +35,10 @@ WORDING = {
     "enhancer_load": ("Enhancer current, 1 uA sourced over rest", "M22"),
     "off_supply": ("Supply current in off", "line held, input 100 mV from it, tt"),
     "wake_glitch": ("Wake glitch", "held 4.7 nF line"),
+    "iq_window": ("Quiescent supply current", "active, input 30 to 70 % of vdd, tt, 0.5 V, 0 to 70 C"),
+    "function_temperature": ("Settled tracking error", "steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C"),
+    "offset_nominal_supply": ("Input offset, mean and 3 sigma", "mismatch, 30 samples, tt, 0.5 V, 0 to 70 C"),
+    "thd_transistors": ("THD of the transistors", "200 mVpp at 500 Hz, 10 nF"),
 }
 
 # PRINTED FIGURES
@@ -44,6 +49,8 @@ PRINTED = {
         ("standby_ua", "Supply current in standby", "line held, input 100 mV from it", "uA"),
         ("off_supply_na", "Supply current in off", "line held, input 100 mV from it", "nA"),
         ("standby_droop_mv", "Standby droop", "4.7 nF, input on the line, first 2 ms", "mV"),
+        ("standby_drift_mv", "Drift of a released line in standby", "4.7 nF, 4 ms, input on and 100 mV from it", "mV"),
+        ("off_drift_mv", "Drift of a released line in off", "4.7 nF, 4.5 ms, input 100 mV from it", "mV"),
         ("standby_leak_up_na", "Output current in standby", "line held, input 100 mV above", "nA"),
         ("standby_leak_down_na", "Output current in standby", "line held, input 100 mV below", "nA"),
         ("off_leak_up_na", "Output current in off", "line held, input 100 mV above", "nA"),
@@ -285,6 +292,16 @@ def spice_number(text):
         return math.inf
 
 
+def point_text(key, value):
+    """'cload', '4.7n' -> '4.7 nF'; 'temp', '70' -> '70 C'; 'vdd', '0.45' -> '0.45 V'."""
+    if key == "cload":
+        return load_text(value)
+    units = {"temp": "C", "vdd": "V"}
+    if key not in units:
+        raise DatasheetError(f"no wording for a run at {key}={value}")
+    return f"{spice_number(value):g} {units[key]}"
+
+
 def load_text(value):
     return value[:-1] + " nF" if value.endswith("n") else value
 
@@ -379,25 +396,30 @@ def printed_lines(record, config):
                 nominal = nominal_point(corners["tt"])
                 nominal.update(dict(at))
                 low, middle, high = summarise(entries, nominal)
-                loads = [load_text(value) for key, value in at if key == "cload"]
-                text = ", ".join([condition] + loads)
+                text = ", ".join([condition] + [point_text(key, value) for key, value in at])
                 lines.append([quantity, text, number(low), number(middle), number(high), unit,
                               "printed only", config["netlist"]])
     return lines, runs_by_bench
 
 
 def hold_lines(runs, corners):
-    """Hold time of a 10 nF line for a 10 mV droop, from the larger leakage of each mode."""
+    """Hold of a released line at 0 and 70 C at every corner: leakage, the hold time of a 10 nF
+    line for a 10 mV droop from the larger leakage of each mode, and the drift of the 4.7 nF line."""
     lines = []
     for corner in corners:
-        figures = runs[(corner, ())]
-        cells = [corner]
-        for mode in ("standby", "off"):
-            leak = max(abs(figures[f"{mode}_leak_up_na"]), abs(figures[f"{mode}_leak_down_na"])) * 1e-9
-            hold = HOLD_LOAD * HOLD_DROOP / leak if leak > 0 else math.inf
-            cells += [number(leak * 1e9), number(hold * 1e3)]
-        cells.append(number(figures["standby_droop_mv"]))
-        lines.append(cells)
+        for temperature in HOLD_TEMPERATURES:
+            found = [figures for (name, at), figures in runs.items()
+                     if name == corner and len(at) == 1 and at[0][0] == "temp" and same(at[0][1], temperature)]
+            if len(found) != 1:
+                raise DatasheetError(f"function: {len(found)} runs at {corner} and {temperature} C, expected 1")
+            figures = found[0]
+            cells = [corner, str(temperature)]
+            for mode in ("standby", "off"):
+                leak = max(abs(figures[f"{mode}_leak_up_na"]), abs(figures[f"{mode}_leak_down_na"])) * 1e-9
+                hold = HOLD_LOAD * HOLD_DROOP / leak if leak > 0 else math.inf
+                cells += [number(leak * 1e9), number(hold * 1e3)]
+            cells += [number(figures["standby_drift_mv"]), number(figures["off_drift_mv"])]
+            lines.append(cells)
     return lines
 
 
@@ -445,8 +467,8 @@ def write_datasheet(config_path, record, document, root=ROOT):
         f"mean for a mean and 3 sigma row.",
         "",
     ]
-    hold_header = ["Corner", "Standby leakage (nA)", "Standby hold (ms)", "Off leakage (nA)",
-                   "Off hold (ms)", "Standby droop, 4.7 nF, 2 ms (mV)"]
+    hold_header = ["Corner", "Temperature (C)", "Standby leakage (nA)", "Standby hold (ms)", "Off leakage (nA)",
+                   "Off hold (ms)", "Standby drift, 4.7 nF (mV)", "Off drift, 4.7 nF (mV)"]
 
     path = Path(document)
     if not path.is_file():

@@ -71,17 +71,24 @@ def test_whole_table(tree, capsys):
     assert lines[("Rising-slew error of the model", "Verilog-A model against transistors, 10 nF")][:3] == \
         ["not built"] * 3
 
-    # the wake glitch row holds its figure at every corner, so it is not printed twice
-    assert sum(1 for quantity, _ in lines if quantity == "Wake glitch") == 1
+    # the wake glitch row holds its figure at every corner, so it is printed again only at the
+    # temperatures of the function_temperature runs, each named
+    assert sorted(condition for quantity, condition in lines if quantity == "Wake glitch") == \
+        ["held 4.7 nF line", "held 4.7 nF line, 0 C", "held 4.7 nF line, 70 C"]
+    assert lines[("Wake glitch", "held 4.7 nF line, 70 C")][:3] == ["4.00", "5.00", "5.00"]
 
     text = (tree / "datasheet.md").read_text()
     assert "old table" not in text
     assert "Text between the tables stays." in text
     assert "signoff run " in text
 
-    # 10 nF x 10 mV over 5 nA at tt, and over 2 nA in off at ss_cold
-    assert "| tt | 5.00 | 20.0 | 2.00 | 50.0 | 8.00 |" in text
-    assert "| ss_cold | 1.00 | 100 | 2.00 | 50.0 | -10.0 |" in text
+    # 10 nF x 10 mV over 2 nA in standby and 1 nA in off at tt, 0 C, and over 80 and 60 nA at 70 C
+    assert "| tt | 0 | 2.00 | 50.0 | 1.00 | 100 | 3.00 | 4.00 |" in text
+    assert "| tt | 70 | 80.0 | 1.25 | 60.0 | 1.67 | 40.0 | 45.0 |" in text
+    assert "| ss_cold | 0 | 0.500 | 200 | 0.200 | 500 | 2.00 | 2.50 |" in text
+    assert "| ss_cold | 70 | 20.0 | 5.00 | 30.0 | 3.33 | 15.0 | 20.0 |" in text
+    # the nominal runs are not hold lines
+    assert "| tt | 5.00 |" not in text
 
 
 def test_model_rows_when_built(tree):

@@ -73,6 +73,13 @@ unit = "mV"
 about = "wake glitch; a project target, not a limit of the specification"
 
 [[spec]]
+name = "function_temperature"
+figure = "function.track_error_mv"
+max = 20
+unit = "mV"
+at = {temp = [0, 70]}
+
+[[spec]]
 name = "model_slew"
 figure = "model.slew_rise_error_pct"
 max = 20
