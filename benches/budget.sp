@@ -54,21 +54,23 @@ while index < 3
   + @m.x2.xout.xm15.msky130_fd_pr__nfet_01v8_lvt[id] @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gmbs] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
   + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-  + @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x2.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
+  + @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
   + @r.x2.xin.xr1.rbody[resistance]
   let index = index + 1
 end
 
 * PULL-UP AGAINST THE INPUT ERROR, MID-SUPPLY
 * device currents are vectors of a sweep only when saved by name
-save all @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vstep $&sweep_from $&sweep_to 2m
 let error = v(vstep) - v(line)
 let pullup = i(vline)
+let i13 = @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
 let i14 = @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
-let i22 = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata pullup.dat error pullup i14 i22 v(x1.x1a)
+let i20 = @m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata pullup.dat error pullup i13 i14 i20 v(x1.x1a)
 
 * sizes of the trip pair, in m
 wrdata trip.dat @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[w] @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[l]
@@ -86,7 +88,6 @@ wrdata off.dat i(vdd1) @m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xin.
 + @m.x1.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xbias.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xmir.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xmcg.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xout.xmcw.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xmcp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xout.xmcw.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end

@@ -29,8 +29,8 @@ let index = 0
 op
 let offset_schematic_mv = 1000*(v(out) - v(inp))
 let pair_na = 1e9*abs(@m.x1.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xin.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
-let enhancer_rest_na = 1e9*(abs(@m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]))
-let boost[4] = abs(@m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id])
+let enhancer_rest_na = 1e9*(abs(@m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]))
+let boost[4] = abs(@m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id])
 print offset_schematic_mv pair_na enhancer_rest_na
 
 * R1 R2 AND THE PAIR, REFERRED TO THE INPUT
@@ -52,7 +52,7 @@ end
 while index < 4
   alter iload dc = loads[index]
   op
-  let boost[index] = abs(@m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id])
+  let boost[index] = abs(@m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id])
   let index = index + 1
 end
 let enhancer_source_1u_na = 1e9*boost[0]

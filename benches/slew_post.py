@@ -52,34 +52,34 @@ def device_figures(path):
     time = vectors[scale]
     out = vector(vectors, "v(out)", path)
     error = vector(vectors, "v(inp)", path) - out
-    i13, i14, i22 = (vector(vectors, name, path) for name in ("i13", "i14", "i22"))
+    i13, i14, i20 = (np.abs(vector(vectors, name, path)) for name in ("i13", "i14", "i20"))
 
-    # pull-up current at its peak on the rising step, and each device's own peak
-    pull_up = i14 + i22
+    # M14 carries the whole pull-up; its peak on the rising step, and M20's
     inside = (time >= RISE[0]) & (time <= RISE[1])
-    peak = int(np.argmax(pull_up[inside]))
-    i22_peak = i22[inside].max()
+    peak = int(np.argmax(i14[inside]))
+    i20_peak = i20[inside].max()
 
-    # M22's share of the pull-up charge between the 10 % and 90 % crossings
+    # boosted share of the pull-up charge between the 10 % and 90 % crossings: M14 copies
+    # the diode M13, which carries M15's current and M20's, so M20's part of I13 is its part of I14
     edge = edge_times(time, out, *RISE)
-    share = charge(time, i22, edge.t10, edge.t90) / charge(time, pull_up, edge.t10, edge.t90)
+    boosted = i14 * i20 / np.maximum(i13, 1e-15)
+    share = charge(time, boosted, edge.t10, edge.t90) / charge(time, i14, edge.t10, edge.t90)
 
-    # input error where M22 first reaches half its peak, and where it last falls below it
-    above = np.flatnonzero(inside & (i22 >= i22_peak / 2))
-    error_half = error_at(i22, error, i22_peak / 2, above[0] - 1, above[0])
-    error_release = error_at(i22, error, i22_peak / 2, above[-1], above[-1] + 1)
+    # input error where M20 first reaches half its peak, and where it last falls below it
+    above = np.flatnonzero(inside & (i20 >= i20_peak / 2))
+    error_half = error_at(i20, error, i20_peak / 2, above[0] - 1, above[0])
+    error_release = error_at(i20, error, i20_peak / 2, above[-1], above[-1] + 1)
 
-    # enhancer supply current just before the rising edge
+    # enhancer supply current just before the rising edge: M18's branch and M20's leakage
     rest = np.searchsorted(time, RISE[0]) - 1
-    enhancer_rest = vector(vectors, "i18", path)[rest] + vector(vectors, "i21", path)[rest] + i22[rest]
+    enhancer_rest = np.abs(vector(vectors, "i18", path)[rest]) + i20[rest]
 
     # M14 to M13 current ratio at rest and at the pull-up peak: the body steering at work
     ratio = i14 / i13
 
     return {
-        "pullup_peak_ua": pull_up[inside][peak] * 1e6,
-        "i14_peak_ua": i14[inside].max() * 1e6,
-        "i22_peak_ua": i22_peak * 1e6,
+        "i14_peak_ua": i14[inside][peak] * 1e6,
+        "i20_peak_ua": i20_peak * 1e6,
         "enhancer_share_pct": 100 * share,
         "error_half_boost_mv": error_half * 1e3,
         "error_half_release_mv": error_release * 1e3,

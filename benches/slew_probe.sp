@@ -12,18 +12,17 @@ X1 vdd 0 inp out out ibias pd en ataslewbuffer_schematic
 XL out 0 electrode_load cload=10n
 
 .save v(out) v(inp) @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
 tran 2u 7m
 let i13 = @m.x1.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
 let i14 = @m.x1.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[id]
-let i22 = @m.x1.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
 let i18 = @m.x1.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
-let i21 = @m.x1.xsre.xm21.msky130_fd_pr__pfet_01v8_lvt[id]
+let i20 = @m.x1.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
-wrdata slew_probe.dat v(out) v(inp) i13 i14 i22 i18 i21
+wrdata slew_probe.dat v(out) v(inp) i13 i14 i18 i20
 .endc
 .end

@@ -20,8 +20,7 @@ STEP = 0.2              # V, rising step about mid-supply
 
 def probe(name, instance="x2"):
     kind = "pfet" if name in ("xbias.xmr", "xbias.xmc", "xin.xm1", "xin.xm2", "xmir.xm5", "xmir.xm6", "xout.xm13",
-                              "xout.xm14", "xout.xmcg", "xout.xmcw", "xsre.xm18", "xsre.xm21", "xsre.xm22",
-                              "xsre.xmcp") else "nfet"
+                              "xout.xm14", "xout.xmcg", "xout.xmcw", "xsre.xm18") else "nfet"
     return f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8_lvt"
 
 
@@ -72,15 +71,15 @@ def rest(folder, level):
     # mirror stage: both branches reach x3, loaded by the diode M11
     a2 = 2 * get("xmir.xm10", "gm") / (get("xmir.xm11", "gm") + get("xmir.xm11", "gmbs"))
 
-    # output stage: x3 drives M17's gate and well and, through Rw, M14's well; ro3 counts M22's leakage
-    output_conductance = get("xout.xm14", "gds") + get("xout.xm17", "gds") + get("xsre.xm22", "gds") + 1e-7
+    # output stage: x3 drives M17's gate and well and, through Rw, M14's well
+    output_conductance = get("xout.xm14", "gds") + get("xout.xm17", "gds") + 1e-7
     a3 = (get("xout.xm17", "gm") + get("xout.xm17", "gmbs") + get("xout.xm14", "gmbs")) / output_conductance
     return {
         "vdd": vdd, "vgs_mr": vdd - point["v(x2.vbp)"], "vgs_m5": vdd - point["v(x2.xmir.x2)"],
         "vgs_m13": vdd - point["v(x2.xout.g13)"], "vgs_m7": point["v(x2.x1a)"], "vgs_m11": point["v(x2.x3)"],
         "vds_m9": point["v(x2.xmir.x2)"], "vds_m1": vdd - point["v(x2.x1a)"],
         "i_pair": 2 * get("xin.xm1", "id"), "i_m15": get("xout.xm15", "id"), "i_m14": get("xout.xm14", "id"),
-        "i_m17": get("xout.xm17", "id"), "i_m22": get("xsre.xm22", "id"), "iq": -point["i(vdd2)"] - point["v(out)"] / 10e6,
+        "i_m17": get("xout.xm17", "id"), "i_m20": get("xsre.xm20", "id"), "iq": -point["i(vdd2)"] - point["v(out)"] / 10e6,
         "x": feedback, "a1": a1, "a2": a2, "a3": a3, "a0_db": 20 * math.log10(a1 * a2 * a3),
     }
 
@@ -96,8 +95,13 @@ def rising_slew(net, error):
 
 def slew_budget(folder, corner):
     sweep = read(folder / "pullup.dat")
-    error, net, boost = sweep["error"], sweep["pullup"], np.abs(sweep["i22"])
-    pullup = np.abs(sweep["i14"])
+    error, net = sweep["error"], sweep["pullup"]
+
+    # M14 copies the diode M13, which carries M15's current and M20's, so M20's share of
+    # I13 is the boosted share of I14
+    i13, i14, i20 = (np.abs(sweep[name]) for name in ("i13", "i14", "i20"))
+    boost = i14 * i20 / np.maximum(i13, 1e-15)
+    pullup = i14 - boost
 
     # M18 and M19 at 3 sigma move the trip, referred to the input through x1a's slope
     sizes = {name: float(value[0]) * 1e6 for name, value in read(folder / "trip.dat").items()}
@@ -117,7 +121,7 @@ def off_lines(folder):
     point = {name: float(value[0]) for name, value in read(folder / "off.dat").items()}
     rows = [[name, f"{1e9 * abs(point[probe(name, 'x1') + '[id]']):.2f}"]
             for name in ("xin.xm1", "xin.xm2", "xbias.xmr", "xbias.xmc", "xmir.xm6", "xout.xm13", "xout.xm14",
-                         "xout.xmcg", "xout.xmcw", "xsre.xm21", "xsre.xm22", "xsre.xmcp")]
+                         "xout.xmcg", "xout.xmcw", "xsre.xm20")]
     listed = sum(float(row[1]) for row in rows)
     total = -1e9 * point["i(vdd1)"]
     rows += [["junctions and the rest", f"{total - listed:.2f}"], ["supply, total", f"{total:.2f}"]]
@@ -129,10 +133,10 @@ def main():
     points = {(corner, level): rest(folders[corner], level) for corner in CORNERS for level in LEVELS}
 
     header = ["corner", "in", "|Vgs| MR", "M5", "M13", "Vgs M7", "M11", "Vds M9", "|Vds| M1", "I pair nA",
-              "I15 nA", "I14 nA", "I17 nA", "I22 nA", "Iq uA"]
+              "I15 nA", "I14 nA", "I17 nA", "I20 nA", "Iq uA"]
     rows = [[corner, f"{level:.0%}", *(f"{1e3 * p[key]:.0f}" for key in ("vgs_mr", "vgs_m5", "vgs_m13", "vgs_m7",
                                                                              "vgs_m11", "vds_m9", "vds_m1")),
-             *(f"{1e9 * p[key]:.0f}" for key in ("i_pair", "i_m15", "i_m14", "i_m17", "i_m22")), f"{1e6 * p['iq']:.2f}"]
+             *(f"{1e9 * p[key]:.0f}" for key in ("i_pair", "i_m15", "i_m14", "i_m17", "i_m20")), f"{1e6 * p['iq']:.2f}"]
             for (corner, level), p in points.items()]
     print_table("OPERATING POINTS, line held at the input (mV, nA)", header, rows)
 
@@ -144,7 +148,7 @@ def main():
 
     rows = [slew_budget(folders[corner], corner) for corner in SLEW_CORNERS]
     print_table("RISING SLEW, 10 nF, from the pull-up against the input error (uA, mV, V/ms)",
-                ["corner", "I14 20mV", "I14 60mV", "I22 peak", "e half", "3sig shift", "M14 alone", "with boost",
+                ["corner", "I14 20mV", "I14 60mV", "boost peak", "e half", "3sig shift", "M14 alone", "with boost",
                  "boost 3sig late"], rows)
 
     print_table("OFF CURRENT AT TT, line held at mid-supply (nA)", ["device", "leakage"], off_lines(folders["tt"]))

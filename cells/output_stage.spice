@@ -1,5 +1,5 @@
 * output_stage
-.subckt output_stage vdd vss x1a x1b x3 out act act_b
+.subckt output_stage vdd vss x1a x1b x3 out g13 act act_b
 * pull-down. Its rest current is I14, so it is sized for I17/I11 = I14 at rest over
 * the leftover that M6 leaves for M11, or the wider M14 costs offset and gain error at
 * fs_hot. L of 1 um, not 2 like M11, keeps its gate from pulling the x3 pole into the

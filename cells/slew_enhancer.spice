@@ -1,5 +1,5 @@
 * slew_enhancer
-.subckt slew_enhancer vdd vss vbp inn x1a x1b out act act_b
+.subckt slew_enhancer vdd vss vbp inn x1a x1b g13 act_b
 * PROBE BRANCH
 * M19 copies the load diode M7 and sinks k times I18 at rest, so n19 sits a few mV
 * above vss. k is about 2, not 4, because x1a moves only about half the input error
@@ -9,22 +9,12 @@ XM18 n19 vbp s18 inn sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=
 XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ k of 1.6 to 2.2
 XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the boost ratio
 
-* BOOST MIRROR
-XM20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 50 x M20D, light load on n19
-XM21 d21 d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ L for leakage
-XM22 out d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=800 L=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ 20 x M21, width for sf_cold
-
-* WELL STEERING
-* With its well at vdd an L = 1 um lvt PMOS gives about 1 nA/um at sf_cold, so M21 M22
-* share a well that M20W pulls down while the boost is on. MWC keeps the forward bias
-* under 0.3 V at sf_cold, and RW22 returns the well to vdd at rest.
-XM20W nw22 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 x M20D
-XMWC vdd vdd nw22 nw22 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ well clamp
-XRW22 vdd nw22 vss sky130_fd_pr__res_high_po W=0.35 L=2000 $ about 2 Mohm
+* BOOST
+* M20 pulls the gate of the pull-up mirror M13 M14 down, so M14 carries the boost.
+XM20 g13 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54 $ 24 x M20D in its 1 um fingers, the most the x1b row holds
 
 * STANDBY AND OFF
-* MS18 opens, so MCN holds n19 against leakage only. M20 and M20W then have no gate
-* drive, and MCP holds d21 against their leakage only.
+* MS18 opens, so MCN holds n19 against leakage only, and M20 has no gate drive
+* against the g13 clamp.
 XMCN n19 act_b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage only
-XMCP d21 act vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leakage only, L for its own
 .ends slew_enhancer

@@ -31,7 +31,7 @@ WORDING = {
     "pm_sink_1u": ("Phase margin", "1 uA sunk"),
     "pullup_m14": ("Peak current of M14", "rising 200 mV step, 10 nF"),
     "enhancer_rest": ("Rest current of the enhancer, mean and 3 sigma", "mismatch, 30 samples, tt, 27 C"),
-    "enhancer_load": ("Enhancer current, 1 uA sourced over rest", "M22"),
+    "enhancer_load": ("Enhancer current, 1 uA sourced over rest", "M20"),
     "off_supply": ("Supply current in off", "line held, input 100 mV from it, tt"),
     "wake_glitch": ("Wake glitch", "held 4.7 nF line"),
 }

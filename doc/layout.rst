@@ -35,15 +35,14 @@ The rows, from the bottom up:
        M5 with M6 (well on x2)
    * - 2, deep n-well
      - p-well regions on x1a (M19 M15 M9 M7 and half of M4), x1b (both halves of M3),
-       x1a (the other half of M4), x1b (M8 M10 M20D M20 M20W), x3 (M11 M17) and
-       nw22 (MWC)
+       x1a (the other half of M4), x1b (M8 M10 M20D M20) and x3 (M11 M17)
    * - 3, substrate
      - R1 and R2 interleaved, and RF
    * - 4, substrate and n-well
-     - Rw and RW22 in one bank, then M14, M13, M14 in wells of their own
+     - Rw, then M14, M13, M14 in wells of their own
    * - 5, substrate and n-well
      - the vss-body clamps and switches with the control NMOS, the vdd island
-       (control PMOS, clamps, MS18), CC, and M22, M21, M22 in the nw22 island
+       (control PMOS, clamps, MS18) and CC
 
 Every PMOS whose well is not vdd has an n-well island of its own net in plain
 substrate. Every NMOS whose body is not vss sits in a p-well region of its body net
@@ -82,7 +81,7 @@ The sign-off configuration ``signoff/ataslewbuffer.toml`` names the same GDS as 
 layout of ``ataslewbuffer``, so every testbench there simulates the extracted netlist
 (``signoff extract signoff/ataslewbuffer_layout.toml ataslewbuffer`` writes it to
 ``build/extracted/ataslewbuffer.spice``). Its largest loads, 0.3 to 0.45 pF each and
-mostly well and junction capacitance, are on out, x1a, x1b, x2, x3 and nw22. The
+mostly well and junction capacitance, are on out, x1a, x1b, x2 and x3. The
 figures of the drawn buffer are in the README, and the cell's own below.
 
 .. list-table::

@@ -25,19 +25,20 @@ Device probes
     ``ataslewbuffer_schematic`` (``make twin``): ``slew_probe`` on the same step as
     ``slew``, and ``probe`` from operating points and a .noise run. ``probe`` prints
     the pair current, the enhancer's rest current, the noise of R1 R2 and of the pair
-    referred to the input (the run fails if R1 R2 show none), and M22's current with
-    1 and 3 uA sourced or sunk (``enhancer_*_na``). ``enhancer_load_ratio`` is M22's
+    referred to the input (the run fails if R1 R2 show none), and M20's current with
+    1 and 3 uA sourced or sunk (``enhancer_*_na``). ``enhancer_load_ratio`` is M20's
     current with 1 uA sourced over its rest current.
 
 Pull-up on the rising step
-    From ``slew_probe``. ``i14_peak_ua`` and ``i22_peak_ua`` are the largest drain currents of M14 and
-    M22 between the rising input edge and the falling one. ``enhancer_share_pct``
-    is the charge that M22 delivers between t10 and t90 of the rising step, over the
-    charge that M14 and M22 deliver together in the same interval.
-    ``error_half_boost_mv`` is v(inp) - v(out) at the first sample where M22 reaches
-    half its peak, interpolated, and ``error_half_release_mv`` the same where M22
+    From ``slew_probe``. ``i14_peak_ua`` and ``i20_peak_ua`` are the largest drain currents of M14 and
+    M20 between the rising input edge and the falling one. M14 carries the whole
+    pull-up, and M20's share of the diode current I13 is taken as the boosted share of
+    I14, so ``enhancer_share_pct`` is the charge of I14 I20/I13 between t10 and t90 of
+    the rising step, over the charge of I14 in the same interval.
+    ``error_half_boost_mv`` is v(inp) - v(out) at the first sample where M20 reaches
+    half its peak, interpolated, and ``error_half_release_mv`` the same where M20
     last falls below half its peak. ``enhancer_rest_na`` is the sum of the currents
-    of M18, M21 and M22 just before the rising edge. ``overshoot_rise_mv``, printed
+    of M18 and M20 just before the rising edge. ``overshoot_rise_mv``, printed
     by ``slew``, is the largest output above the final level of the rising window.
 
 Settling time

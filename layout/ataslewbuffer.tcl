@@ -35,14 +35,8 @@ set sizes {
     M18   pfet  10    2    1
     M19   nfet  8     4    2
     M20D  nfet  1     1    1
-    M20   nfet  50    1    5
-    M21   pfet  40    1    2
-    M22   pfet  800   1    40
-    M20W  nfet  40    1    4
-    MWC   nfet  120   0.5  6
-    RW22  res   0.35  2000 100
+    M20   nfet  24    1    24
     MCN   nfet  1     0.5  1
-    MCP   pfet  2     1    1
     P1    pfet  1     0.5  1
     N1    nfet  2     0.5  1
     P2    pfet  1     0.5  1
@@ -76,15 +70,14 @@ set rows {
         {pwell x1a  {{M19 1 n19 x1a vss} {M15 1 g13 x1b s15} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss} {M4 0.5 x1b g34 vss}}}
         {pwell x1b  {{M3 0.5 x1a g34 vss} {M3 0.5 x1a g34 vss}}}
         {pwell x1a  {{M4 0.5 x1b g34 vss}}}
-        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss} {M20W 1 nw22 n19 vss}}}
+        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 g13 n19 vss}}}
         {pwell x3   {{M11 1 x3 x3 vss} {M17 1 out x3 vss}}}
-        {pwell nw22 {{MWC 1 vdd vdd nw22}}}
     }
     {
         {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RF ibias vbp}}}}
     }
     {
-        {psub vss   {{bank {RW x3 nw14} {RW22 vdd nw22}}}}
+        {psub vss   {{bank {RW x3 nw14}}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
         {nwell x1b  {{M13 1 g13 g13 vdd}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
@@ -93,9 +86,8 @@ set rows {
         {psub vss   {{MCI 1 g34 on_b vss} {MC3 1 x3 act_b vss} {MCN 1 n19 act_b vss} {MS 1 s15 act vss}
                      {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}}}
         {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
-                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MCP 1 d21 act vdd} {MS18 1 s18 act_b vdd}}}
+                     {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MS18 1 s18 act_b vdd}}}
         {psub vss   {{CC x3 out}}}
-        {nwell nw22 {{M22 0.5 out d21 vdd} {M21 1 d21 d21 vdd} {M22 0.5 out d21 vdd}}}
     }
 }
 

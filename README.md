@@ -2,7 +2,7 @@
 
 ataslewbuffer is a 0.5 V bulk-driven class-AB unity-gain buffer for SKY130. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor from an energy-harvesting rail of 0.45 to 0.55 V, over 0 to 70 C, slews at least 0.5 V/ms into 10 nF and rests at no more than 3 uA. Every device is a pfet_01v8_lvt or an nfet_01v8_lvt in deep n-well, so the NMOS bodies are free nodes and every device runs in subthreshold.
 
-The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M22). The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.030 mm2, and every testbench of the sign-off runs on its extracted netlist.
+The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M20), pulling the gate of that mirror down so that M14 carries the boost. The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.030 mm2, and every testbench of the sign-off runs on its extracted netlist.
 
 ```
              ibias (200 nA drawn to vss)
@@ -14,7 +14,7 @@ The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands be
   inp, inn --> [input_stage] --x1a, x1b--> [mirror_stage] --x3--> [output_stage] --> out --> CL
                        |                                     ^        ^   ^
                        +--x1a, x1b (M15 gate, M13 body)------+--------+   |
-                       +--x1a, x1b--> [slew_enhancer] (pull-up boost) ----+
+                       +--x1a, x1b--> [slew_enhancer] --g13 (boost)-------+
 ```
 
 | Port | Direction | Function |
