@@ -335,7 +335,8 @@ in active mode at the hot corners, as the first cut's 20/1 clamp did.
 Slew enhancer on the input stage
 --------------------------------
 
-The enhancer now takes its trigger from x1a. M19, a copy of the load diode M7, sinks
+The boost mirror M21 M22 of this section was later replaced by a boost through the
+gate of M14 (see the section of that name below). The enhancer now takes its trigger from x1a. M19, a copy of the load diode M7, sinks
 k times M18's current at rest, so n19 sits a few mV above vss and M20 is off. A
 rising input error pulls x1a down, M19 lets go, and M18's excess lands in the diode
 M20D, which M20 copies 50 times into the M21 M22 mirror (1:20). The boost is
@@ -581,6 +582,133 @@ The first model run read a falling slew 39 % faster than the transistors' at tt
   within 6 % at every corner. The datasheet gives the model's falling edge as
   optimistic, with the figures of each corner.
 
+Boost through M14's gate
+------------------------
+
+The enhancer no longer has an output device of its own. M20 now pulls g13, the gate
+node of the pull-up mirror M13 M14, down, so M14 carries the boost. M21, M22 and their
+well steering (M20W, MWC, RW22 and the nw22 island) are gone, together with the d21
+clamp MCP. g13 became a port of output_stage and reaches the enhancer through the top
+cell. In standby and off MCN still holds n19 at vss, so M20 only leaks against the g13
+clamp MCG.
+
+M22 was 800 um of output PMOS that leaked about 1 uA at fs_hot with its gate at vdd.
+M17 had to sink that current at rest, it was an output conductance that moved with the
+output level, and in standby it drained into the released line. M14 was there anyway.
+
+The unit of the ratio must have its partner's finger width, so M20 is drawn in 1 um
+fingers like M20D and the ratio is a finger count. At a pitch of 1.29 um the x1b
+p-well region of row 2 holds 24 fingers without widening the cell, against the five
+fingers of 10 um before. Attempts, each a copy of the cells on the schematic, with
+``signoff sim signoff/ataslewbuffer.toml slew --corner CORNER --schematic`` and the
+function testbench at ss_cold (rising slew in V/ms, wake glitch in mV):
+
+===================================  ========  ========  ======  ===============
+M20                                  sf_cold   ss_cold   tt      glitch ss_cold
+===================================  ========  ========  ======  ===============
+M21 M22 mirror (before)              1.046     1.577     1.645   6.72
+50 fingers, body x1b                 1.233     2.544     3.103   7.00
+50 fingers, M20D and M20 body vss    1.195     2.307     2.932   7.51
+26 fingers, body x1b                 1.085     1.952     2.109   7.16
+24 fingers, body x1b (kept)          1.068     1.890     2.025   7.16
+20 fingers, body x1b                 1.031     1.761     1.854   7.30
+===================================  ========  ========  ======  ===============
+
+50 fingers of 1 um need about 65 um of row, which only the substrate rows have, and
+there the body would be vss. The 24-finger ratio already beats the mirror at the cold
+corners and keeps the wake glitch lowest, so we kept it. At sf_cold g13 sits near vss
+at rest, and M20 peaks at only 76 nA there (``slew_probe``), yet M14's peak rose from
+7.45 to 13.2 uA. At ss_cold it rose from 9.5 to 25.0 uA.
+
+The two designs on the extracted layout (``make layout``, then ``signoff sim
+signoff/ataslewbuffer.toml BENCH --corner CORNER``, with ``--at cload=4.7n`` or
+``--at cload=22n`` for loop_gain), and on the schematic where marked:
+
+==========================================================  =============  ===============
+figure                                                      M21 M22        through M14's
+                                                            mirror         gate
+==========================================================  =============  ===============
+slew_rise_vpms, sf_cold                                     1.061          1.107
+slew_rise_vpms, ss_cold                                     1.604          1.878
+slew_min_vpms, ss_cold (the falling edge after the change)  1.604          1.613
+slew_rise_vpms, tt / ff_hot / fs_hot                        1.70 / 2.22 /  2.15 / 2.15 /
+                                                            5.85           5.15
+iq_ua, fs_hot, 70 C                                         9.32           8.52
+iq_ua, tt, 0 / 27 / 70 C                                    1.97 / 2.12 /  1.97 / 2.12 /
+                                                            2.50           2.46
+standby_leak_up_na, fs_hot                                  1755           761
+standby_leak_up_na, ff_hot                                  471            205
+pm_source_1u_deg, sf_cold, 4.7 / 22 nF                      43.7 / 72.4    43.7 / 72.4
+pm_source_1u_deg, ss_cold, 4.7 nF                           47.3           47.2
+phase_margin_deg at 4.7 nF, tt / ss_cold / ff_hot /         71.4 / 73.2 /  71.3 / 73.2 /
+sf_cold / fs_hot                                            74.6 / 70.5 /  73.8 / 70.6 /
+                                                            76.8           75.4
+wake_glitch_mv, tt / ss_cold / sf_cold                      8.34 / 9.09 /  8.29 / 9.15 /
+                                                            7.11           7.38
+gain_error_pct, fs_hot / ff_hot / tt                        1.055 / 0.374  0.253 / 0.469
+                                                            / 0.631        / 0.629
+psrr_db, ff_hot                                             35.6           34.4
+enhancer_rest_na, tt, mean and 3 sigma, schematic           23.0           12.7
+enhancer_rest_na, fs_hot, nominal, schematic                1037           33.6
+enhancer_load_ratio, worst corner (ss_cold), schematic      1.189          1.189
+area (um2)                                                  29,817         27,428
+==========================================================  =============  ===============
+
+In the new design ``enhancer_rest_na`` is M18's branch and M20's leakage, and
+``enhancer_load_ratio`` is M20's current with 1 uA sourced over its rest current.
+``i14_peak_ua`` (``slew_probe``, the pullup_m14 row) now includes the boost.
+
+* The margin with 1 uA sourced did not move: with the rated load M20 stays within
+  19 % of its rest leakage, so the loop still runs through M14's well and gate alone.
+  The project target of 45 degrees stays missed at sf_cold and 4.7 nF.
+* The gain error at fs_hot fell from 1.055 to 0.253 %, because M17 no longer sinks a
+  leakage that changes with the output level. A0 at fs_hot rose from 39.6 to 41.1 dB.
+* The rising slew at fs_hot fell from 5.85 to 5.15 V/ms, and slew_min_vpms there from
+  5.49 to 5.15, because the boost is now 24 times M20D's current through M14's ratio
+  of about 19, against 1000 times before. The slew row is set at sf_cold.
+* The wake glitch at ss_cold rose by 0.06 mV to 9.15 mV against the project's 10 mV.
+
+Standby output leakage at the hot corners
+-----------------------------------------
+
+A review found 0.5 uA at ff_hot and 1.9 uA at fs_hot of output current in standby
+(schematic). The function testbench read 471 and 1755 nA on the extracted layout. With
+the boost through M14's gate they are 205 and 761 nA (``standby_leak_up_na``,
+``signoff sim signoff/ataslewbuffer.toml function --corner CORNER``, extracted). The
+held 4.7 nF line now rises 72 mV over the 2 ms of standby at ff_hot and 248 mV at
+fs_hot (``standby_droop_mv``), against 170 and 270 mV before.
+
+* What is left is M14's own leakage with its gate and well at vdd. The g13 and nw14
+  clamps already hold both at vdd at the hot corners, and no node above vdd is
+  available to bias the well further.
+* A narrower or longer M14 would cut it, but M14 is sized for its pull-up at sf_cold
+  and belongs to the output stage, so it was not changed here.
+* The off supply current at tt is 423 nA (extracted), against 425 nA before. It is
+  vdd/Rw through the nw14 and x3 clamps and stays listed in signoff/pending.
+
+Bias pin with an NMOS sink
+--------------------------
+
+The testbench ``bias_nmos`` draws the 200 nA from a kit NMOS mirror instead of the
+ideal source: an ideal 200 nA into a nfet_01v8_lvt diode, mirrored 1:1 into ibias,
+both 4/4. It prints the quiescent current without the mirror's reference branch, the
+pin voltage and the sink's current at rest, and the slew figures of the 200 mV step
+into 10 nF. Figures of ``signoff sim signoff/ataslewbuffer.toml bias_nmos --corner
+CORNER`` (extracted, boost through M14's gate):
+
+========  =======  =========  ========  ===============  ===============
+corner    pin      sink (nA)  iq (uA)   rising slew      rising slew,
+          (mV)                          (V/ms)           ideal source
+========  =======  =========  ========  ===============  ===============
+tt        296      195        2.04      2.06             2.15
+ss_cold   96       182        1.57      1.72             1.88
+sf_cold   47       159        1.38      0.94             1.11
+========  =======  =========  ========  ===============  ===============
+
+At sf_cold the pin sits 47 mV above vss, where the sink is out of saturation and
+gives 80 % of its current. The buffer still slews at 0.94 V/ms there, against the
+0.5 V/ms limit.
+
 Open findings
 -------------
 
@@ -592,4 +720,4 @@ budget.py prints these; none fails a row at the five corners.
 * M13 runs at 17 to 56 mV of |Vgs| at the hot corners, so M14 carries more than its
   ratio there, and at sf_cold g13 sits near vss at rest (fourth review round).
 * The lvt PMOS leaks with its gate at vdd at 70 C about as much as it drives at sf,
-  0 C, so M14 and M22 cannot hold a line in standby or off at ff_hot and fs_hot.
+  0 C, so M14 cannot hold a line in standby or off at ff_hot and fs_hot.
