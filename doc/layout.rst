@@ -90,6 +90,6 @@ figures of the drawn buffer are in the README, and the cell's own below.
    * - Figure
      - Value
    * - cell
-     - 179.87 x 165.77 um, 29,817 um2
+     - 179.87 x 152.49 um, 27,428 um2
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
-     - 1.97 / 2.12 / 2.50 uA
+     - 1.97 / 2.12 / 2.46 uA

@@ -2,7 +2,7 @@
 
 ataslewbuffer is a 0.5 V bulk-driven class-AB unity-gain buffer for SKY130. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor from an energy-harvesting rail of 0.45 to 0.55 V, over 0 to 70 C, slews at least 0.5 V/ms into 10 nF and rests at no more than 3 uA. Every device is a pfet_01v8_lvt or an nfet_01v8_lvt in deep n-well, so the NMOS bodies are free nodes and every device runs in subthreshold.
 
-The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M20), pulling the gate of that mirror down so that M14 carries the boost. The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.030 mm2, and every testbench of the sign-off runs on its extracted netlist.
+The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M20), pulling the gate of that mirror down so that M14 carries the boost. The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.027 mm2, and every testbench of the sign-off runs on its extracted netlist.
 
 ```
              ibias (200 nA drawn to vss)
@@ -67,7 +67,7 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.15 | nA | tt | 425.15 | 425.15 | missed |
 | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.0863 | mV | ss_cold | 0.038 | 9.0863 | met |
 
-Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 29,817 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges.
+Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 27,428 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges.
 
 ![layout](doc/layout.png)
 
