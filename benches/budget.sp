@@ -42,7 +42,7 @@ while index < 3
   let vin_level = levels[index]*supply
   alter vin dc = vin_level
   op
-  wrdata rest$&index v(vdd2) v(inp) v(out) v(x2.vbp) v(x2.x1a) v(x2.x1b) v(x2.xin.g34) v(x2.xmir.x2) v(x2.x3) v(x2.xout.g13) v(x2.xout.nw14) i(vdd2)
+  wrdata rest$&index v(vdd2) v(inp) v(out) v(x2.vbp) v(x2.x1a) v(x2.x1b) v(x2.xin.g34) v(x2.xmir.x2) v(x2.x3) v(x2.g13) v(x2.xout.nw14) i(vdd2)
   + @m.x2.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.x2.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[gmbs] @m.x2.xin.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
   + @m.x2.xin.xm3.msky130_fd_pr__nfet_01v8_lvt[gmbs] @m.x2.xin.xm7.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -76,7 +76,7 @@ def rest(folder, level):
     a3 = (get("xout.xm17", "gm") + get("xout.xm17", "gmbs") + get("xout.xm14", "gmbs")) / output_conductance
     return {
         "vdd": vdd, "vgs_mr": vdd - point["v(x2.vbp)"], "vgs_m5": vdd - point["v(x2.xmir.x2)"],
-        "vgs_m13": vdd - point["v(x2.xout.g13)"], "vgs_m7": point["v(x2.x1a)"], "vgs_m11": point["v(x2.x3)"],
+        "vgs_m13": vdd - point["v(x2.g13)"], "vgs_m7": point["v(x2.x1a)"], "vgs_m11": point["v(x2.x3)"],
         "vds_m9": point["v(x2.xmir.x2)"], "vds_m1": vdd - point["v(x2.x1a)"],
         "i_pair": 2 * get("xin.xm1", "id"), "i_m15": get("xout.xm15", "id"), "i_m14": get("xout.xm14", "id"),
         "i_m17": get("xout.xm17", "id"), "i_m20": get("xsre.xm20", "id"), "iq": -point["i(vdd2)"] - point["v(out)"] / 10e6,

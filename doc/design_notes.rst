@@ -667,6 +667,13 @@ In the new design ``enhancer_rest_na`` is M18's branch and M20's leakage, and
   5.49 to 5.15, because the boost is now 24 times M20D's current through M14's ratio
   of about 19, against 1000 times before. The slew row is set at sf_cold.
 * The wake glitch at ss_cold rose by 0.06 mV to 9.15 mV against the project's 10 mV.
+* The Verilog-A model follows: ``signoff sim signoff/ataslewbuffer.toml model --corner
+  CORNER`` (extracted) reads a rising-slew error of at most 7.2 % (ff_hot) and a model
+  THD of at most 0.41 % (ss_cold).
+* ``python3 budget/budget.py`` now splits I14 by M20's share of I13 to give M14's part
+  without the boost. At sf_cold g13 reaches vss during the edge, M13 no longer sets
+  I14, and the split reads low (4.95 uA at 60 mV of error, 0.455 V/ms). M13, M14 and
+  M15 did not change, so M14's own pull-up is what the earlier budget run gave.
 
 Standby output leakage at the hot corners
 -----------------------------------------
