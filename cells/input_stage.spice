@@ -1,6 +1,6 @@
 * input_stage
 .subckt input_stage vdd vss inp inn vbp x1a x1b on_b
-* bulk-driven pair, 1:1 copies of MR (200 nA each); 200 um2 each for offset. Each half
+* bulk-driven pair, 1:1 copies of MR (200 nA each); W x L of 400 um2 each for offset. Each half
 * has an even finger count with drains at both ends, so no source diffusion faces the
 * well's edge, because that sidewall is forward biased and leaks into the input at 70 C.
 XM1 x1a vbp vdd inp sky130_fd_pr__pfet_01v8_lvt W=200 L=2 nf=12 ad=38.67 as=29 pd=271.31 ps=203.48
