@@ -6,9 +6,11 @@ XM10 x3 x1b vss x1b sky130_fd_pr__nfet_01v8_lvt W=40 L=4 nf=2 ad=5.8 as=11.6 pd=
 
 * 20:22.5 mirror, so about 12 % of the branch is left over for the x3 diode. The wells sit on
 * x2, which lowers |Vgs5| most where it is largest and leaves M9 its headroom at
-* ss_cold. L of 4 um because x2 and x3 differ by up to 0.25 V at ff_hot.
-XM5 x2 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
-XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=225 L=4 nf=8 ad=32.62 as=40.78 pd=227.32 ps=284.15
+* ss_cold. L of 4 um because x2 and x3 differ by up to 0.25 V at ff_hot. Both have 25 um
+* fingers, so the ratio is 8:9 fingers and the two interdigitate in one diffusion, sharing
+* its source strips.
+XM5 x2 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=8 ad=29 as=32.63 pd=202.32 ps=227.61
+XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=225 L=4 nf=9 ad=36.25 as=32.63 pd=252.9 ps=227.61
 
 * Rx3: x3 sits at 1/gm11, so A2 = (gm6 + gm10)/gm11 is a ratio. M11's width and M6's
 * surplus trade the x3 pole against the level at which M17 sinks M14's rest current at

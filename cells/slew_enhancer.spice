@@ -10,7 +10,7 @@ XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd
 XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the boost ratio
 
 * BOOST MIRROR
-XM20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 50 x M20D, light load on n19
+XM20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=50 ad=8.7 as=7.25 pd=77.4 ps=64.5 $ 50 fingers of M20D, light load on n19
 XM21 d21 d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ L for leakage
 XM22 out d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=800 L=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ 20 x M21, width for sf_cold
 

@@ -19,7 +19,7 @@ set sizes {
     M9    nfet  40    4    2
     M10   nfet  40    4    2
     M5    pfet  200   4    8
-    M6    pfet  225   4    8
+    M6    pfet  225   4    9
     M11   nfet  8     2    1
     MC3   nfet  20    0.5  2
     M17   nfet  420   1    21
@@ -35,7 +35,7 @@ set sizes {
     M18   pfet  10    2    1
     M19   nfet  8     4    2
     M20D  nfet  1     1    1
-    M20   nfet  50    1    5
+    M20   nfet  50    1    50
     M21   pfet  40    1    2
     M22   pfet  800   1    40
     M20W  nfet  40    1    4
@@ -59,24 +59,27 @@ set sizes {
 # Rows from the bottom up. A group is one well region: nwell NET is a PMOS island, pwell NET a
 # p-well region inside the row's deep n-well, psub plain substrate. A MOS piece is
 # {name share drain gate source}, with share 1, a fraction, or dummy (one finger, all on the
-# well net). A resistor bank is {bank {name first last} ...}, interleaved when it holds
-# two resistors. A capacitor is {name top bottom}.
+# well net), and an optional count of rows that stack its fingers. Two devices of one finger
+# width can share one diffusion as {interdigitated {name drain gate source} ...}, their drain
+# strips in common centroid. A resistor bank is {bank {name first last} ...}, interleaved when
+# it holds two resistors. A capacitor is {name top bottom}.
 set rows {
     {
-        {nwell vdd  {{M1 dummy}}}
-        {nwell inp  {{M1 0.5 x1a vbp vdd}}}
-        {nwell inn  {{M2 0.5 x1b vbp vdd}}}
-        {nwell inn  {{M2 0.5 x1b vbp vdd}}}
-        {nwell inp  {{M1 0.5 x1a vbp vdd}}}
-        {nwell vdd  {{M1 dummy}}}
         {nwell inn  {{MR 1 ibias ibias vdd} {M18 1 n19 vbp s18}}}
-        {nwell x2   {{M5 1 x2 x2 vdd} {M6 1 x3 x2 vdd}}}
+        {nwell vdd  {{M1 dummy}}}
+        {nwell inp  {{M1 0.5 x1a vbp vdd}}}
+        {nwell inn  {{M2 0.5 x1b vbp vdd}}}
+        {nwell inn  {{M2 0.5 x1b vbp vdd}}}
+        {nwell inp  {{M1 0.5 x1a vbp vdd}}}
+        {nwell vdd  {{M1 dummy}}}
+        {nwell x2   {{interdigitated {M5 x2 x2 vdd} {M6 x3 x2 vdd}}}}
     }
     {
-        {pwell x1a  {{M19 1 n19 x1a vss} {M15 1 g13 x1b s15} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss} {M4 0.5 x1b g34 vss}}}
+        {pwell x1a  {{M19 1 n19 x1a vss} {M15 1 g13 x1b s15} {M9 1 x2 x1a vss} {M7 1 x1a x1a vss}}}
+        {pwell x1a  {{M4 0.5 x1b g34 vss}}}
         {pwell x1b  {{M3 0.5 x1a g34 vss} {M3 0.5 x1a g34 vss}}}
         {pwell x1a  {{M4 0.5 x1b g34 vss}}}
-        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss} {M20W 1 nw22 n19 vss}}}
+        {pwell x1b  {{M8 1 x1b x1b vss} {M10 1 x3 x1b vss} {M20D 1 n19 n19 vss} {M20 1 d21 n19 vss 5} {M20W 1 nw22 n19 vss}}}
         {pwell x3   {{M11 1 x3 x3 vss} {M17 1 out x3 vss}}}
         {pwell nw22 {{MWC 1 vdd vdd nw22}}}
     }
@@ -97,6 +100,17 @@ set rows {
         {psub vss   {{CC x3 out}}}
         {nwell nw22 {{M22 0.5 out d21 vdd} {M21 1 d21 d21 vdd} {M22 0.5 out d21 vdd}}}
     }
+}
+
+# AXIS
+# Each set of devices lies in one row, and the rows are shifted so that the middles of the sets
+# line up with the input pair's axis. Each set is drawn symmetric about its middle, so M7 M8 and
+# M9 M10 sit at equal distances either side of the pair's axis. The x1a region of the M4 half is
+# split from M7's so that M7 and M8 see their well edges at one distance. The spines keep off
+# every set.
+set axis_sets {
+    {M1 M2}
+    {M3 M4 M7 M8 M9 M10}
 }
 
 set cell ataslewbuffer
@@ -165,40 +179,121 @@ proc draw_device {name device parameters} {
     return [list $fixed $extent]
 }
 
-# Each piece returns its terminals, each {net x y layer} from its origin, and its extent.
-proc mos_piece {cellname kind w l fingers nets} {
+# Each piece returns its terminals, each {net x y layer} from its origin, and its extent. The drain
+# is one net, or a list with one net for each drain strip from the left. A piece of several rows
+# stacks that many diffusions, each with its share of the fingers and its own gate strap, and
+# their strips line up, so that one stub joins each column.
+proc mos_piece {cellname kind w l fingers nets {rows 1}} {
     lassign $nets drain gate source body
     set device sky130_fd_pr__${kind}_01v8_lvt
+    if {$fingers % $rows} {error "$cellname: $fingers fingers do not fill $rows rows"}
     set wf [expr {$w / double($fingers)}]
-    lassign [draw_device $cellname $device [list w $wf l $l nf $fingers botc 0]] fixed extent
+    set fingers [expr {$fingers / $rows}]
+    set parameters [list w $wf l $l nf $fingers botc 0]
+    lassign [draw_device $cellname $device [dict merge $parameters [list m $rows]]] fixed extent
 
     # The generator centres each finger together with its top poly contact, so the diffusion
     # sits below the origin by half of what the contact adds over the bottom gate extension.
+    # Its row pitch is read from the height that one more row adds.
     set gate_to_contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
     set yoff [expr {-($gate_to_contact + 0.035) / 2}]
-    set yg [expr {$yoff + $wf / 2 + $gate_to_contact}]
-    set pitch [expr {$l + 0.29}]
-    set terminals {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {($k - $fingers / 2.0) * $pitch}]
-        set net [expr {$k % 2 ? $source : $drain}]
-        lappend terminals [list $net $x $yoff metal1]
+    set row_pitch 0.0
+    if {$rows > 1} {
+        lassign [draw_device ${cellname}_row $device $parameters] single_fixed single
+        set row_pitch [expr {(([lindex $extent 3] - [lindex $extent 1]) - ([lindex $single 3] - [lindex $single 1])) / ($rows - 1)}]
     }
-
-    # gate strap across every poly contact
-    load $cellname -silent
+    set pitch [expr {$l + 0.29}]
     set xl [expr {-$fingers / 2.0 * $pitch}]
-    paint_box metal1 [expr {$xl - 0.115}] [expr {$yg - 0.125}] [expr {-$xl + 0.115}] [expr {$yg + 0.125}]
-    if {$gate eq $drain} {
-        for {set k 0} {$k <= $fingers} {incr k 2} {
+    set terminals {}
+    load $cellname -silent
+    for {set row 0} {$row < $rows} {incr row} {
+        set yd [expr {$yoff + ($row - ($rows - 1) / 2.0) * $row_pitch}]
+        set yg [expr {$yd + $wf / 2 + $gate_to_contact}]
+        set diodes {}
+        for {set k 0} {$k <= $fingers} {incr k} {
             set x [expr {($k - $fingers / 2.0) * $pitch}]
-            paint_box metal1 [expr {$x - 0.115}] $yoff [expr {$x + 0.115}] $yg
+            if {$k % 2} {
+                set net $source
+            } else {
+                set net [lindex $drain [expr {[llength $drain] > 1 ? $k / 2 : 0}]]
+                if {$net eq $gate} {lappend diodes $x}
+            }
+            lappend terminals [list $net $x $yd metal1]
         }
-    } else {
-        lappend terminals [list $gate [expr {$xl + $pitch / 2}] $yg metal1]
+
+        # gate strap across every poly contact
+        paint_box metal1 [expr {$xl - 0.115}] [expr {$yg - 0.125}] [expr {-$xl + 0.115}] [expr {$yg + 0.125}]
+        foreach x $diodes {
+            paint_box metal1 [expr {$x - 0.115}] $yd [expr {$x + 0.115}] $yg
+        }
+        if {$diodes eq {}} {
+            lappend terminals [list $gate [expr {$xl + $pitch / 2}] $yg metal1]
+        }
     }
     lappend terminals [list $body [lindex $fixed 0] [lindex $fixed 3] locali]
     return [list $terminals $extent]
+}
+
+# Drain strips of two devices in one diffusion, 0 for the first and 1 for the second. A strip
+# serves the fingers either side of it, so the search is over strips: the centroids must meet,
+# and then the fewest neighbouring strips of one device win.
+proc common_centroid {first second} {
+    set fingers [expr {$first + $second}]
+    set strips [expr {$fingers / 2 + 1}]
+    if {$strips > 16} {error "$fingers fingers are too many to interdigitate"}
+    set best {}
+    set best_cost {}
+    for {set mask 0} {$mask < (1 << $strips)} {incr mask} {
+        set count {0 0}
+        set sum {0 0}
+        set pattern {}
+        for {set i 0} {$i < $strips} {incr i} {
+            set owner [expr {($mask >> $i) & 1}]
+            lappend pattern $owner
+            foreach finger [list [expr {2 * $i}] [expr {2 * $i + 1}]] {
+                if {$finger < 1 || $finger > $fingers} continue
+                lset count $owner [expr {[lindex $count $owner] + 1}]
+                lset sum $owner [expr {[lindex $sum $owner] + $finger}]
+            }
+        }
+        if {[lindex $count 0] != $first || [lindex $count 1] != $second} continue
+        set offset [expr {abs([lindex $sum 0] / double($first) - [lindex $sum 1] / double($second))}]
+        set neighbours 0
+        foreach left [lrange $pattern 0 end-1] right [lrange $pattern 1 end] {
+            if {$left == $right} {incr neighbours}
+        }
+        set cost [expr {round($offset * 1000) * 100 + $neighbours}]
+        if {$best_cost eq {} || $cost < $best_cost} {
+            set best $pattern
+            set best_cost $cost
+        }
+    }
+    if {$best eq {}} {error "no drain strips give $first and $second fingers"}
+    return $best
+}
+
+proc interdigitated_piece {cellname devices body} {
+    global sizes_of
+    if {[llength $devices] != 2} {error "$cellname interdigitates two devices, not [llength $devices]"}
+    set drains {}
+    set fingers {}
+    set shapes {}
+    foreach device $devices {
+        lassign $device name drain gate source
+        lassign $sizes_of($name) kind w l count
+        lappend drains $drain
+        lappend fingers $count
+        lappend shapes [list $kind $l [format %.4f [expr {$w / double($count)}]] $gate $source]
+    }
+    if {[lindex $shapes 0] ne [lindex $shapes 1]} {
+        error "[lmap device $devices {lindex $device 0}] differ in kind, L, finger width, gate or source"
+    }
+    lassign [lindex $shapes 0] kind l wf gate source
+    set pattern [common_centroid {*}$fingers]
+    set total [::tcl::mathop::+ {*}$fingers]
+    puts "$cellname: drain strips [join [lmap owner $pattern {lindex $devices $owner 0}] { }]"
+    return [mos_piece $cellname $kind [expr {$wf * $total}] $l $total \
+                [list [lmap owner $pattern {lindex $drains $owner}] $gate $source $body]]
 }
 
 # A bank of res_high_po_0p35 segments of one length, with a dummy at each end shorted to the
@@ -285,28 +380,35 @@ cd build/layout
 # pieces, wells and terminals of each row, relative to its left end and centre line
 set serial 0
 set layout_rows {}
-set mim_ranges {}
 foreach row $rows {
     set x [expr {[lindex $row 0 0] eq "pwell" ? 1.43 : 0.0}]   ;# room for the deep n-well's ring
     set placed {}
     set well_boxes {}
+    set clear {}
     foreach group $row {
         lassign $group well net pieces
         if {$well_boxes ne {}} {set x [expr {$x + $well_gap}]}
         set group_x0 $x
+        set body [expr {$well eq "psub" ? "vss" : $net}]
         foreach piece $pieces {
             incr serial
             set name [lindex $piece 0]
             set cellname ${cell}_[string tolower $name]_$serial
             if {$name eq "bank"} {
+                set names [lmap resistor [lrange $piece 1 end] {lindex $resistor 0}]
                 lassign [bank_piece $cellname [lrange $piece 1 end]] terminals extent
+            } elseif {$name eq "interdigitated"} {
+                set names [lmap device [lrange $piece 1 end] {lindex $device 0}]
+                lassign [interdigitated_piece $cellname [lrange $piece 1 end] $body] terminals extent
             } else {
+                set names [list $name]
                 lassign $sizes_of($name) kind w l count
                 if {$kind eq "cap"} {
                     lassign [cap_piece $cellname $w $l {*}[lrange $piece 1 2]] terminals extent
-                    lappend mim_ranges [list [expr {$x - 0.5}] [expr {$x + [lindex $extent 2] - [lindex $extent 0] + 0.5}]]
+                    lappend clear [list [expr {$x - 0.5}] [expr {$x + [lindex $extent 2] - [lindex $extent 0] + 0.5}]]
                 } else {
-                    lassign $piece name share drain gate source
+                    lassign $piece name share drain gate source rows
+                    if {$rows eq {}} {set rows 1}
                     if {$share eq "dummy"} {
                         set w [expr {$w / double($count)}]
                         set count 1
@@ -315,13 +417,12 @@ foreach row $rows {
                         set w [expr {$w * $share}]
                         set count [expr {int(round($count * $share))}]
                     }
-                    set body [expr {$well eq "psub" ? "vss" : $net}]
-                    lassign [mos_piece $cellname $kind $w $l $count [list $drain $gate $source $body]] terminals extent
+                    lassign [mos_piece $cellname $kind $w $l $count [list $drain $gate $source $body] $rows] terminals extent
                 }
             }
             lassign $extent ex0 ey0 ex1 ey1
             set ox [q [expr {$x - $ex0}]]
-            lappend placed [list $cellname $ox $terminals $extent]
+            lappend placed [list $cellname $ox $terminals $extent $names]
             set x [expr {$ox + $ex1 + $piece_gap}]
         }
         set x [expr {$x - $piece_gap}]
@@ -341,20 +442,69 @@ foreach row $rows {
     }
     set deep [expr {[lindex $well_boxes 0 0] eq "pwell"}]
     if {$deep} {lappend stubs [list vdd [expr {[lindex $well_boxes 0 2] - 0.53}] [expr {$half + 1.06}] locali]}
-    lappend layout_rows [list $placed $well_boxes $half $deep $stubs]
+
+    # middle of the row's axis set, kept clear of the spines
+    set axis {}
+    foreach set_names $axis_sets {
+        set edges {}
+        foreach item $placed {
+            lassign $item cellname ox terminals extent names
+            foreach name $names {
+                if {$name in $set_names} {
+                    lappend edges [expr {$ox + [lindex $extent 0]}] [expr {$ox + [lindex $extent 2]}]
+                }
+            }
+        }
+        if {$edges eq {}} continue
+        set x0 [::tcl::mathfunc::min {*}$edges]
+        set x1 [::tcl::mathfunc::max {*}$edges]
+        set axis [expr {($x0 + $x1) / 2}]
+        lappend clear [list [expr {$x0 - 0.5}] [expr {$x1 + 0.5}]]
+    }
+    lappend layout_rows [list $placed $well_boxes $half $deep $stubs $clear $axis]
+}
+
+# ALIGNMENT
+# Rows with an axis set move right until their axes meet the rightmost one.
+set axes [lsearch -all -inline -not [lmap layout_row $layout_rows {lindex $layout_row 6}] {}]
+if {$axes ne {}} {
+    set target [::tcl::mathfunc::max {*}$axes]
+    set layout_rows [lmap layout_row $layout_rows {
+        lassign $layout_row placed well_boxes half deep stubs clear axis
+        if {$axis eq {}} {set layout_row} else {
+            set dx [q [expr {$target - $axis}]]
+            set placed [lmap item $placed {lset item 1 [q [expr {[lindex $item 1] + $dx}]]}]
+            set well_boxes [lmap box $well_boxes {
+                list {*}[lrange $box 0 1] [expr {[lindex $box 2] + $dx}] [expr {[lindex $box 3] + $dx}]
+            }]
+            set stubs [lmap stub $stubs {lset stub 1 [expr {[lindex $stub 1] + $dx}]}]
+            set clear [lmap range $clear {lmap edge $range {expr {$edge + $dx}}}]
+            puts [format "axis at x = %.2f um, row shifted by %.2f um" $target $dx]
+            list $placed $well_boxes $half $deep $stubs $clear [expr {$axis + $dx}]
+        }
+    }]
 }
 
 # Every row sends straight stubs up into the channel above it, metal2 from the terminals and
 # metal4 from the MIM plates, to one metal3 track per net. Nets that reach more than one row
-# are joined by metal4 spines that run over the left end of the rows, clear of the MIM plates.
+# are joined by metal4 spines that run over the left end of the rows, clear of the MIM plates
+# and of the axis sets.
+set clear [concat {*}[lmap layout_row $layout_rows {lindex $layout_row 5}]]
 set spine_x {}
 set seen {}
 set x 1.0
 foreach layout_row $layout_rows {
     foreach net [lsort -unique [lmap stub [lindex $layout_row 4] {lindex $stub 0}]] {
         if {[dict exists $seen $net] && ![dict exists $spine_x $net]} {
-            foreach range $mim_ranges {
-                if {$x > [lindex $range 0] && $x < [lindex $range 1]} {set x [expr {[lindex $range 1] + 0.5}]}
+            set moved 1
+            while {$moved} {
+                set moved 0
+                foreach range $clear {
+                    if {$x > [lindex $range 0] && $x < [lindex $range 1]} {
+                        set x [expr {[lindex $range 1] + 0.5}]
+                        set moved 1
+                    }
+                }
             }
             dict set spine_x $net $x
             set x [expr {$x + $spine_pitch}]
