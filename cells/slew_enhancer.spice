@@ -10,7 +10,59 @@ XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd
 XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the boost ratio
 
 * BOOST MIRROR
-XM20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=50 ad=8.7 as=7.25 pd=77.4 ps=64.5 $ 50 fingers of M20D, light load on n19
+* M20: 50 copies of M20D's 1 um finger, light load on n19. The kit's models take the width
+* effects of a multi-finger device from its total width, and nf=50 reads 59 times M20D where
+* the drawn fingers give 50, so each finger is an instance of its own, as extracted.
+XM20_1 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_2 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_3 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_4 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_5 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_6 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_7 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_8 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_9 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_10 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_11 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_12 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_13 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_14 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_15 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_16 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_17 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_18 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_19 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_20 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_21 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_22 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_23 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_24 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_25 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_26 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_27 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_28 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_29 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_30 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_31 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_32 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_33 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_34 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_35 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_36 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_37 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_38 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_39 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_40 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_41 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_42 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_43 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_44 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_45 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_46 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_47 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_48 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_49 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
+XM20_50 d21 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.174 as=0.145 pd=1.548 ps=1.29
 XM21 d21 d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ L for leakage
 XM22 out d21 vdd nw22 sky130_fd_pr__pfet_01v8_lvt W=800 L=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ 20 x M21, width for sf_cold
 

@@ -566,6 +566,27 @@ tt, ss and sf at 0.55 V and 70 C, against 0.78 % on the schematic at ss, 0.55 V,
   MR, M14, M22 and M21 already have even finger counts per piece with their drains at
   the ends.
 
+Narrow fingers in the schematic
+-------------------------------
+
+When M20 was redrawn with M20D's 1 um finger (50 fingers at L = 1 um), the schematic
+first gave it as one device of W = 50 um with nf = 50. An operating point of the kit's
+combined models in ngspice (tt, 0 C, 0.2 V of Vgs, 0.25 V of Vds) read 59 times M20D's
+current for it, against exactly 50 for fifty separate 1 um devices, which is what the
+extraction gives. The enhancer's rest current read 21.6 nA on that schematic.
+
+* Cause: the kit's models take their width effects from the instance's total W and
+  not from W/nf. Below about 7 um the finger width matters, so a narrow multi-finger
+  device in the schematic is not the drawn one. Wide fingers agree: M5 (200/4, eight
+  fingers) reads exactly 8 times one 25 um finger, and M6 (225/4, nine) 9 times.
+* Fix: M20 is fifty one-finger instances of 1/1 in the schematic. ``probe --corner tt
+  --samples 30`` then read an enhancer rest current of 22.1 nA (23.0 nA with the
+  former M20 of five 10 um fingers) and ``slew_probe --corner sf_cold`` 7.46 uA for
+  M14, both on the schematic.
+* M19 (8/4 in two fingers of 4 um) has the same fault: one device of W = 8 um with
+  nf = 2 reads 2.47 times a single 4 um finger, where the drawn pair gives 2. It is
+  left to the rework of the enhancer.
+
 Falling edge of the Verilog-A model
 -----------------------------------
 

@@ -194,7 +194,7 @@ proc mos_piece {cellname kind w l fingers nets {rows 1}} {
 
     # The generator centres each finger together with its top poly contact, so the diffusion
     # sits below the origin by half of what the contact adds over the bottom gate extension.
-    # Its row pitch is read from the height that one more row adds.
+    # The pitch of stacked rows is read from the height that they add to a single row.
     set gate_to_contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
     set yoff [expr {-($gate_to_contact + 0.035) / 2}]
     set row_pitch 0.0
