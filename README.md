@@ -67,7 +67,7 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.15 | nA | tt | 425.15 | 425.15 | missed |
 | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.0863 | mV | ss_cold | 0.038 | 9.0863 | met |
 
-Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 29,817 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges.
+Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 29,563 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges.
 
 ![layout](doc/layout.png)
 

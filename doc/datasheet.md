@@ -183,4 +183,4 @@ The instance needs the same bias current from ibias as the buffer (200 nA to vss
 - [Gain error](plots/gain_error.png): output against input over 30 to 70 % of the supply.
 - [Noise](plots/noise.png): input-referred noise density from .noise at tt.
 - [Model step](plots/model_step.png): the rising step of the Verilog-A model against the transistors, 10 nF.
-- [Layout](layout.png): the drawn buffer, 29,817 um2, from `make layout-png`.
+- [Layout](layout.png): the drawn buffer, 29,563 um2, from `make layout-png`.
