@@ -10,8 +10,11 @@ XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd
 XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the boost ratio
 
 * BOOST
-* M20 pulls the gate of the pull-up mirror M13 M14 down, so M14 carries the boost.
-XM20 g13 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=24 L=1 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54 $ 24 x M20D in its 1 um fingers, the most the x1b row holds
+* M20 pulls the gate of the pull-up mirror M13 M14 down, so M14 carries the boost. It is
+* drawn as fifty fingers of M20D's 1 um. The models read a device of fifty 1 um fingers
+* as about 58 times M20D, while the fifty drawn fingers extract to 50 times, so the
+* schematic copy's boost reads about 16 % strong; every row runs on the extraction.
+XM20 g13 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=50 L=1 nf=50 ad=7.25 as=7.25 pd=64.5 ps=64.5 $ 50 x M20D
 
 * STANDBY AND OFF
 * MS18 opens, so MCN holds n19 against leakage only, and M20 has no gate drive
