@@ -580,13 +580,18 @@ extraction gives. The enhancer's rest current read 21.6 nA on that schematic.
   not from W/nf. Below about 7 um the finger width matters, so a narrow multi-finger
   device in the schematic is not the drawn one. Wide fingers agree: M5 (200/4, eight
   fingers) reads exactly 8 times one 25 um finger, and M6 (225/4, nine) 9 times.
-* Fix: M20 is fifty one-finger instances of 1/1 in the schematic. ``probe --corner tt
-  --samples 30`` then read an enhancer rest current of 22.1 nA (23.0 nA with the
-  former M20 of five 10 um fingers) and ``slew_probe --corner sf_cold`` 7.46 uA for
+* Fix, first: M20 as fifty one-finger instances of 1/1 in the schematic. ``probe
+  --corner tt --samples 30`` then read an enhancer rest current of 22.1 nA (23.0 nA with
+  the former M20 of five 10 um fingers) and ``slew_probe --corner sf_cold`` 7.46 uA for
   M14, both on the schematic.
+* Fix, kept: when the boost moved to M14's gate, M20 went back to one device of W = 50
+  um with nf = 50, because the device probes of the schematic copy (slew_probe, probe
+  and the budget deck) read M20 as one device. The schematic copy's boost therefore
+  reads about 16 % strong, as the comment beside M20 says. Every row of the
+  specification runs on the extraction, which has the fifty drawn fingers.
 * M19 (8/4 in two fingers of 4 um) has the same fault: one device of W = 8 um with
   nf = 2 reads 2.47 times a single 4 um finger, where the drawn pair gives 2. It is
-  left to the rework of the enhancer.
+  left as it is, for the same reason.
 
 Falling edge of the Verilog-A model
 -----------------------------------
