@@ -78,11 +78,10 @@ each device half of every source strip that it shares.
 
 M20D is one finger of 1 um, and M20 is 50 fingers of that width, drawn as five stacked
 rows of ten in one guard ring, so that the boost ratio of 50 holds by finger count too. The
-strips of the stacked rows line up, so one stub joins each column. M20W keeps its
-10 um fingers, because it only switches the nw22 well.
+strips of the stacked rows line up, so one stub joins each column.
 
-M13 and M14 share a centroid (M14, M13, M14), as do M21 and M22, and R1 and R2
-alternate segment by segment.
+M13 and M14 share a centroid (M14, M13, M14), and R1 and R2 alternate segment by
+segment.
 
 Wiring
 ------
