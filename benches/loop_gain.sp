@@ -1,5 +1,6 @@
 * loop_gain: unity-gain loop by Middlebrook's double injection at the inn pin
 .param cload=10n
+.csparam supply={vdd}
 VDD vdd 0 {vdd}
 VIN vin 0 {0.5*vdd}
 VPDS pds 0 0
@@ -39,6 +40,8 @@ let loads[2] = 3u
 let loads[3] = -3u
 let margin = vector(4)
 let index = 0
+let vin_30 = 0.3*supply
+let vin_70 = 0.7*supply
 
 * AT REST
 ac dec 20 0.1 10Meg
@@ -88,5 +91,28 @@ let pm_sink_1u_deg = margin[1]
 let pm_source_3u_deg = margin[2]
 let pm_sink_3u_deg = margin[3]
 print pm_source_1u_deg pm_sink_1u_deg pm_source_3u_deg pm_sink_3u_deg
+
+* INPUT LEVEL
+* at 10 nF whatever the run's load, so that the levels compare across runs
+alter iload1 dc = 0
+alter iload2 dc = 0
+alter c.xl1.cl = 10n
+alter c.xl2.cl = 10n
+alter vin dc = vin_30
+ac dec 20 0.1 10Meg
+let tv = -v(out1)/v(inn1)
+let iy = -i(vz2)
+let ti = -iy/(1 + iy)
+let loop_db = db((tv*ti - 1)/(tv + ti + 2))
+meas ac a0_30_db find loop_db at=1
+meas ac ugf_30_hz when loop_db=0 fall=1
+alter vin dc = vin_70
+ac dec 20 0.1 10Meg
+let tv = -v(out1)/v(inn1)
+let iy = -i(vz2)
+let ti = -iy/(1 + iy)
+let loop_db = db((tv*ti - 1)/(tv + ti + 2))
+meas ac a0_70_db find loop_db at=1
+meas ac ugf_70_hz when loop_db=0 fall=1
 .endc
 .end
