@@ -3,6 +3,9 @@
 .csparam supply={vdd}
 .csparam sweep_from={0.5*vdd-0.05}
 .csparam sweep_to={0.5*vdd+0.25}
+.csparam window_from={0.25*vdd}
+.csparam window_to={0.75*vdd}
+.csparam window_step={vdd/250}
 VDD1 vdd1 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VPDS pds 0 0
@@ -26,6 +29,18 @@ XIB1 ibias1 0 bias_source
 X1 vdd1 0 vstep line line ibias1 pd1 en1 ataslewbuffer
 RLK line 0 10Meg
 
+* open loop for A0: LFB and CFB close the loop at DC and hold inn at AC
+VDD3 vdd3 0 {vdd}
+RPD3 pds pd3 10k
+REN3 ens en3 10k
+VIN3 vin3 0 {level*vdd} ac 1
+RIN3 vin3 inp3 100k
+XIB3 ibias3 0 bias_source
+X3 vdd3 0 inp3 inn3 out3 ibias3 pd3 en3 ataslewbuffer
+XL3 out3 0 electrode_load cload=10n
+LFB out3 inn3 1G
+CFB inn3 0 1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,6 +56,7 @@ let index = 0
 while index < 3
   let vin_level = levels[index]*supply
   alter vin dc = vin_level
+  alter vin3 dc = vin_level
   op
   wrdata rest$&index v(vdd2) v(inp) v(out) v(x2.vbp) v(x2.x1a) v(x2.x1b) v(x2.xin.g34) v(x2.xmir.x2) v(x2.x3) v(x2.xout.g13) v(x2.xout.nw14) i(vdd2)
   + @m.x2.xbias.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -57,8 +73,16 @@ while index < 3
   + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.x2.xsre.xm22.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
   + @r.x2.xin.xr1.rbody[resistance]
+  ac lin 1 0.01 0.01
+  let a0 = mag(v(out3)/(v(inp3) - v(inn3)))
+  wrdata gain$&index a0
   let index = index + 1
 end
+
+* CLOSED LOOP ACROSS THE WINDOW
+dc vin $&window_from $&window_to $&window_step
+let iin = (v(vin) - v(inp))/100k
+wrdata transfer.dat v(vin) v(out) iin
 
 * PULL-UP AGAINST THE INPUT ERROR, MID-SUPPLY
 * device currents are vectors of a sweep only when saved by name

@@ -12,10 +12,13 @@ CONFIG = "signoff/ataslewbuffer.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SLEW_CORNERS = ("sf_cold", "ss_cold")
+SPLIT_CORNERS = (("fs_hot", None), ("ff_hot", "vdd=0.45"))
 LEVELS = (0.3, 0.5, 0.7)
+WINDOWS = (0.3, 0.4, 0.5, 0.6)  # starts of the 10 %-of-vdd windows
 
 C_LOAD = 10e-9          # F
 STEP = 0.2              # V, rising step about mid-supply
+R_SOURCE = 100e3        # ohm, the benches' signal source
 
 
 def probe(name, instance="x2"):
@@ -25,13 +28,14 @@ def probe(name, instance="x2"):
     return f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8_lvt"
 
 
-def simulate(corner):
-    folder = ROOT / "build" / "budget" / corner
-    run = subprocess.run(["signoff", "sim", CONFIG, "budget", "--corner", corner, "--schematic", "--out", str(folder)],
-                         cwd=ROOT, capture_output=True, text=True)
+def simulate(corner, at=None):
+    where = corner if at is None else f"{corner}_{at.replace('=', '_')}"
+    folder = ROOT / "build" / "budget" / where
+    command = ["signoff", "sim", CONFIG, "budget", "--corner", corner, "--schematic", "--out", str(folder)]
+    run = subprocess.run(command + ([] if at is None else ["--at", at]), cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0 or "off_supply_na" not in run.stdout:
-        sys.exit(f"budget bench failed at {corner}:\n{run.stdout}{run.stderr}")
-    return folder / "spec" / "budget" / corner
+        sys.exit(f"budget bench failed at {where}:\n{run.stdout}{run.stderr}")
+    return folder / "spec" / "budget" / where
 
 
 def read(path):
@@ -85,6 +89,29 @@ def rest(folder, level):
     }
 
 
+def open_loop_db(folder):
+    return [20 * math.log10(read(folder / f"gain{index}")["a0"][0]) for index in range(len(LEVELS))]
+
+
+# GAIN ERROR SPLIT, per window: slope - 1 = -R diin/dvin - (1/A0) dout/dvin + dVos/dvin
+def gain_split(folder, name):
+    sweep = read(folder / "transfer.dat")
+    vin, out, current = sweep["v(vin)"], sweep["v(out)"], sweep["iin"]
+    vdd = rest(folder, 0.5)["vdd"]
+    a0_db = open_loop_db(folder)
+    rows = []
+    for start in WINDOWS:
+        inside = (vin > (start - 1e-3) * vdd) & (vin < (start + 0.1 + 1e-3) * vdd)
+        slope = np.polyfit(vin[inside], out[inside], 1)[0]
+        gain = 10 ** (np.interp(start + 0.05, LEVELS, a0_db) / 20)
+        finite = -slope / gain
+        input_current = -R_SOURCE * np.polyfit(vin[inside], current[inside], 1)[0]
+        offset = slope - 1 - finite - input_current
+        rows.append([name, f"{start:.0%}-{start + 0.1:.0%}", f"{100 * (slope - 1):+.2f}", f"{100 * finite:+.2f}",
+                     f"{100 * offset:+.2f}", f"{100 * input_current:+.2f}"])
+    return rows
+
+
 # SLEW: the rising step is t = CL * integral of de / I(e) from 90 % to 10 % of the way
 def rising_slew(net, error):
     inside = (error >= 0.1 * STEP) & (error <= 0.9 * STEP)
@@ -136,11 +163,17 @@ def main():
             for (corner, level), p in points.items()]
     print_table("OPERATING POINTS, line held at the input (mV, nA)", header, rows)
 
+    measured = {corner: open_loop_db(folders[corner]) for corner in CORNERS}
     rows = [[corner, f"{level:.0%}", f"{p['x']:.2f}", f"{p['a1']:.2f}", f"{p['a2']:.1f}", f"{p['a3']:.0f}",
-             f"{p['a0_db']:.1f}", f"{100 / 10 ** (p['a0_db'] / 20):.2f}"]
+             f"{p['a0_db']:.1f}", f"{measured[corner][LEVELS.index(level)]:.1f}"]
             for (corner, level), p in points.items()]
-    print_table("GAIN SPLIT: A1 = gmb1/G/(1 - x), A2 = 2 gm10/(gm11 + gmb11), A3 = (gm17 + gmb17 + gmb14) ro3",
-                ["corner", "in", "x", "A1", "A2", "A3", "A0 dB", "1/A0 %"], rows)
+    print_table("GAIN SPLIT: A1 = gmb1/G/(1 - x), A2 = 2 gm10/(gm11 + gmb11), A3 = (gm17 + gmb17 + gmb14) ro3, "
+                "beside the open-loop A0", ["corner", "in", "x", "A1", "A2", "A3", "A0 dB", "open loop dB"], rows)
+
+    rows = [row for corner, at in SPLIT_CORNERS
+            for row in gain_split(folders[corner] if at is None else simulate(corner, at), corner + (f" {at}" if at else ""))]
+    print_table("GAIN ERROR SPLIT, slope - 1 of each window in %: -(1/A0) dout/dvin, dVos/dvin and -R diin/dvin",
+                ["corner", "window", "slope - 1", "1/A0", "offset", "input current"], rows)
 
     rows = [slew_budget(folders[corner], corner) for corner in SLEW_CORNERS]
     print_table("RISING SLEW, 10 nF, from the pull-up against the input error (uA, mV, V/ms)",
