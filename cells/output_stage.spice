@@ -6,15 +6,16 @@
 * crossover band.
 XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=420 L=1 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
 
-* M15 copies M4 (gate x1b, well x1a) at 6/13, about 60 nA into M13
-XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=24 L=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* M15 copies M4 (gate x1b, well x1a) at 2/15, about 20 nA into M13
+XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * opens M15's branch in standby and off; under 1 mV at the peak of I15 at ss_cold
 XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* body-steered pull-up mirror. M13 leaves M15 100 mV at ss_cold. M14 alone gives 5 uA
-* at sf, 0.45 V, 0 C with 20 mV of input error and is no wider, because its leakage at
-* fs_hot counts in the held line.
-XM13 g13 g13 vdd x1b sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* body-steered pull-up mirror. M13 follows M15 down, so the rest current of M14 stays
+* and the current of the M13 branch is spent on it instead. M13 leaves M15 94 mV at
+* ss_cold. M14 alone gives 5 uA at sf, 0.45 V, 0 C with 20 mV of input error and is no
+* wider, because its leakage at fs_hot counts in the held line.
+XM13 g13 g13 vdd x1b sky130_fd_pr__pfet_01v8_lvt W=8.5 L=1 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
 XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
 
 * M14's well follows x3 through Rw, about 1 Mohm

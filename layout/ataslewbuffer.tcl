@@ -9,23 +9,23 @@ set sizes {
     RF    res   0.35  60   3
     M1    pfet  200   2    12
     M2    pfet  200   2    12
-    M3    nfet  56    4    4
-    M4    nfet  56    4    4
-    M7    nfet  24    4    2
-    M8    nfet  24    4    2
+    M3    nfet  60    4    4
+    M4    nfet  60    4    4
+    M7    nfet  20    4    2
+    M8    nfet  20    4    2
     R1    res   0.35  2000 100
     R2    res   0.35  2000 100
     MCI   nfet  0.42  0.5  1
     M9    nfet  40    4    2
     M10   nfet  40    4    2
     M5    pfet  200   4    8
-    M6    pfet  225   4    8
-    M11   nfet  8     2    1
+    M6    pfet  210   4    8
+    M11   nfet  7     2    1
     MC3   nfet  20    0.5  2
     M17   nfet  420   1    21
-    M15   nfet  24    4    2
+    M15   nfet  8     4    1
     MS    nfet  60    0.5  6
-    M13   pfet  30    1    3
+    M13   pfet  8.5   1    1
     M14   pfet  560   1    28
     RW    res   0.35  1000 50
     CC    cap   6     6    1
