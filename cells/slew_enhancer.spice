@@ -7,7 +7,7 @@
 XMS18 s18 act_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 2.3 mV at sf_cold
 XM18 n19 vbp s18 inn sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MR/20, about 10 nA
 XM19 n19 x1a vss x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ k of 1.6 to 2.2
-XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two units of the boost ratio
+XM20D n19 n19 vss x1b sky130_fd_pr__nfet_01v8_lvt W=6 L=1 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ six units of the boost ratio
 
 * BOOST
 * M20 pulls the gate of the pull-up mirror M13 M14 down, so M14 carries the boost. It is
