@@ -6,7 +6,7 @@
 * crossover band.
 XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=420 L=1 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
 
-* M15 copies M4 (gate x1b, well x1a) at 2/15, about 20 nA into M13
+* M15 is 2/5 of the load diode M8 (gate x1b) with its well on x1a, about 20 nA into M13
 XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * opens M15's branch in standby and off; under 1 mV at the peak of I15 at ss_cold
 XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32

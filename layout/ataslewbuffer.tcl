@@ -34,7 +34,7 @@ set sizes {
     MS18  pfet  40    0.5  4
     M18   pfet  10    2    1
     M19   nfet  8     4    2
-    M20D  nfet  6     1    6
+    M20D  nfet  10    1    10
     M20   nfet  50    1    50
     MCN   nfet  1     0.5  1
     P1    pfet  1     0.5  1
