@@ -14,8 +14,9 @@ XM6 x3 x2 vdd x2 sky130_fd_pr__pfet_01v8_lvt W=225 L=4 nf=9 ad=36.25 as=32.63 pd
 
 * Rx3: x3 sits at 1/gm11, so A2 = (gm6 + gm10)/gm11 is a ratio. M11's width and M6's
 * surplus trade the x3 pole against the level at which M17 sinks M14's rest current at
-* fs_hot, and with it the gain error at the hot corners.
-XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fs_hot, and with it the gain error at the hot corners. 7/2 spends the margin with 1 uA
+* sourced that the smaller M15 branch gave on A2.
+XM11 x3 x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=7 L=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * standby and off: M17 off. M6 stays on in standby and carries three to four times its
 * rest current when the input sits 100 mV below the held line, so the clamp is sized for
