@@ -742,6 +742,143 @@ At sf_cold the pin sits 47 mV above vss, where the sink is out of saturation and
 gives 80 % of its current. The buffer still slews at 0.94 V/ms there, against the
 0.5 V/ms limit.
 
+Gain error at every input and THD on the transistors
+----------------------------------------------------
+
+With the gain error read over sliding 10 %-of-vdd windows, the drawn buffer (still with
+the M21 M22 enhancer) read 1.055 % at fs_hot (worst window 50 to 60 % of vdd) and
+1.234 % at ff, 0.45 V, 70 C. The thd testbench (200 mVpp at 500 Hz into 10 nF) read
+1.67 % at tt (H2 1.58 %), 2.49 % at ss_cold and 2.17 % at sf_cold against the project's
+1 %. Both are extracted figures of ``signoff sim signoff/ataslewbuffer.toml gain_error
+--corner fs_hot``, the same with ``--corner ff_hot --at vdd=0.45``, and ``thd --corner
+CORNER``.
+
+* Cause of the gain error: budget.py splits the slope error of each window into 1/A0,
+  the slope of the level-dependent offset and the input current (gain error split). At
+  fs_hot the schematic read -0.9 to -1.9 % from an open-loop A0 of 41 to 33 dB and
+  +1.4 to +2.7 % from the offset. A2 was only about 2.4 there, because M17 sank M14's
+  rest current and M22's leakage, 7.6 uA at mid-supply, so the x3 diode took a large
+  share of the mirror branch. Removing M22 (boost through M14's gate, above) alone
+  brought fs_hot to 0.28 %, while ff, 0.45 V, 70 C rose to 1.29 %.
+* Cause of the THD: a DC sweep with the line held (tt, schematic) needs 4.4 mV of input
+  error per uA sunk and 4.0 mV per uA sourced near rest, so the two sides are balanced
+  there within 10 %. M17 copies the x3 diode M11, so the pull-down is linear in the x3
+  current, while the pull-up grows without bound as that current falls: 3 uA sourced
+  takes 7.7 mV and 3 uA sunk 13.3 mV. With the topology fixed, H2 falls only with a
+  higher rest current of the output stage and a higher loop gain at 500 Hz, and both
+  cost margin with 1 uA sourced or supply current.
+
+Attempts, each on a scratch copy of the cells with the M21 M22 enhancer, with the thd,
+loop_gain (sf_cold, 4.7 nF), iq (tt, 70 C) and gain_error testbenches on the schematic.
+The schematic reads the margin with 1 uA sourced about 5 degrees above the extracted
+layout, so 48.4 degrees here is the 43.7 of the drawn buffer.
+
+==========================================  =================  ========  ======  ====================
+change                                      THD tt, ss_cold,   PM 1 uA   iq      gain error fs_hot,
+                                            sf_cold (%)        (deg)     (uA)    fs 0.45 V, ff 0.45 V
+==========================================  =================  ========  ======  ====================
+none                                        1.68  2.50  2.20   48.4      2.48    1.10  1.53  1.29
+M14 700/1                                   1.42  2.27  2.06   56.9      2.76    1.91  1.09  1.25
+M15 32/4                                    1.35  2.21  2.05   57.6      2.83    1.01  1.66  1.35
+M17 630/1.5                                 0.93  1.36  1.24   35.3      2.54    0.31  2.18  1.28
+M11 6/2                                     1.22  1.82  1.56   40.6      2.49    0.26  2.17  1.33
+M3 M4 58/4, M7 M8 22/4, M13 26/1            1.36  2.10  1.89   50.6      2.63    0.96  1.36  1.16
+M15 8/4, M13 8.5/1, M3 M4 60/4, M7 M8 20/4  1.17  1.78  1.62   55.4      2.59    0.81  1.18  1.01
+the same, M6 210/4, M11 7/2                 1.07  1.63  1.47   51.8      2.58    0.83  1.06  0.83
+the same, M13 20/2                          0.95  1.45  1.37   56.0      2.57    0.89  1.07  0.83
+M15 6/4, M13 14/2, M6 205/4, M11 6.5/2      0.92  1.41  1.29   56.2      2.53    0.80  1.07  0.77
+==========================================  =================  ========  ======  ====================
+
+* A higher rest current (first two rows) lowers the THD and raises the margin, and runs
+  into the supply current, which must stay under 2.7 uA at tt and 70 C. A higher loop
+  gain (M17 longer, M11 narrower) lowers the THD and takes the margin under its target.
+  A larger share of the branch in the cross-coupled loads raises x, A1 and the loop
+  gain together.
+* M15 at 8/4 and M13 at 8.5/1 keep the current density of both, so g13 keeps its level
+  and M14 its rest current, while I15 falls from 62 to 20 nA at tt. The 40 nA saved and
+  the margin with 1 uA sourced that it gave were spent on the loads (x rises from 0.39
+  to 0.46 at tt and to 0.54 at fs_hot, 30 % input) and on M11.
+* M13 at 8.5/1 doubles the spread of the supply current over 30 mismatch samples (sigma
+  0.09 uA against 0.04 uA at tt, offset testbench), because M14's rest current follows
+  M13's threshold.
+* The last two rows (M13 at 2 um) were run on the M21 M22 enhancer only and were not
+  carried over to the boost through M14's gate, where a smaller M13 raises the boost
+  ratio (below).
+* THD still misses the project's 1 % at ss_cold and sf_cold after these attempts, so
+  the row thd_transistors stays in signoff/pending with its figures. The project's
+  0.7 % target for the gain error is met at the five corners and missed at the
+  crossings named in doc/crossings.rst.
+
+Wake glitch of the boost with the smaller M13
+---------------------------------------------
+
+The output stage above (M13 8.5/1, M15 8/4, M3 M4 60/4, M7 M8 20/4, M11 7/2, M6 kept at
+225/4 in nine fingers for the interdigitated layout) was joined with the boost through
+M14's gate, M20 at fifty 1 um fingers and M20D at one. The wake glitch on 4.7 nF read
+18.2 mV at ss_cold, and 17.7 mV at tt with M20D at two fingers (``signoff sim signoff/ataslewbuffer.toml function
+--corner CORNER``, extracted), against the project's 10 mV.
+
+* Cause: the boost reaches out as M20's current times M14/M13, and M13 at 8.5 um made
+  that ratio 66 against 19 before. The line then overshoots the 118 mV step that
+  follows a wake with the input above the drooped line.
+* Fix: M20D at ten fingers of 1 um, so M20 is five times M20D by finger count. Attempts,
+  extracted (wake glitch at tt and ss_cold, rising slew at sf_cold):
+
+  ========================  ==============  =============
+  M20D                      glitch (mV)     rise (V/ms)
+  ========================  ==============  =============
+  1 finger                  not run, 18.2   1.54
+  2 fingers                 17.7, 14.6      1.46
+  6 fingers                 9.8, 9.9        1.28
+  10 fingers (kept)         8.7, 9.1        1.18
+  ========================  ==============  =============
+
+* M13 back at 30/1 with M15 at 24/4 and M20D at one finger gave 11.2 and 11.6 mV and
+  took the margin with 1 uA sourced to 33 degrees at sf_cold, 4.7 nF, so it was not
+  kept.
+* At fs, 0.55 V, 0 C the glitch reads 16.0 mV with ten fingers and 19.1 mV with six
+  (``--corner fs_hot --at temp=0``), so that crossing stays listed.
+
+The joined design read, extracted, in ``signoff run signoff/ataslewbuffer.toml``: gain
+error 0.45 % worst (tt), THD 0.95 to 1.53 % (ss_cold), margin with 1 uA sourced 45.3
+degrees (sf_cold, 4.7 nF), slew 1.18 V/ms (sf_cold), iq 2.65 uA at tt, 70 C, and
+2.87 uA with the input at 30 % there.
+
+Gain error at fs, 0.45 V, 70 C
+------------------------------
+
+The crossing run on the joined design (``make crossings``, extracted) read a gain error
+of 1.92 % at fs, 0.45 V, 70 C, worst window 60 to 70 % of vdd, against the 1 % limit.
+Every other crossing read at most 0.99 % (ff, 0.45 V, 70 C).
+
+* Cause: M22's leakage had given an offset slope there that covered the low open-loop
+  gain at the top of the window (A0 37 dB at 70 % of vdd against 43 dB at 30 %,
+  loop_gain testbench at that crossing). Without M22 the low A0 shows in full.
+* Attempts on M11, the x3 diode, each ``signoff sim signoff/ataslewbuffer.toml
+  gain_error --corner fs_hot`` with and without ``--at vdd=0.45`` and ``thd --corner
+  tt``, extracted:
+
+  ==========  ====================  ==============  ==========
+  M11         fs, 0.45 V, 70 C (%)  fs_hot (%)      THD tt (%)
+  ==========  ====================  ==============  ==========
+  6/2         2.10                  not run         not run
+  7/2 (kept)  1.92                  0.42            0.99
+  8/2         1.73                  not run         not run
+  10/2        1.38                  not run         1.43
+  12/2        1.09                  1.20            1.66
+  14/2        0.79                  1.76            1.93
+  16/2        0.48                  2.33            2.18
+  ==========  ====================  ==============  ==========
+
+* A wider M11 lowers A2 and moves the error from the low supply to fs_hot, and raises
+  the THD. No width meets the limit at both, and fs_hot is a sign-off corner, so M11
+  stays at 7/2 and the crossing is listed in signoff/pending. A fix needs more gain at
+  the top of the window at the low supply, not a ratio, for example the longer output
+  devices or the bias diode that stays out of triode at the hot corners named below.
+* Not tried, from the output-stage attempts: M11 in a p-well of its own with its body
+  at vss, so that the pull-down grows like the pull-up and H2 cancels, and a defined
+  x3 impedance that does not follow M11's current.
+
 Open findings
 -------------
 

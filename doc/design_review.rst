@@ -339,3 +339,168 @@ this round.
      - low
      - None in the project: the clamps are sized by their own runs, not from that table.
      - Not rerun here.
+
+Fifth round
+-----------
+
+The plan's design review, third round, ran the drawn and extracted buffer on cases next
+to its rows and reported nine findings. They are numbered 22 to 30 there, and we keep
+those numbers, so they differ from the fourth round above. The plan's fourth revision
+carries their fixes. Figures are from ``signoff run signoff/ataslewbuffer.toml`` and
+``make crossings`` on the extracted layout of the commit that added this round, unless
+a testbench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and our figure
+   * - 22
+     - THD on the transistors, on the stretch row's stimulus, was 1.5 to 2.5 %,
+       with H2 dominant, while the model gave 0.04 to 0.38 %.
+     - high
+     - A thd testbench on the transistors and a project row at 1 %. The output stage
+       was resized for loop gain (loads M3 M4 60/4, M7 M8 20/4, M15 8/4, M13 8.5/1,
+       M11 7/2). The pull-down, a copy of the x3 diode, stays linear in the x3
+       current while the pull-up is exponential, so H2 remains.
+     - thd_transistors: 0.95 to 1.53 % (ss_cold), listed in signoff/pending with
+       three recorded attempts (design notes).
+   * - 23
+     - The model agrees with the transistors only on its fitted case (falling edge,
+       4.7 and 22 nF, overshoot, THD).
+     - high
+     - Not in this round. The model's repair, with an x3 node and each side fitted
+       where the loop uses it, is the next piece of work.
+     - Listed as project:model_beyond_fit. model THD 0.01 to 0.19 % against the
+       transistors' 0.95 to 1.53 %; model_slew misses at sf, 0.55 V, 70 C (21.9 %).
+   * - 24
+     - The gain-error row read half windows and hid a local peak (1.065 % at fs_hot
+       over 5 % windows, 0.948 % as read).
+     - high
+     - The row reads every 10 %-of-vdd window in 1 % steps, with the whole window, in
+       the worse direction (measure/gain_error.py, with tests on a bend inside a
+       half window and a hysteresis loop). M22 is gone (finding 28), which took its
+       leakage slope out of fs_hot.
+     - gain_error: 0.45 % worst at the five corners (tt). Crossings: 1.92 % at fs,
+       0.45 V, 70 C, listed with seven attempts on M11; every other crossing at most
+       0.99 %.
+   * - 25
+     - The ibias pin sits near vss at sf_cold and near vdd at fs_hot, where a
+       system's current sink loses its current.
+     - medium
+     - The compliance is printed and stated in the datasheet's pin table. A testbench
+       variant, bias_nmos, draws the 200 nA through a 4/4 kit NMOS mirror.
+     - gain_error prints the pin over the window: 8.8 to 69 mV above vss at sf_cold,
+       7.9 mV under vdd at fs_hot. bias_nmos at sf_cold: pin 47 mV, 159 nA drawn,
+       rising slew 1.03 V/ms (1.18 with the ideal source).
+   * - 26
+     - Iq and UGF move with the input level; the iq row reads mid-supply only.
+     - medium
+     - iq prints 30 % and 70 % beside mid-supply, with a project row over the window;
+       loop_gain prints A0 and UGF at 30 and 70 %.
+     - iq_window: 2.87 uA at tt, 70 C, 30 % input (limit 3). UGF at 10 nF, 30 / 70 %:
+       14.8 / 6.3 kHz at ff_hot and 29.1 / 8.4 kHz at fs_hot, against x3 poles of
+       59 and 135 kHz.
+   * - 27
+     - Standby and off do not hold a line at 70 C, and the wake-glitch row hid an
+       82 to 173 mV lift.
+     - medium
+     - function prints the drift of a released 4.7 nF line over standby and over off,
+       and runs at 0 and 70 C at every corner (project row function_temperature).
+       The datasheet's hold table gives both temperatures.
+     - Drift over off: 21 mV at tt, 27 C, 3.7 mV at tt, 70 C, 151 mV at ff_hot and
+       270 mV at fs_hot. Standby leakage at fs_hot fell from 1755 to 761 nA with M22
+       gone.
+   * - 28
+     - The enhancer is not off at rest at the hot corners (M22's leakage), and
+       standby draws more than active.
+     - medium
+     - The boost now goes through M14's gate (M20 pulls g13 down), so M21, M22 and
+       their well steering are gone. Evaluated against the old enhancer first (design
+       notes, boost through M14's gate). Standby current is unchanged.
+     - probe prints the enhancer's rest current at every corner: 9.1 nA (sf_cold) to
+       35 nA (fs_hot). enhancer_rest 12.8 nA mean and 3 sigma at tt.
+   * - 29
+     - Matching in the drawn cell: spines over one end of the pair, M5 M6 side by
+       side, M7 M8 and M9 M10 apart, M20D narrower than M20's fingers.
+     - medium
+     - M5 M6 interdigitated with a common centroid, rows 1 and 2 aligned on the pair's
+       axis, spines clear of the matched sets, M20 in fifty fingers of M20D's 1 um
+       (layout notes).
+     - LVS and DRC clean, 27,140 um2. offset 9.3 mV mean and 3 sigma.
+   * - 30
+     - Comments contradicted the devices, and the offset row never ran at 0.5 V.
+     - low
+     - The pair's W x L and M15's ratio and gate are stated beside the devices. A
+       project row runs the offset at 0.5 V.
+     - offset_nominal_supply: 8.7 mV mean and 3 sigma.
+
+Sixth round
+-----------
+
+Moving the boost to M14's gate changed the plan, so one reader who had no part in the
+design got the specification and the revised plan alone, with no netlist, and worked
+cases through it on a stand-in circuit of kit devices (a tanh source for the pair, the
+real mirror, output and enhancer devices). Its figures are its own; the last column
+gives ours, on the extracted layout, from the runs named in the fifth round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and our figure
+   * - 1
+     - In standby and off at fs_hot and ff_hot, M14 leaks into the held line (124 to
+       223 mV in the first ms on 4.7 nF), and no width of M14 helps, because its
+       drive at sf_cold is only 3 to 9 times its leakage at fs_hot.
+     - high
+     - None in this cut. Keeping standby driven, or a sink that mirrors an M14
+       dummy's leakage, would change the modes and is left open. The drift is
+       printed per corner and stated in the datasheet.
+     - function: standby drift on 4.7 nF 136 mV at ff_hot and 270 mV at fs_hot; the
+       datasheet's hold table.
+   * - 2
+     - At sf_cold g13 rests within tens of mV of vss, so M20 has little headroom and
+       the boost adds little there.
+     - medium
+     - Accepted: M14 carries sf_cold by itself, as the plan asks, and the boost is
+       sized for the wake glitch instead.
+     - slew: 1.18 V/ms at sf_cold. slew_probe: M14's peak 13.5 uA at sf_cold
+       (schematic).
+   * - 3
+     - nw14 follows x3 to vss on a rising edge, so M14's well is forward biased by
+       about 0.45 V, beyond the plan's 0.3 V.
+     - medium
+     - None in this cut; it was so before the change as well. The vertical PNP of a
+       forward-biased well is not in the kit's MOS models and was not simulated.
+     - Not run.
+   * - 4
+     - The plan's single-device table for 0 C holds figures of 27 C.
+     - medium
+     - The plan's table, not a device of ours: our clamps and M14 are sized by runs
+       of the buffer at each corner.
+     - The corners of the sign-off run at 0 C (ss_cold, sf_cold).
+   * - 5
+     - The g13 pole falls as M14 widens and would pass under four times the UGF.
+     - low
+     - M14 kept at 560/1. M13 at 8.5/1 lowers I13, which lowers that pole too.
+     - phase_margin: 63.5 degrees at sf_cold, 4.7 nF; pm_source_1u 45.3 degrees.
+   * - 6
+     - The quiescent budget leaves out M13's ratio error at 70 C.
+     - low
+     - Counted by the iq rows at 70 C.
+     - iq 2.65 uA at tt, 70 C; iq_window 2.87 uA.
+   * - 7
+     - Standby draws vdd/Rw between the nw14 and x3 clamps, and at sf_cold nw14 is
+       held only at 30 mV.
+     - low
+     - As in the fourth round, finding 27: accepted and counted.
+     - function prints standby_ua at every corner.

@@ -126,7 +126,7 @@ figures of the drawn buffer are in the README, and the cell's own below.
    * - cell
      - 182.49 x 148.72 um, 27,140 um2
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
-     - 1.97 / 2.12 / 2.47 uA
+     - 2.08 / 2.24 / 2.65 uA (sign-off run)
 
 After the matching above was drawn, and before the boost moved to M14's gate (with M21 M22
 still in the enhancer), we ran ``make layout twin``, the layout sign-off

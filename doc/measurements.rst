@@ -48,18 +48,40 @@ Settling time
 
 Gain error
     The unity-gain transfer is swept up and then down from 25 % to 75 % of vdd
-    (DC, 2 mV steps) through the 100 kohm source. We fit vout against the source
-    voltage by least squares over 30 % to 70 % of vdd and over each half of that
-    window, and take the largest of the three values of abs(slope - 1), in percent,
-    so that a bend at either end cannot hide in the whole-window fit. The worse sweep
-    direction counts. The input current's drop across 100 kohm is part of the error.
-    The hysteresis is the largest difference between the up and down sweeps at equal
-    input.
+    (DC, vdd/250 steps) through the 100 kohm source. We fit vout against the source
+    voltage by least squares over 30 % to 70 % of vdd and over every window of 10 %
+    of vdd from 30 % to 70 % in steps of 1 % of vdd, and take the largest
+    abs(slope - 1), in percent, so that a bend anywhere in the window counts at full
+    weight. The worse sweep direction counts (``gain_error_up_pct`` and
+    ``gain_error_down_pct`` are each direction's worst). ``gain_error_whole_pct`` is
+    the whole-window fit alone, and ``worst_window_from_pct`` and
+    ``worst_window_to_pct`` give where the worst window lies, in percent of vdd. The
+    input current's drop across 100 kohm is part of the error. The hysteresis is the
+    largest difference between the up and down sweeps at equal input.
+
+Bias pin
+    The same sweep records v(ibias). With the source from 30 % to 70 % of vdd,
+    ``ibias_low_mv`` is the pin's lowest voltage above vss, ``ibias_high_mv`` its
+    highest, and ``ibias_below_vdd_mv`` its least distance under vdd. ``bias_nmos``
+    draws the 200 nA through a kit NMOS mirror (4/4, reference from ground) and prints
+    the pin voltage, the sink's current, the quiescent current and the 10-90 % slews
+    as ``slew`` measures them.
+
+Harmonic distortion
+    ``thd`` drives the buffer from a 500 Hz, 200 mVpp sine at mid-supply through the
+    100 kohm source into 10 nF for 12 ms. Over the last four periods the output is
+    resampled uniformly and the amplitudes of harmonics 1 to 9 are read, one FFT bin
+    each. ``thd_pct`` is the root sum of squares of harmonics 2 to 9 over the
+    fundamental, and ``h2_pct`` and ``h3_pct`` are the two largest terms alone.
+    ``error_high_mv`` and ``error_low_mv`` are the peaks of inp - out over the same
+    periods.
 
 Quiescent current
     The mean supply current from 2 to 3 ms of a transient at mid-supply, less the
     mean current that the output delivers into the electrode load. The 200 nA drawn
-    from ibias is part of it.
+    from ibias is part of it. Two more copies in the same run hold the input at 30 %
+    and 70 % of vdd (``iq_30_ua``, ``iq_70_ua``), and ``iq_window_ua`` is the largest
+    of the three.
 
 Tracking error
     In the function testbench, out - inp sampled 50 us before each input step, before
@@ -70,7 +92,13 @@ Tracking error
     taken, so a monotonic slew to a new input counts as none, and
     ``wake_glitch_mv`` is the largest. ``standby_droop_mv`` is the fall of the
     4.7 nF line over the first 2 ms of standby with the input on it (negative where
-    the line rises).
+    the line rises). ``standby_drift_mv`` is the largest move of that released line
+    from its value at the start of either standby interval (3 to 7 ms with the input
+    on the line and then 100 mV above it, 9 to 11 ms with the input 100 mV below),
+    and ``off_drift_mv`` the same for a fourth copy, 4.7 nF, settled at mid-supply
+    and then off from 3 to 7.5 ms with the bias source off and the input 100 mV
+    above and then below the line. The electrode's 10 Mohm stays in place, so a line
+    at mid-supply also falls by about 5 mV/ms of its own.
 
 Standby and off
     A third copy holds its line at mid-supply with a source, with the input 100 mV
@@ -88,6 +116,8 @@ Loop gain
     over v(x1a) - v(x1b), and ``nw14_pole_hz`` that of v(nw14) over v(x3).
     ``pm_source_1u_deg`` and ``pm_sink_1u_deg`` repeat the phase margin with the
     output sourcing or sinking a steady 1 uA, and ``pm_*_3u_deg`` with 3 uA.
+    ``a0_30_db``, ``a0_70_db``, ``ugf_30_hz`` and ``ugf_70_hz`` repeat the gain at
+    1 Hz and the unity-gain frequency with the input at 30 % and 70 % of vdd.
 
 Offset
     The output less the input at mid-supply, from an operating point, for each

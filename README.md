@@ -42,32 +42,36 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, 
 
 The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
 
-The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took 5 min 46 s on 8 cores. Its last line is SIGNOFF OPEN: two project targets are missed (the margin with 1 uA sourced at sf_cold and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`.
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took 7 min 37 s on 8 cores. Its last line is SIGNOFF OPEN: two project targets are missed (THD on the transistors at ss_cold, sf_cold and ff_hot, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.5042 | uA | tt temp=70 | 1.9717 | 2.5042 | met |
-| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.4842 | uA | tt temp=70 | 1.9714 | 2.4842 | met on the schematic |
-| smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 1.0607 | V/ms | sf_cold | 1.0607 | 5.4937 | met |
-| magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.94793 | % | fs_hot | 0.30518 | 0.94793 | met |
-| input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 9.9156 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -4.9706 | 9.9156 | met |
-| input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.43004 | uV/rtHz | tt temp=70 vdd=0.45 | 0.35588 | 0.43004 | met |
-| phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 70.513 | deg | sf_cold cload=4.7n | 70.513 | 87.478 | met |
-| output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 3.9656 | mV | fs_hot | 1.7051 | 3.9656 | met |
-| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 2.1301 | mV | tt | 2.1301 | 2.1301 | met |
-| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 4.9624 | mV | fs_hot | 2.1301 | 4.9624 | met |
-| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 5.8055 | % | fs_hot | 1.0946 | 5.8055 | met |
-| DC power-supply rejection in unity gain, on transistors | at least 30 | 35.605 | dB | ff_hot | 35.605 | 45.895 | met (stretch) |
-| THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.3815 | % | ss_cold | 0.035806 | 0.3815 | met (stretch) |
-| phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 43.715 | deg | sf_cold cload=4.7n | 43.715 | 87.137 | missed |
-| phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 76.602 | deg | ff_hot cload=4.7n | 76.602 | 87.929 | met |
-| M14's own peak current on the rising 200 mV step into 10 nF, schematic; a project target, not a limit of the specification | at least 5 | 7.4527 | uA | sf_cold | 7.4527 | 9.5388 | met on the schematic |
-| rest current of the enhancer (M18, M21, M22), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 23 | nA | tt, 3sigma of 30 samples | 16.285 | 23 | met on the schematic |
-| M22's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1893 |  | ss_cold | 1.0026 | 1.1893 | met on the schematic |
-| supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 425.15 | nA | tt | 425.15 | 425.15 | missed |
-| excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.0863 | mV | ss_cold | 0.038 | 9.0863 | met |
+| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.6538 | uA | tt temp=70 | 2.0781 | 2.6538 | met |
+| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.6355 | uA | tt temp=70 | 2.0781 | 2.6355 | met on the schematic |
+| smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 1.1847 | V/ms | sf_cold | 1.1847 | 5.6641 | met |
+| magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.45304 | % | tt | 0.33728 | 0.45304 | met |
+| input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 9.3378 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -8.1568 | 9.3378 | met |
+| input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.42121 | uV/rtHz | tt temp=70 vdd=0.45 | 0.34927 | 0.42121 | met |
+| phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 63.48 | deg | sf_cold cload=4.7n | 63.48 | 84.452 | met |
+| output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 2.6913 | mV | ss_cold | 1.2054 | 2.6913 | met |
+| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.61 | mV | tt | 1.61 | 1.61 | met |
+| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 2.8658 | mV | ss_cold | 1.2112 | 2.8658 | met |
+| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 11.037 | % | ff_hot | 2.6631 | 11.037 | met |
+| DC power-supply rejection in unity gain, on transistors | at least 30 | 37.863 | dB | ff_hot | 37.863 | 44.985 | met (stretch) |
+| THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.19156 | % | ss_cold | 0.01183 | 0.19156 | met (stretch) |
+| phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 45.275 | deg | sf_cold cload=4.7n | 45.275 | 83.867 | met |
+| phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 67.505 | deg | fs_hot cload=4.7n | 67.505 | 86.271 | met |
+| M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 13.534 | uA | sf_cold | 13.534 | 24.502 | met on the schematic |
+| rest current of the enhancer (M18 and the leakage of M20), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 12.82 | nA | tt, 3sigma of 30 samples | 9.6133 | 12.82 | met on the schematic |
+| M20's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1568 |  | ss_cold | 1.0435 | 1.1568 | met on the schematic |
+| supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 422.77 | nA | tt | 422.77 | 422.77 | missed |
+| excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.0581 | mV | ss_cold | 0.3921 | 9.0581 | met |
+| largest quiescent supply current with the input at 30, 50 and 70 % of the supply, 0.5 V, tt, 0 to 70 C; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at most 3 | 2.8657 | uA | tt temp=70 | 2.1641 | 2.8657 | met |
+| largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.8658 | mV | ss_cold temp=0 | 1.2112 | 2.8658 | met |
+| input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 8.6682 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -8.045 | 8.6682 | met |
+| THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.5257 | % | ss_cold | 0.94868 | 1.5257 | missed |
 
-Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 27,140 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges.
+Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 27,140 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges. It misses the specification's gain error at one of them, 1.92 % at fs, 0.45 V, 70 C, and the model's rising-slew error at another, 21.9 % at sf, 0.55 V, 70 C; both are listed in `signoff/pending` with the project targets that the crossings miss.
 
 ![layout](doc/layout.png)
 
@@ -75,13 +79,13 @@ The split of the budgets over the blocks comes from `make budget` (`python3 budg
 
 | Budget | Target of the plan | Computed |
 |---|---|---|
-| positive-feedback factor x of the input stage | near 0.4, under 0.7 | 0.38 to 0.44 |
-| open-loop gain A0 at mid-supply | 50 dB | 44.1 dB (fs_hot) to 48.7 dB (sf_cold) |
-| M14 alone at sf_cold, 20 and 60 mV of input error | 5 uA | 5.77 and 7.12 uA |
-| rising slew at sf_cold, M14 alone and with the boost 3 sigma late | 0.65 V/ms | 0.72 and 1.04 V/ms |
-| off supply current at tt, line and input at mid-supply | 50 nA | 437 nA, 421 nA of it through the nw14 clamp and Rw |
+| positive-feedback factor x of the input stage | near 0.4, under 0.7 | 0.47 to 0.57 |
+| open-loop gain A0 at mid-supply | 50 dB | 44.1 dB (fs_hot, 50 %) to 47.6 dB (sf_cold); 37.9 dB at fs_hot, 70 % |
+| M14 at sf_cold, 20 and 60 mV of input error | 5 uA | 6.69 and 5.91 uA |
+| rising slew at sf_cold, M14 alone and with the boost 3 sigma late | 0.65 V/ms | 0.56 and 1.16 V/ms |
+| off supply current at tt, line and input at mid-supply | 50 nA | 434 nA, 421 nA of it through the nw14 clamp and Rw |
 
-A0 falls short of the plan's 50 dB by 1 to 6 dB; the gain-error row still holds at the five corners, with 0.95 % at fs_hot the closest.
+A0 falls short of the plan's 50 dB by 2 to 12 dB. The gain-error split at fs_hot and at ff, 0.45 V, 70 C shows 1/A0 as the larger term (up to -1.06 % at 60 to 70 % of vdd at fs_hot), partly cancelled by the slope of the level-dependent offset (+0.65 %); the row still holds at the five corners, with 0.45 % at tt the closest. M14 alone misses the plan's 0.65 V/ms at sf_cold in this budget, because the boost now pulls M14's own gate, and the split between the two is estimated from M20's share of I13; the slew row reads 1.18 V/ms there.
 
 ## Set-up and use
 

@@ -1,6 +1,6 @@
 # ataslewbuffer datasheet
 
-ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to 0.55 V energy-harvesting rail over 0 to 70 C. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor, rests at 2.12 uA at tt and slews at 1.06 V/ms or faster into 10 nF at the five corners of the sign-off run (`signoff run signoff/ataslewbuffer.toml`, extracted layout). The input pair is bulk-driven and the output stage is class AB, with a bulk-steered pull-up mirror and a slew-rate enhancer that is off at rest. Every transistor is a low-threshold 1.8 V device in subthreshold, and the NMOS devices sit in deep n-well. The IP has no clocked or synthesised logic.
+ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to 0.55 V energy-harvesting rail over 0 to 70 C. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor, rests at 2.24 uA at tt and slews at 1.18 V/ms or faster into 10 nF at the five corners of the sign-off run (`signoff run signoff/ataslewbuffer.toml`, extracted layout). The input pair is bulk-driven and the output stage is class AB, with a bulk-steered pull-up mirror and a slew-rate enhancer that is off at rest and boosts the pull-up through the mirror's gate. Every transistor is a low-threshold 1.8 V device in subthreshold, and the NMOS devices sit in deep n-well. The IP has no clocked or synthesised logic.
 
 ## Pins
 
@@ -11,7 +11,7 @@ ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to
 | inp | input | non-inverting input |
 | inn | input | inverting input, tied to out for unity gain |
 | out | output | drives the line and its capacitor |
-| ibias | input | a 200 nA bias current is drawn from it to vss |
+| ibias | input | a 200 nA bias current is drawn from it to vss; the pin sits from 8.8 mV above vss (sf_cold) to 7.9 mV under vdd (fs_hot), see Bias pin |
 | pd | input | power-down, active high, static |
 | en | input | output enable, active high, static |
 
@@ -21,11 +21,11 @@ The supply currents are those of the sign-off run at tt, 0.5 V and 27 C, on the 
 
 | pd | en | Mode | What is on | Supply current at tt |
 |---|---|---|---|---|
-| 0 | 1 | active | every block, with the enhancer acting only while the input error exceeds its trip | 2.12 uA (iq), 1.97 to 2.50 uA over 0 to 70 C |
-| 0 | 0 | standby | bias, input and mirror stages, with out high impedance | 2.33 uA (standby_ua) |
-| 1 | x | off | the nw14 and x3 clamps alone, with out high impedance and the bias source off | 425 nA (off_supply_na) |
+| 0 | 1 | active | every block, with the enhancer acting only while the input error exceeds its trip | 2.24 uA (iq), 2.08 to 2.65 uA over 0 to 70 C, 2.87 uA at 70 C with the input at 30 % |
+| 0 | 0 | standby | bias, input and mirror stages, with out high impedance | 2.55 uA (standby_ua) |
+| 1 | x | off | the nw14 and x3 clamps alone, with out high impedance and the bias source off | 423 nA (off_supply_na) |
 
-At the hot corners of the same run the standby current rises to 3.81 uA (ff_hot) and 7.59 uA (fs_hot), and the off current to 2.33 and 6.83 uA. Only the active current at tt is bounded by the specification (3 uA).
+At the hot corners of the same run the standby current rises to 3.87 uA (ff_hot) and 7.28 uA (fs_hot), and the off current to 2.19 and 6.38 uA. Only the active current at tt is bounded by the specification (3 uA).
 
 ## Electrical characteristics
 
@@ -35,45 +35,71 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 
 | Quantity | Condition | Min | Typ (tt) | Max | Unit | Limit | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 1.97 | 2.12 | 2.50 | uA | at most 3 | extracted, C only |
-| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 1.97 | 2.12 | 2.48 | uA | at most 3 | schematic |
-| Slew rate, smaller of rise and fall | 200 mVpp step at mid-supply, 10 nF | 1.06 | 1.70 | 5.49 | V/ms | at least 0.5 | extracted, C only |
-| Gain error, magnitude | input 30 to 70 % of vdd | 0.305 | 0.562 | 0.948 | % | at most 1 | extracted, C only |
-| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.45 and 0.55 V, 0 to 70 C | -4.97 | no run at vdd=0.5 | 9.92 | mV | -18 to 18 | extracted, C only |
-| Input noise density | 1 kHz, tt, 0.45 to 0.55 V, 0 to 70 C | 0.356 | 0.389 | 0.430 | uV/rtHz | at most 1.5 | extracted, C only |
-| Phase margin | no load current, 4.7 nF | 70.5 | 71.4 | 76.8 | deg | at least 45 | extracted, C only |
-| Phase margin | no load current, 10 nF | 80.3 | 80.8 | 83.8 | deg | at least 45 | extracted, C only |
-| Phase margin | no load current, 22 nF | 85.7 | 85.9 | 87.5 | deg | at least 45 | extracted, C only |
-| Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 1.71 | 1.71 | 3.97 | mV | at most 20 | extracted, C only |
-| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 2.13 | 2.13 | 2.13 | mV | at most 20 | extracted, C only |
-| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 2.13 | 2.13 | 4.96 | mV | at most 20 | extracted, C only |
-| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 1.09 | 1.90 | 5.81 | % | at most 20 | model |
-| DC power-supply rejection | unity gain | 35.6 | 43.1 | 45.9 | dB | at least 30, stretch | extracted, C only |
-| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0358 | 0.0989 | 0.382 | % | at most 1, stretch | model |
-| Phase margin | 1 uA sourced, 4.7 nF | 43.7 | 55.7 | 75.5 | deg | at least 45, project target | extracted, C only |
-| Phase margin | 1 uA sourced, 22 nF | 72.4 | 80.1 | 87.1 | deg | at least 45, project target | extracted, C only |
-| Phase margin | 1 uA sunk, 4.7 nF | 76.6 | 76.7 | 79.0 | deg | at least 45, project target | extracted, C only |
-| Phase margin | 1 uA sunk, 22 nF | 87.3 | 87.3 | 87.9 | deg | at least 45, project target | extracted, C only |
-| Peak current of M14 | rising 200 mV step, 10 nF, ss_cold and sf_cold | 7.45 | no tt run | 9.54 | uA | at least 5, project target | schematic |
-| Rest current of the enhancer, mean and 3 sigma | mismatch, 30 samples, tt, 27 C | 16.3 | 19.6 | 23.0 | nA | at most 50, project target | schematic |
-| Enhancer current, 1 uA sourced over rest | M22 | 1.00 | 1.11 | 1.19 | - | at most 2, project target | schematic |
-| Supply current in off | line held, input 100 mV from it, tt | 425 | 425 | 425 | nA | at most 50, project target | extracted, C only |
-| Wake glitch | held 4.7 nF line | 0.0380 | 8.34 | 9.09 | mV | at most 10, project target | extracted, C only |
-| Supply current in standby | line held, input 100 mV from it | 1.70 | 2.33 | 7.59 | uA | printed only | extracted, C only |
-| Supply current in off | line held, input 100 mV from it | 11.2 | 425 | 6830 | nA | printed only | extracted, C only |
-| Standby droop | 4.7 nF, input on the line, first 2 ms | -270 | 8.60 | 8.60 | mV | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV above | 0.345 | 4.28 | 1755 | nA | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV below | 0.307 | 4.24 | 1751 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV above | 0.348 | 4.29 | 1755 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV below | 0.348 | 4.29 | 1754 | nA | printed only | extracted, C only |
-| Phase margin | 1 uA sourced, 10 nF | 58.2 | 69.9 | 83.1 | deg | printed only | extracted, C only |
-| Phase margin | 1 uA sunk, 10 nF | 83.7 | 83.7 | 84.9 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sourced, 4.7 nF | 16.2 | 17.7 | 72.0 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sourced, 10 nF | 20.5 | 23.0 | 81.1 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sourced, 22 nF | 27.6 | 31.6 | 86.1 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sunk, 4.7 nF | 79.0 | 80.3 | 82.2 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sunk, 10 nF | 85.1 | 85.6 | 86.6 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sunk, 22 nF | 88.1 | 88.3 | 88.8 | deg | printed only | extracted, C only |
+| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 2.08 | 2.24 | 2.65 | uA | at most 3 | extracted, C only |
+| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 2.08 | 2.24 | 2.64 | uA | at most 3 | schematic |
+| Slew rate, smaller of rise and fall | 200 mVpp step at mid-supply, 10 nF | 1.18 | 2.36 | 5.66 | V/ms | at least 0.5 | extracted, C only |
+| Gain error, magnitude | input 30 to 70 % of vdd | 0.337 | 0.453 | 0.453 | % | at most 1 | extracted, C only |
+| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.45 and 0.55 V, 0 to 70 C | -8.16 | no run at vdd=0.5 | 9.34 | mV | -18 to 18 | extracted, C only |
+| Input noise density | 1 kHz, tt, 0.45 to 0.55 V, 0 to 70 C | 0.349 | 0.381 | 0.421 | uV/rtHz | at most 1.5 | extracted, C only |
+| Phase margin | no load current, 4.7 nF | 63.5 | 64.5 | 66.4 | deg | at least 45 | extracted, C only |
+| Phase margin | no load current, 10 nF | 75.9 | 76.6 | 77.9 | deg | at least 45 | extracted, C only |
+| Phase margin | no load current, 22 nF | 83.4 | 83.8 | 84.5 | deg | at least 45 | extracted, C only |
+| Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 1.21 | 1.31 | 2.69 | mV | at most 20 | extracted, C only |
+| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 1.61 | 1.61 | 1.61 | mV | at most 20 | extracted, C only |
+| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 1.21 | 1.61 | 2.87 | mV | at most 20 | extracted, C only |
+| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 2.66 | 5.96 | 11.0 | % | at most 20 | model |
+| DC power-supply rejection | unity gain | 37.9 | 45.0 | 45.0 | dB | at least 30, stretch | extracted, C only |
+| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0118 | 0.0443 | 0.192 | % | at most 1, stretch | model |
+| Phase margin | 1 uA sourced, 4.7 nF | 45.3 | 53.2 | 64.2 | deg | at least 45, project target | extracted, C only |
+| Phase margin | 1 uA sourced, 22 nF | 71.4 | 78.3 | 83.9 | deg | at least 45, project target | extracted, C only |
+| Phase margin | 1 uA sunk, 4.7 nF | 67.5 | 69.8 | 72.5 | deg | at least 45, project target | extracted, C only |
+| Phase margin | 1 uA sunk, 22 nF | 84.9 | 85.5 | 86.3 | deg | at least 45, project target | extracted, C only |
+| Peak current of M14 | rising 200 mV step, 10 nF, ss_cold and sf_cold | 13.5 | no tt run | 24.5 | uA | at least 5, project target | schematic |
+| Rest current of the enhancer, mean and 3 sigma | mismatch, 30 samples, tt, 27 C | 9.61 | 11.2 | 12.8 | nA | at most 50, project target | schematic |
+| Enhancer current, 1 uA sourced over rest | M20 | 1.04 | 1.11 | 1.16 | - | at most 2, project target | schematic |
+| Supply current in off | line held, input 100 mV from it, tt | 423 | 423 | 423 | nA | at most 50, project target | extracted, C only |
+| Wake glitch | held 4.7 nF line | 0.392 | 8.69 | 9.06 | mV | at most 10, project target | extracted, C only |
+| Quiescent supply current | active, input 30 to 70 % of vdd, tt, 0.5 V, 0 to 70 C | 2.16 | 2.34 | 2.87 | uA | at most 3, project target | extracted, C only |
+| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C | 1.21 | no run at temp=27 | 2.87 | mV | at most 20, project target | extracted, C only |
+| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.5 V, 0 to 70 C | -8.04 | 0.0536 | 8.67 | mV | -18 to 18, project target | extracted, C only |
+| THD of the transistors | 200 mVpp at 500 Hz, 10 nF | 0.949 | 0.991 | 1.53 | % | at most 1, project target | extracted, C only |
+| Supply current in standby | line held, input 100 mV from it | 1.85 | 2.55 | 7.28 | uA | printed only | extracted, C only |
+| Supply current in standby | line held, input 100 mV from it, 0 C | 1.85 | 2.44 | 3.03 | uA | printed only | extracted, C only |
+| Supply current in standby | line held, input 100 mV from it, 70 C | 2.04 | 2.60 | 7.28 | uA | printed only | extracted, C only |
+| Supply current in off | line held, input 100 mV from it | 11.2 | 423 | 6375 | nA | printed only | extracted, C only |
+| Supply current in off | line held, input 100 mV from it, 0 C | 11.2 | 293 | 679 | nA | printed only | extracted, C only |
+| Supply current in off | line held, input 100 mV from it, 70 C | 138 | 571 | 6375 | nA | printed only | extracted, C only |
+| Standby droop | 4.7 nF, input on the line, first 2 ms | -250 | 9.36 | 9.36 | mV | printed only | extracted, C only |
+| Standby droop | 4.7 nF, input on the line, first 2 ms, 0 C | -7.75 | 9.86 | 10.4 | mV | printed only | extracted, C only |
+| Standby droop | 4.7 nF, input on the line, first 2 ms, 70 C | -250 | -1.52 | 5.51 | mV | printed only | extracted, C only |
+| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it | 12.9 | 18.5 | 270 | mV | printed only | extracted, C only |
+| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it, 0 C | 10.2 | 19.6 | 20.3 | mV | printed only | extracted, C only |
+| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it, 70 C | 3.66 | 3.66 | 270 | mV | printed only | extracted, C only |
+| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it | 14.8 | 20.7 | 270 | mV | printed only | extracted, C only |
+| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it, 0 C | 11.4 | 21.9 | 22.8 | mV | printed only | extracted, C only |
+| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it, 70 C | 3.69 | 3.69 | 270 | mV | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV above | 0.341 | 2.38 | 761 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV above, 0 C | 0.341 | 1.08 | 15.0 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV above, 70 C | 8.94 | 28.9 | 761 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV below | 0.292 | 2.34 | 760 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV below, 0 C | 0.292 | 1.02 | 15.0 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV below, 70 C | 8.25 | 28.7 | 760 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV above | 0.338 | 2.40 | 761 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV above, 0 C | 0.338 | 1.08 | 15.0 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV above, 70 C | 9.35 | 29.3 | 761 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV below | 0.338 | 2.40 | 760 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV below, 0 C | 0.338 | 1.08 | 15.0 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV below, 70 C | 9.35 | 29.3 | 760 | nA | printed only | extracted, C only |
+| Wake glitch | held 4.7 nF line, 0 C | 6.77 | 10.3 | 16.0 | mV | printed only | extracted, C only |
+| Wake glitch | held 4.7 nF line, 70 C | 0.392 | 4.26 | 4.58 | mV | printed only | extracted, C only |
+| Phase margin | 1 uA sourced, 10 nF | 58.1 | 67.1 | 76.6 | deg | printed only | extracted, C only |
+| Phase margin | 1 uA sunk, 10 nF | 78.7 | 80.0 | 81.5 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sourced, 4.7 nF | 26.5 | 27.8 | 59.3 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sourced, 10 nF | 28.8 | 31.0 | 73.3 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sourced, 22 nF | 31.4 | 35.7 | 82.1 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sunk, 4.7 nF | 69.9 | 74.1 | 76.7 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sunk, 10 nF | 80.1 | 82.5 | 83.8 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sunk, 22 nF | 85.6 | 86.8 | 87.4 | deg | printed only | extracted, C only |
 
 <!-- end of table -->
 
@@ -83,48 +109,79 @@ A limit without a qualifier is the specification's. Rows marked "project target"
 
 These are missed and stand in `signoff/pending`, with the attempts in `doc/design_notes.rst`:
 
-- Phase margin with 1 uA sourced, a project target of at least 45 degrees, is 43.7 degrees at sf_cold with 4.7 nF (sign-off run, extracted). The next lowest corner is ss_cold at 47.3 degrees.
-- Supply current in off, a project target of at most 50 nA at tt, is 425 nA (sign-off run, extracted). It is vdd across Rw (about 1 Mohm) between the nw14 and x3 clamps, which must both hold in off to keep the output high impedance.
+- THD of the transistors, a project target of at most 1 % that holds the specification's stretch limit on the transistors as well as on the model, is 1.53 % at ss_cold, 1.38 % at sf_cold and 1.05 % at ff_hot (sign-off run, extracted). It is 0.99 % at tt and 0.95 % at fs_hot. H2 dominates, because the pull-down grows linearly with the x3 current while the pull-up grows exponentially.
+- Supply current in off, a project target of at most 50 nA at tt, is 423 nA (sign-off run, extracted). It is vdd across Rw (about 1 Mohm) between the nw14 and x3 clamps, which must both hold in off to keep the output high impedance.
+- The Verilog-A model agrees with the transistors on its fitted case only (see Verilog-A model).
 
-The crossing run (`signoff run crossings/ataslewbuffer_crossings.toml --only spec`, from `make crossings`, recorded in `doc/crossings.rst`) misses two more on the extracted layout:
+The crossing run (`signoff run crossings/ataslewbuffer_crossings.toml --only spec`, from `make crossings`, recorded in `doc/crossings.rst`) misses more on the extracted layout:
 
-- Gain error is 1.018 % at ff, 0.45 V and 70 C, against the specification's 1 %. Every other crossing is at most 1.00 %.
-- The wake glitch is 14.1 mV at fs, 0.55 V and 0 C, against the project's 10 mV, and 10.3 to 12.1 mV at four other cold crossings.
+- Gain error is 1.92 % at fs, 0.45 V and 70 C, against the specification's 1 %, because the open-loop gain falls to 37 dB at the top of the window there. Every other crossing is at most 0.99 %, and the five sign-off corners at most 0.45 %.
+- The wake glitch is 17.7 mV at fs, 0.55 V and 0 C, against the project's 10 mV, and 11.4 to 14.1 mV at four other cold crossings. At 0 C the sign-off corners' processes read 10.3 mV (tt), 11.0 mV (ff) and 16.0 mV (fs) (function testbench at 0 C, printed only).
+- THD of the transistors is over 1 % at twelve crossings, at most 1.67 % (ss, 0.45 V, 0 C, low resistors).
+- The model's rising-slew error is 21.9 % at sf, 0.55 V and 70 C, against the specification's 20 %.
 
 ## Application notes
 
 ### Load
 
-The buffer is specified for a decoupling capacitor of 4.7 to 22 nF on out, and the phase margin rows are run at 4.7, 10 and 22 nF. The capacitor sets the dominant pole, so the smallest capacitor gives the least margin (70.5 degrees at sf_cold in the sign-off run). Every testbench models the capacitor with an ESR of 0.1 ohm and puts the electrode's 10 Mohm leakage across the line. No other ESR was simulated, so a capacitor with a larger ESR must be checked with its own value before use.
+The buffer is specified for a decoupling capacitor of 4.7 to 22 nF on out, and the phase margin rows are run at 4.7, 10 and 22 nF. The capacitor sets the dominant pole, so the smallest capacitor gives the least margin (63.5 degrees at sf_cold in the sign-off run). Every testbench models the capacitor with an ESR of 0.1 ohm and puts the electrode's 10 Mohm leakage across the line. No other ESR was simulated, so a capacitor with a larger ESR must be checked with its own value before use.
 
 ### Steady output current
 
 The rated steady load is 1 uA, sourced or sunk. The loop_gain testbench repeats the phase margin with a steady current drawn from or fed into out (sign-off run, extracted):
 
-- 1 uA sunk leaves at least 76.6 degrees at every corner and load.
-- 1 uA sourced leaves 47.3 degrees or more at every corner except sf_cold with 4.7 nF, where the margin is 43.7 degrees (the missed target above). With 10 nF the lowest is 58.2 degrees.
+- 1 uA sunk leaves at least 67.5 degrees at every corner and load (fs_hot, 4.7 nF).
+- 1 uA sourced leaves at least 45.3 degrees (sf_cold, 4.7 nF), and 49.0 degrees at ss_cold. With 10 nF the lowest is 58.1 degrees.
 
-The 3 uA figures are printed only and are not rated. With 3 uA sourced the margin falls to 16.2 degrees at ss_cold with 4.7 nF and to 27.6 degrees with 22 nF, while 3 uA sunk keeps at least 79.0 degrees. A load that sources more than 1 uA from the buffer must not be used.
+The 3 uA figures are printed only and are not rated. With 3 uA sourced the margin falls to 26.5 degrees at ss_cold with 4.7 nF and to 31.4 degrees with 22 nF, while 3 uA sunk keeps at least 69.9 degrees. A load that sources more than 1 uA from the buffer must not be used.
+
+### Bias pin
+
+The pin is the diode MR of the bias mirror, a PMOS whose well follows inn, so its voltage is set by the kit's lvt PMOS threshold and by the input level, not by the system. The gain_error testbench records it while the input sweeps 30 to 70 % of the supply (sign-off run, extracted).
+
+| Corner | Lowest (mV above vss) | Highest (mV above vss) | Least distance under vdd (mV) |
+| --- | --- | --- | --- |
+| tt | 262 | 330 | 170 |
+| ss_cold | 64 | 123 | 327 |
+| ff_hot | 487 | 530 | 20 |
+| sf_cold | 8.8 | 69 | 381 |
+| fs_hot | 524 | 542 | 7.9 |
+
+The source that feeds the pin must therefore keep its current from about 10 mV above vss up to about 10 mV under vdd. A plain NMOS mirror does not: the testbench bias_nmos draws the 200 nA through a 4/4 kit NMOS mirror (`signoff sim signoff/ataslewbuffer.toml bias_nmos --corner CORNER`, extracted), with the input at mid-supply.
+
+| Corner | Pin (mV) | Current drawn (nA) | Quiescent current (uA) | Rising slew, 10 nF (V/ms) |
+| --- | --- | --- | --- | --- |
+| tt | 296 | 195 | 2.17 | 2.27 |
+| ss_cold | 96 | 182 | 1.65 | 1.90 |
+| sf_cold | 47 | 159 | 1.46 | 1.03 |
+| fs_hot | 536 | 203 | 8.72 | 5.65 |
+
+At sf_cold the sink falls to 80 % of its current and the rising slew to 1.03 V/ms, still twice the specified 0.5 V/ms. The other rows of this datasheet were run with an ideal 200 nA source and 100 Mohm beside it.
 
 ### Standby hold
 
 In standby the output is high impedance and the capacitor holds the line, while the bias, input and mirror stages stay on, so that the buffer can wake without a start-up. The function testbench holds a line at mid-supply, puts the input 100 mV above and then below it, and prints the current that the buffer drives into the line in standby and in off (positive upwards). The hold times below are computed from those printed currents as t = C x 10 mV / I, for a 10 nF line and the larger current of the two input cases, and were not simulated as such. They leave out the electrode's own leakage, which the fixture's 10 Mohm makes about 25 nA at mid-supply of 0.5 V.
 
-The last column is the change of the 4.7 nF line over the first 2 ms of standby that the same testbench measured with the input on the line and the electrode's 10 Mohm in place (positive when the line falls).
+The table gives every corner's process and supply at 0 and 70 C, from the function runs of the project row function_temperature. The last two columns are the largest move of a released 4.7 nF line that the same testbench measured, over 4 ms of standby (input on the line, then 100 mV above and below it) and over 4.5 ms of off (input 100 mV above, then below), with the electrode's 10 Mohm in place, which alone moves a line at mid-supply by about 5 mV/ms.
 
 <!-- hold: written by doc/datasheet_table.py from build/signoff/ataslewbuffer (make datasheet-table); edit the script, not the table -->
 
-| Corner | Standby leakage (nA) | Standby hold (ms) | Off leakage (nA) | Off hold (ms) | Standby droop, 4.7 nF, 2 ms (mV) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 4.28 | 23.4 | 4.29 | 23.3 | 8.60 |
-| ss_cold | 1.38 | 72.7 | 1.38 | 72.4 | 5.33 |
-| ff_hot | 471 | 0.212 | 471 | 0.212 | -170 |
-| sf_cold | 0.345 | 290 | 0.348 | 287 | 2.55 |
-| fs_hot | 1755 | 0.0570 | 1755 | 0.0570 | -270 |
+| Corner | Temperature (C) | Standby leakage (nA) | Standby hold (ms) | Off leakage (nA) | Off hold (ms) | Standby drift, 4.7 nF (mV) | Off drift, 4.7 nF (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 1.08 | 92.9 | 1.08 | 93.0 | 19.6 | 21.9 |
+| tt | 70 | 28.9 | 3.46 | 29.3 | 3.41 | 3.66 | 3.69 |
+| ss_cold | 0 | 1.36 | 73.6 | 1.36 | 73.5 | 12.9 | 15.7 |
+| ss_cold | 70 | 10.5 | 9.53 | 10.8 | 9.25 | 10.0 | 10.9 |
+| ff_hot | 0 | 2.62 | 38.2 | 2.62 | 38.2 | 20.3 | 22.8 |
+| ff_hot | 70 | 205 | 0.488 | 205 | 0.487 | 136 | 151 |
+| sf_cold | 0 | 0.341 | 293 | 0.338 | 296 | 15.5 | 14.8 |
+| sf_cold | 70 | 8.94 | 11.2 | 9.35 | 10.7 | 11.2 | 12.1 |
+| fs_hot | 0 | 15.0 | 6.66 | 15.0 | 6.66 | 10.2 | 11.4 |
+| fs_hot | 70 | 761 | 0.131 | 761 | 0.131 | 270 | 270 |
 
 <!-- end of hold -->
 
-At tt and the cold corners the buffer's own current is 0.3 to 4.3 nA and the line holds for 23 to 290 ms. The measured droop does not follow from these currents, because the input sits on the line and the electrode's 10 Mohm is in place. At ff_hot and fs_hot the output is not high impedance in practice: the buffer drives 0.47 and 1.76 uA into the line in standby and in off, and the 4.7 nF line rose by 170 and 270 mV in 2 ms. At those corners standby holds the line within 10 mV for 0.21 ms (ff_hot) and 0.057 ms (fs_hot) only.
+At 0 C at every corner, and at 70 C at tt and the slow-PMOS corners, the buffer's own current is 0.3 to 29 nA and a 10 nF line holds within 10 mV for 3.4 to 296 ms, so the drift is mostly the electrode's leakage. At 70 C at ff and fs the output is not high impedance in practice: M14 leaks with its gate and well at vdd, the buffer drives 205 and 761 nA into the line, and the released 4.7 nF line moved by 136 and 270 mV (to the rail at fs). At those corners standby holds a 10 nF line within 10 mV for 0.49 ms (ff_hot) and 0.13 ms (fs_hot) only.
 
 ## Verilog-A model
 
@@ -148,17 +205,22 @@ The testbench `model` (`benches/model.py`) makes a parameter set at each corner 
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| rising slew, transistors (V/ms) | 1.70 | 1.60 | 2.22 | 1.06 | 5.84 |
-| rising slew, model (V/ms) | 1.74 | 1.62 | 2.26 | 1.09 | 5.50 |
-| rising-slew error (%) | 1.9 | 1.1 | 2.1 | 3.2 | 5.8 |
-| falling slew, transistors (V/ms) | 2.07 | 1.61 | 3.42 | 1.72 | 5.49 |
-| falling slew, model (V/ms) | 2.88 | 1.94 | 4.08 | 2.04 | 6.04 |
-| unity-gain frequency, transistors / model, 10 nF (kHz) | 3.71 / 3.72 | 3.03 / 3.05 | 5.55 / 5.66 | 3.32 / 3.33 | 9.06 / 9.45 |
-| phase margin, transistors / model, 10 nF (deg) | 80.8 / 80.2 | 81.8 / 81.2 | 82.7 / 81.1 | 80.3 / 79.7 | 83.8 / 81.9 |
-| supply current at rest, transistors / model (uA) | 2.12 / 2.12 | 1.73 / 1.73 | 4.75 / 4.76 | 1.71 / 1.72 | 9.32 / 9.34 |
-| THD of the model, 200 mVpp, 500 Hz, 10 nF (%) | 0.099 | 0.38 | 0.063 | 0.053 | 0.036 |
+| rising slew, transistors (V/ms) | 2.36 | 2.06 | 2.4 | 1.18 | 5.66 |
+| rising slew, model (V/ms) | 2.5 | 2.15 | 2.67 | 1.22 | 5.9 |
+| rising-slew error (%) | 6.0 | 4.0 | 11.0 | 2.7 | 4.3 |
+| falling slew, transistors (V/ms) | 3.11 | 2.34 | 5.07 | 2.46 | 8.07 |
+| falling slew, model (V/ms) | 4.61 | 2.93 | 6.74 | 3.03 | 10.1 |
+| unity-gain frequency, transistors / model, 10 nF (kHz) | 5.68 / 5.65 | 4.69 / 4.69 | 8.62 / 8.65 | 5.04 / 5.03 | 15 / 15 |
+| phase margin, transistors / model, 10 nF (deg) | 76.6 / 75.7 | 77.9 / 76.9 | 77.8 / 76.2 | 75.9 / 75.2 | 77.8 / 76.0 |
+| supply current at rest, transistors / model (uA) | 2.24 / 2.25 | 1.82 / 1.82 | 4.76 / 4.77 | 1.79 / 1.8 | 8.74 / 8.74 |
+| THD of the model, 200 mVpp, 500 Hz, 10 nF (%) | 0.044 | 0.19 | 0.04 | 0.033 | 0.012 |
+tt 48.579
+ss_cold 25.023
+ff_hot 32.9286
+sf_cold 23.1756
+fs_hot 25.2447
 
-The rising slew, which the specification holds the model to, is within 6 % at every corner. The model's falling edge is 10 to 39 % faster than the transistors'. The model takes its pull-down from the DC sweep, while on a falling edge the gate of M17 cannot follow the error at once, so a falling edge that the model gives must be taken as optimistic. The THD of 0.38 % at ss_cold misses our own target of 0.3 %, while it is within the specification's 1 %.
+The rising slew, which the specification holds the model to, is within 11 % at every corner. The model's falling edge is 23 to 49 % faster than the transistors'. The model takes its pull-down from the DC sweep, while on a falling edge the gate of M17 cannot follow the error at once, so a falling edge that the model gives must be taken as optimistic. The model's THD (0.012 to 0.19 %) is 8 to 80 times lower than the transistors' (0.95 to 1.53 %, thd testbench), so the model must not be used for distortion. It has been compared beside the transistors on its fitted case only, the 200 mV step into 10 nF, and at a bias current of 200 nA.
 
 To use the model in an ngspice deck, compile it and load it before the netlist is read, then take one corner's `.model` card from the run folder of that corner (`model_parameters.spice`, or the table in model_parameters.md):
 
@@ -167,7 +229,7 @@ openvaf models/ataslewbuffer.va -o ataslewbuffer.osdi
 ```
 
 ```
-.model ataslewbuffer_model ataslewbuffer_va gm=2.3708e-04 vos0=-1.8198e-03 ...
+.model ataslewbuffer_model ataslewbuffer_va gm=3.6682e-04 vos0=-1.3832e-03 ...
 NBUF vdd 0 inp out out ibias pd en ataslewbuffer_model
 .control
 pre_osdi ataslewbuffer.osdi
