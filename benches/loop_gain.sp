@@ -39,6 +39,7 @@ let loads[1] = -1u
 let loads[2] = 3u
 let loads[3] = -3u
 let margin = vector(4)
+let level_margin = vector(3)
 let index = 0
 let vin_30 = 0.3*supply
 let vin_70 = 0.7*supply
@@ -64,6 +65,7 @@ meas ac gain_at_f180 find loop_db when loop_phase=-180 fall=1
 meas ac x3_pole_hz when x3_db=-3 fall=1
 meas ac nw14_pole_hz when nw14_db=-3 fall=1
 let phase_margin_deg = 180 + phase_at_ugf
+let level_margin[1] = phase_margin_deg
 let gain_margin_db = -gain_at_f180
 print phase_margin_deg gain_margin_db
 set wr_singlescale
@@ -93,26 +95,36 @@ let pm_sink_3u_deg = margin[3]
 print pm_source_1u_deg pm_sink_1u_deg pm_source_3u_deg pm_sink_3u_deg
 
 * INPUT LEVEL
-* at 10 nF whatever the run's load, so that the levels compare across runs
+* at the run's own load, so that the 4.7 nF run gives the highest unity-gain frequency
 alter iload1 dc = 0
 alter iload2 dc = 0
-alter c.xl1.cl = 10n
-alter c.xl2.cl = 10n
 alter vin dc = vin_30
 ac dec 20 0.1 10Meg
 let tv = -v(out1)/v(inn1)
 let iy = -i(vz2)
 let ti = -iy/(1 + iy)
-let loop_db = db((tv*ti - 1)/(tv + ti + 2))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
 meas ac a0_30_db find loop_db at=1
 meas ac ugf_30_hz when loop_db=0 fall=1
+meas ac phase_30 find loop_phase when loop_db=0 fall=1
+let level_margin[0] = 180 + phase_30
 alter vin dc = vin_70
 ac dec 20 0.1 10Meg
 let tv = -v(out1)/v(inn1)
 let iy = -i(vz2)
 let ti = -iy/(1 + iy)
-let loop_db = db((tv*ti - 1)/(tv + ti + 2))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
 meas ac a0_70_db find loop_db at=1
 meas ac ugf_70_hz when loop_db=0 fall=1
+meas ac phase_70 find loop_phase when loop_db=0 fall=1
+let level_margin[2] = 180 + phase_70
+let pm_30_deg = level_margin[0]
+let pm_70_deg = level_margin[2]
+let pm_window_deg = vecmin(level_margin)
+print pm_30_deg pm_70_deg pm_window_deg
 .endc
 .end

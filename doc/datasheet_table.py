@@ -35,6 +35,7 @@ WORDING = {
     "enhancer_load": ("Enhancer current, 1 uA sourced over rest", "M20"),
     "off_supply": ("Supply current in off", "line held, input 100 mV from it, tt"),
     "wake_glitch": ("Wake glitch", "held 4.7 nF line"),
+    "pm_window": ("Phase margin, least over the input window", "input 30, 50 and 70 % of vdd, no load current"),
     "iq_window": ("Quiescent supply current", "active, input 30 to 70 % of vdd, tt, 0.5 V, 0 to 70 C"),
     "function_temperature": ("Settled tracking error", "steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C"),
     "offset_nominal_supply": ("Input offset, mean and 3 sigma", "mismatch, 30 samples, tt, 0.5 V, 0 to 70 C"),

@@ -839,6 +839,11 @@ M14's gate, M20 at fifty 1 um fingers and M20D at one. The wake glitch on 4.7 nF
 * At fs, 0.55 V, 0 C the glitch reads 16.0 mV with ten fingers and 19.1 mV with six
   (``--corner fs_hot --at temp=0``), so that crossing stays listed.
 
+The margins that the THD work was to keep did not all keep. Against the drawn buffer
+before this work, the phase margin at 4.7 nF fell from 70.5 to 63.5 degrees (sf_cold)
+and iq at tt, 70 C rose from 2.50 to 2.65 uA, so its margin to 3 uA fell from 17 to
+12 %. The slew row rose from 1.06 to 1.18 V/ms. Both rows are still met.
+
 The joined design read, extracted, in ``signoff run signoff/ataslewbuffer.toml``: gain
 error 0.45 % worst (tt), THD 0.95 to 1.53 % (ss_cold), margin with 1 uA sourced 45.3
 degrees (sf_cold, 4.7 nF), slew 1.18 V/ms (sf_cold), iq 2.65 uA at tt, 70 C, and

@@ -402,9 +402,11 @@ a testbench run is named.
      - medium
      - iq prints 30 % and 70 % beside mid-supply, with a project row over the window;
        loop_gain prints A0 and UGF at 30 and 70 %.
-     - iq_window: 2.87 uA at tt, 70 C, 30 % input (limit 3). UGF at 10 nF, 30 / 70 %:
-       14.8 / 6.3 kHz at ff_hot and 29.1 / 8.4 kHz at fs_hot, against x3 poles of
-       59 and 135 kHz.
+     - iq_window: 2.87 uA at tt, 70 C, 30 % input (limit 3). UGF at 4.7 nF with the
+       input at 30 %: 29 kHz at ff_hot and 57 kHz at fs_hot, only 2 and 1.4 times
+       under the x3 pole (59 kHz) and the nw14 pole (79 kHz) there, so the plan's
+       fourfold spacing is not met at the bottom of the window. The margin there is
+       still 60.7 degrees or more (loop_gain, project row pm_window).
    * - 27
      - Standby and off do not hold a line at 70 C, and the wake-glitch row hid an
        82 to 173 mV lift.

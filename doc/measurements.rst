@@ -116,8 +116,10 @@ Loop gain
     over v(x1a) - v(x1b), and ``nw14_pole_hz`` that of v(nw14) over v(x3).
     ``pm_source_1u_deg`` and ``pm_sink_1u_deg`` repeat the phase margin with the
     output sourcing or sinking a steady 1 uA, and ``pm_*_3u_deg`` with 3 uA.
-    ``a0_30_db``, ``a0_70_db``, ``ugf_30_hz`` and ``ugf_70_hz`` repeat the gain at
-    1 Hz and the unity-gain frequency with the input at 30 % and 70 % of vdd.
+    ``a0_30_db``, ``a0_70_db``, ``ugf_30_hz``, ``ugf_70_hz``, ``pm_30_deg`` and
+    ``pm_70_deg`` repeat the gain at 1 Hz, the unity-gain frequency and the phase
+    margin with the input at 30 % and 70 % of vdd, at the run's own load, and
+    ``pm_window_deg`` is the least margin of the three levels.
 
 Offset
     The output less the input at mid-supply, from an operating point, for each

@@ -42,7 +42,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, 
 
 The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
 
-The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took 7 min 37 s on 8 cores. Its last line is SIGNOFF OPEN: two project targets are missed (THD on the transistors at ss_cold, sf_cold and ff_hot, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took about 8 min on 8 cores. Its last line is SIGNOFF OPEN: two project targets are missed (THD on the transistors at ss_cold, sf_cold and ff_hot, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,6 +61,7 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.19156 | % | ss_cold | 0.01183 | 0.19156 | met (stretch) |
 | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 45.275 | deg | sf_cold cload=4.7n | 45.275 | 83.867 | met |
 | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 67.505 | deg | fs_hot cload=4.7n | 67.505 | 86.271 | met |
+| least phase margin of the unity-gain loop with the input at 30, 50 and 70 % of the supply, 4.7 to 22 nF; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at least 45 | 60.724 | deg | fs_hot cload=4.7n | 60.724 | 84.349 | met |
 | M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 13.534 | uA | sf_cold | 13.534 | 24.502 | met on the schematic |
 | rest current of the enhancer (M18 and the leakage of M20), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 12.82 | nA | tt, 3sigma of 30 samples | 9.6133 | 12.82 | met on the schematic |
 | M20's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1568 |  | ss_cold | 1.0435 | 1.1568 | met on the schematic |

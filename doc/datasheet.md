@@ -54,6 +54,9 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Phase margin | 1 uA sourced, 22 nF | 71.4 | 78.3 | 83.9 | deg | at least 45, project target | extracted, C only |
 | Phase margin | 1 uA sunk, 4.7 nF | 67.5 | 69.8 | 72.5 | deg | at least 45, project target | extracted, C only |
 | Phase margin | 1 uA sunk, 22 nF | 84.9 | 85.5 | 86.3 | deg | at least 45, project target | extracted, C only |
+| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 4.7 nF | 60.7 | 64.2 | 66.0 | deg | at least 45, project target | extracted, C only |
+| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 10 nF | 74.2 | 76.4 | 77.6 | deg | at least 45, project target | extracted, C only |
+| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 22 nF | 82.5 | 83.8 | 84.3 | deg | at least 45, project target | extracted, C only |
 | Peak current of M14 | rising 200 mV step, 10 nF, ss_cold and sf_cold | 13.5 | no tt run | 24.5 | uA | at least 5, project target | schematic |
 | Rest current of the enhancer, mean and 3 sigma | mismatch, 30 samples, tt, 27 C | 9.61 | 11.2 | 12.8 | nA | at most 50, project target | schematic |
 | Enhancer current, 1 uA sourced over rest | M20 | 1.04 | 1.11 | 1.16 | - | at most 2, project target | schematic |
