@@ -29,7 +29,8 @@ XIB1 ibias1 0 bias_source
 X1 vdd1 0 vstep line line ibias1 pd1 en1 ataslewbuffer
 RLK line 0 10Meg
 
-* open loop for A0: LFB and CFB close the loop at DC and hold inn at AC
+* open loop at 4.7 nF for A0, the unity-gain frequency and the internal poles: LFB and CFB
+* close the loop at DC and hold inn at AC
 VDD3 vdd3 0 {vdd}
 RPD3 pds pd3 10k
 REN3 ens en3 10k
@@ -37,7 +38,7 @@ VIN3 vin3 0 {level*vdd} ac 1
 RIN3 vin3 inp3 100k
 XIB3 ibias3 0 bias_source
 X3 vdd3 0 inp3 inn3 out3 ibias3 pd3 en3 ataslewbuffer
-XL3 out3 0 electrode_load cload=10n
+XL3 out3 0 electrode_load cload=4.7n
 LFB out3 inn3 1G
 CFB inn3 0 1
 
@@ -71,11 +72,15 @@ while index < 3
   + @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gds] @m.x2.xout.xm14.msky130_fd_pr__pfet_01v8_lvt[gmbs] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[id]
   + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gm] @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gmbs]
   + @m.x2.xout.xm17.msky130_fd_pr__nfet_01v8_lvt[gds] @m.x2.xsre.xm20.msky130_fd_pr__nfet_01v8_lvt[id]
-  + @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.x2.xsre.xm18.msky130_fd_pr__pfet_01v8_lvt[id] @m.x2.xout.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.x2.xmir.xm10.msky130_fd_pr__nfet_01v8_lvt[id] v(ibias2)
   + @r.x2.xin.xr1.rbody[resistance]
-  ac lin 1 0.01 0.01
+  ac dec 10 0.01 10Meg
+  let hz = real(frequency)
   let a0 = mag(v(out3)/(v(inp3) - v(inn3)))
-  wrdata gain$&index a0
+  let x3_stage = mag(v(x3.x3)/(v(x3.x1a) - v(x3.x1b)))
+  let nw14_stage = mag(v(x3.xout.nw14)/v(x3.x3))
+  wrdata gain$&index hz a0 x3_stage nw14_stage
   let index = index + 1
 end
 

@@ -40,6 +40,7 @@ let loads[2] = 3u
 let loads[3] = -3u
 let margin = vector(4)
 let level_margin = vector(3)
+let level_gain = vector(3)
 let index = 0
 let vin_30 = 0.3*supply
 let vin_70 = 0.7*supply
@@ -107,6 +108,7 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac a0_30_db find loop_db at=1
+let level_gain[0] = a0_30_db
 meas ac ugf_30_hz when loop_db=0 fall=1
 meas ac phase_30 find loop_phase when loop_db=0 fall=1
 let level_margin[0] = 180 + phase_30
@@ -119,12 +121,14 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac a0_70_db find loop_db at=1
+let level_gain[2] = a0_70_db
 meas ac ugf_70_hz when loop_db=0 fall=1
 meas ac phase_70 find loop_phase when loop_db=0 fall=1
 let level_margin[2] = 180 + phase_70
 let pm_30_deg = level_margin[0]
 let pm_70_deg = level_margin[2]
 let pm_window_deg = vecmin(level_margin)
-print pm_30_deg pm_70_deg pm_window_deg
+let a0_window_db = min(level_gain[0], level_gain[2])
+print pm_30_deg pm_70_deg pm_window_deg a0_window_db
 .endc
 .end

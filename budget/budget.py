@@ -12,7 +12,7 @@ CONFIG = "signoff/ataslewbuffer.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SLEW_CORNERS = ("sf_cold", "ss_cold")
-SPLIT_CORNERS = (("fs_hot", None), ("ff_hot", "vdd=0.45"))
+SPLIT_CORNERS = (("fs_hot", None), ("fs_hot", "vdd=0.45"), ("ff_hot", "vdd=0.45"))
 LEVELS = (0.3, 0.5, 0.7)
 WINDOWS = (0.3, 0.4, 0.5, 0.6)  # starts of the 10 %-of-vdd windows
 
@@ -84,12 +84,30 @@ def rest(folder, level):
         "vds_m9": point["v(x2.xmir.x2)"], "vds_m1": vdd - point["v(x2.x1a)"],
         "i_pair": 2 * get("xin.xm1", "id"), "i_m15": get("xout.xm15", "id"), "i_m14": get("xout.xm14", "id"),
         "i_m17": get("xout.xm17", "id"), "i_m20": get("xsre.xm20", "id"), "iq": -point["i(vdd2)"] - point["v(out)"] / 10e6,
+        "i_m10": get("xmir.xm10", "id"), "i_m11": get("xmir.xm11", "id"), "i_m13": get("xout.xm13", "id"),
+        "pin": point["v(ibias2)"],
         "x": feedback, "a1": a1, "a2": a2, "a3": a3, "a0_db": 20 * math.log10(a1 * a2 * a3),
     }
 
 
 def open_loop_db(folder):
     return [20 * math.log10(read(folder / f"gain{index}")["a0"][0]) for index in range(len(LEVELS))]
+
+
+# OPEN LOOP AT 4.7 nF: unity-gain frequency, and the -3 dB points of the x3 and nw14 stages
+def corner_frequency(hz, magnitude, level):
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        sys.exit("an open-loop response does not cross its level inside the sweep")
+    return float(np.interp(level, magnitude[below[0]::-1][:2], hz[below[0]::-1][:2]))
+
+
+def poles(folder, level):
+    sweep = read(folder / f"gain{LEVELS.index(level)}")
+    hz = sweep["hz"]
+    return (corner_frequency(hz, sweep["a0"], 1.0),
+            corner_frequency(hz, sweep["x3_stage"] / sweep["x3_stage"][0], 0.5 ** 0.5),
+            corner_frequency(hz, sweep["nw14_stage"] / sweep["nw14_stage"][0], 0.5 ** 0.5))
 
 
 # GAIN ERROR SPLIT, per window: slope - 1 = -R diin/dvin - (1/A0) dout/dvin + dVos/dvin
@@ -166,6 +184,30 @@ def main():
              *(f"{1e9 * p[key]:.0f}" for key in ("i_pair", "i_m15", "i_m14", "i_m17", "i_m20")), f"{1e6 * p['iq']:.2f}"]
             for (corner, level), p in points.items()]
     print_table("OPERATING POINTS, line held at the input (mV, nA)", header, rows)
+
+    rows = []
+    for corner in CORNERS:
+        for level in LEVELS:
+            p = points[(corner, level)]
+            rows.append([corner, f"{level:.0%}", f"{1e9 * p['i_pair'] / 2:.0f}", f"{1e3 * p['pin']:.0f}",
+                         f"{p['i_m14'] / p['i_m13']:.1f}", f"{p['i_m17'] / p['i_m11']:.1f}",
+                         f"{p['i_m11'] / p['i_m10']:.3f}", f"{p['a2']:.1f}"])
+        side = [points[(corner, level)]["i_pair"] for level in LEVELS]
+        rows.append([corner, "spread", f"{100 * (max(side) - min(side)) / min(side):.1f} %", "", "", "", "", ""])
+    print_table("CURRENTS AND RATIOS: pair current per side, the bias pin, the class-AB mirrors and the x3 surplus",
+                ["corner", "in", "I1 nA", "pin mV", "I14/I13", "I17/I11", "I11/I10", "A2"], rows)
+
+    rows = []
+    for corner in CORNERS:
+        frequencies = [poles(folders[corner], level) for level in LEVELS]
+        highest = max(ugf for ugf, _, _ in frequencies)
+        lowest = min(min(x3, nw14) for _, x3, nw14 in frequencies)
+        rows.append([corner, *(f"{1e-3 * ugf:.1f}" for ugf, _, _ in frequencies),
+                     *(f"{1e-3 * x3:.0f}" for _, x3, _ in frequencies), *(f"{1e-3 * nw14:.0f}" for _, _, nw14 in frequencies),
+                     f"{lowest / highest:.1f}"])
+    print_table("POLES AT 4.7 nF, kHz: open-loop unity-gain frequency, x3 and nw14 stages at 30, 50 and 70 %, "
+                "and the lowest pole over the highest unity-gain frequency (plan: 4)",
+                ["corner", "UGF 30", "50", "70", "x3 30", "50", "70", "nw14 30", "50", "70", "ratio"], rows)
 
     measured = {corner: open_loop_db(folders[corner]) for corner in CORNERS}
     rows = [[corner, f"{level:.0%}", f"{p['x']:.2f}", f"{p['a1']:.2f}", f"{p['a2']:.1f}", f"{p['a3']:.0f}",

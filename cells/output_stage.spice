@@ -1,9 +1,8 @@
 * output_stage
 .subckt output_stage vdd vss x1a x1b x3 out g13 act act_b
 * pull-down. Its rest current is I14, so it is sized for I17/I11 = I14 at rest over
-* the leftover that M6 leaves for M11, or the wider M14 costs offset and gain error at
-* fs_hot. L of 1 um, not 2 like M11, keeps its gate from pulling the x3 pole into the
-* crossover band.
+* the leftover that M6 leaves for M11. L of 1 um keeps its gate from pulling the x3 pole
+* into the crossover band.
 XM17 out x3 vss x3 sky130_fd_pr__nfet_01v8_lvt W=420 L=1 nf=21 ad=63.8 as=63.8 pd=446.38 ps=446.38
 
 * M15 is 2/5 of the load diode M8 (gate x1b) with its well on x1a, about 20 nA into M13
@@ -11,12 +10,13 @@ XM15 g13 x1b s15 x1a sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd
 * opens M15's branch in standby and off; under 1 mV at the peak of I15 at ss_cold
 XMS s15 act vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* body-steered pull-up mirror. M13 follows M15 down, so the rest current of M14 stays
-* and the current of the M13 branch is spent on it instead. M13 leaves M15 94 mV at
-* ss_cold. M14 alone gives 5 uA at sf, 0.45 V, 0 C with 20 mV of input error and is no
-* wider, because its leakage at fs_hot counts in the held line.
-XM13 g13 g13 vdd x1b sky130_fd_pr__pfet_01v8_lvt W=8.5 L=1 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
-XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
+* body-steered pull-up mirror, both at L of 1.5 um so the ratio holds as M14's |Vds|
+* moves over the window and A3 reaches 46 dB of A0 at 70 % input. At L of 2 um the
+* gates of M14 held the margin with 1 uA sourced at sf_cold to 45 degrees. M13 leaves
+* M15 only 44 mV at sf_cold, where M14's gate is nearly at vss at rest and the pull-up
+* is steered through nw14. M14 gives 5.9 uA at sf, 0.45 V, 0 C with 20 mV of input error.
+XM13 g13 g13 vdd x1b sky130_fd_pr__pfet_01v8_lvt W=14 L=1.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM14 out g13 vdd nw14 sky130_fd_pr__pfet_01v8_lvt W=800 L=1.5 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
 
 * M14's well follows x3 through Rw, about 1 Mohm
 XRW x3 nw14 vss sky130_fd_pr__res_high_po W=0.35 L=1000

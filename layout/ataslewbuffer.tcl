@@ -5,28 +5,36 @@
 # segment count, capacitors W and L of the MIM plate.
 set sizes {
     MR    pfet  200   2    10
+    MG    nfet  8     0.5  1
+    MF    pfet  10    0.5  1
+    ML    pfet  60    0.5  6
+    MLD   nfet  4     2    1
+    MLS   nfet  16    2    4
+    MCL   nfet  0.42  1    1
+    CB1   cap   22    30   1
+    CB2   cap   22    30   1
     MCB   pfet  1     1    1
     RF    res   0.35  60   3
     M1    pfet  200   2    12
     M2    pfet  200   2    12
-    M3    nfet  60    4    4
-    M4    nfet  60    4    4
-    M7    nfet  20    4    2
-    M8    nfet  20    4    2
+    M3    nfet  61    4    4
+    M4    nfet  61    4    4
+    M7    nfet  19    4    2
+    M8    nfet  19    4    2
     R1    res   0.35  2000 100
     R2    res   0.35  2000 100
     MCI   nfet  0.42  0.5  1
     M9    nfet  40    4    2
     M10   nfet  40    4    2
-    M5    pfet  200   4    8
-    M6    pfet  225   4    9
-    M11   nfet  7     2    1
+    M5    pfet  100   4    8
+    M6    pfet  112.5 4    9
+    M11   nfet  7     1    1
     MC3   nfet  20    0.5  2
     M17   nfet  420   1    21
     M15   nfet  8     4    1
     MS    nfet  60    0.5  6
-    M13   pfet  8.5   1    1
-    M14   pfet  560   1    28
+    M13   pfet  14    1.5  1
+    M14   pfet  800   1.5  40
     RW    res   0.35  1000 50
     CC    cap   6     6    1
     MCG   pfet  4     1    1
@@ -59,7 +67,7 @@ set sizes {
 # it holds two resistors. A capacitor is {name top bottom}.
 set rows {
     {
-        {nwell inn  {{MR 1 ibias ibias vdd} {M18 1 n19 vbp s18}}}
+        {nwell inn  {{MR 1 ibias vg vdd} {M18 1 n19 vbp s18}}}
         {nwell vdd  {{M1 dummy}}}
         {nwell inp  {{M1 0.5 x1a vbp vdd}}}
         {nwell inn  {{M2 0.5 x1b vbp vdd}}}
@@ -77,18 +85,21 @@ set rows {
         {pwell x3   {{M11 1 x3 x3 vss} {M17 1 out x3 vss}}}
     }
     {
-        {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RF ibias vbp}}}}
+        {psub vss   {{bank {R1 x1a g34} {R2 x1b g34}} {bank {RF vg vbp}}}}
     }
     {
         {psub vss   {{bank {RW x3 nw14}}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
         {nwell x1b  {{M13 1 g13 g13 vdd}}}
         {nwell nw14 {{M14 0.5 out g13 vdd}}}
+        {psub vss   {{CB1 vg ibias} {CB2 vg ibias}}}
     }
     {
-        {psub vss   {{MCI 1 g34 on_b vss} {MC3 1 x3 act_b vss} {MCN 1 n19 act_b vss} {MS 1 s15 act vss}
+        {psub vss   {{MG 1 vg on ibias} {MLD 1 nl nl vss} {MLS 1 ibias nl vss} {MCL 1 nl on_b vss}
+                     {MCI 1 g34 on_b vss} {MC3 1 x3 act_b vss} {MCN 1 n19 act_b vss} {MS 1 s15 act vss}
                      {N1 1 on pd vss} {N2 1 on_b on vss} {N3 1 act_b en n3} {N4 1 n3 on vss} {N5 1 act act_b vss}}}
-        {nwell vdd  {{P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
+        {nwell vdd  {{ML 1 nl vdd vdd} {MF 1 vg vdd vdd}
+                     {P1 1 on pd vdd} {P2 1 on_b on vdd} {P3 1 act_b en vdd} {P4 1 act_b on vdd} {P5 1 act act_b vdd}
                      {MCB 1 vbp on vdd} {MCG 1 g13 act vdd} {MCW 1 nw14 act vdd} {MS18 1 s18 act_b vdd}}}
         {psub vss   {{CC x3 out}}}
     }
@@ -206,6 +217,7 @@ proc mos_piece {cellname kind w l fingers nets {rows 1}} {
             set x [expr {($k - $fingers / 2.0) * $pitch}]
             if {$k % 2} {
                 set net $source
+                if {$net eq $gate} {lappend diodes $x}
             } else {
                 set net [lindex $drain [expr {[llength $drain] > 1 ? $k / 2 : 0}]]
                 if {$net eq $gate} {lappend diodes $x}
@@ -213,7 +225,8 @@ proc mos_piece {cellname kind w l fingers nets {rows 1}} {
             lappend terminals [list $net $x $yd metal1]
         }
 
-        # gate strap across every poly contact
+        # gate strap across every poly contact; a gate tied to its drain or source joins
+        # those strips on metal1, because a stub of its own would sit too close to theirs
         paint_box metal1 [expr {$xl - 0.115}] [expr {$yg - 0.125}] [expr {-$xl + 0.115}] [expr {$yg + 0.125}]
         foreach x $diodes {
             paint_box metal1 [expr {$x - 0.115}] $yd [expr {$x + 0.115}] $yg
