@@ -17,10 +17,10 @@ set sizes {
     RF    res   0.35  60   3
     M1    pfet  200   2    12
     M2    pfet  200   2    12
-    M3    nfet  61    4    4
-    M4    nfet  61    4    4
-    M7    nfet  19    4    2
-    M8    nfet  19    4    2
+    M3    nfet  60    4    4
+    M4    nfet  60    4    4
+    M7    nfet  20    4    2
+    M8    nfet  20    4    2
     R1    res   0.35  2000 100
     R2    res   0.35  2000 100
     MCI   nfet  0.42  0.5  1
