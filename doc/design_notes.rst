@@ -896,3 +896,107 @@ budget.py prints these; none fails a row at the five corners.
   ratio there, and at sf_cold g13 sits near vss at rest (fourth review round).
 * The lvt PMOS leaks with its gate at vdd at 70 C about as much as it drives at sf,
   0 C, so M14 cannot hold a line in standby or off at ff_hot and fs_hot.
+
+Level-dependent bias
+--------------------
+
+budget.py on the landed schematic read the pair current per side at 1152 nA with the
+input at 30 % of vdd and 397 nA at 70 % at fs_hot, and 752 and 345 nA at fs, 0.45 V,
+70 C. Every stage current followed the input level, and the gain error at that
+crossing reached 1.92 % (extracted).
+
+* Cause: MR was a plain diode. Where its |Vgs| at 200 nA falls to a few thermal
+  voltages (fs and ff at 70 C) it ran in triode, and because its well rides on inn, the
+  triode factor followed the input. At fs_hot a pair device with its well at 30 % input
+  carries about 1 uA at zero |Vgs|, so no diode at 200 nA can set it.
+* Fix: a drain servo and a leakage floor in bias_mirror. MG, an NMOS with its gate on
+  `on`, joins MR's gate to the pin. It is a closed switch where MR's |Vgs| is large, and
+  where PMOS are fast and hot it must pass MF's leakage with little drive, so the pin
+  sits 0.2 to 0.3 V under vg and MR stays saturated. ML's leakage, copied four times by
+  MLD and MLS, is drawn from the pin, so MR carries 200 nA plus the floor and its |Vgs|
+  stays positive.
+* Sizing, ``build/scratch`` operating points of the whole buffer at 30 and 70 % input
+  (schematic), per pair device:
+
+  ==================  =====================  ==============  ==============
+  ML, MG              fs_hot (nA)            fs, 0.45 V,     ff_hot (nA)
+                                             70 C (nA)
+  ==================  =====================  ==============  ==============
+  40/0.5, 0.42/8      1066 and 578           640 and 224     507 and 483
+  40/0.5, 8/0.5       1137 and 1050          752 and 688     542 and 522
+  80/0.5, 8/0.5       1831 and 1771          995 and 942     831 and 813
+  60/0.5, 8/0.5 kept  1490 and 1423          889 and 833     688 and 670
+  ==================  =====================  ==============  ==============
+
+  A weak MG let the pin fall to a few mV, where MLS runs in triode and the floor
+  follows the input again. 60/0.5 keeps the spread at fs, 0.45 V, 70 C under 10 % at a
+  supply current of 16 uA at fs_hot; 80/0.5 halves the spread for 5 uA more there.
+* The floor costs supply current at tt, 70 C, where MR carries 267 nA: iq read 2.88 uA
+  there (extracted, ``signoff run signoff/ataslewbuffer.toml``), against 2.65 uA before.
+
+Ringing of the bias servo
+-------------------------
+
+The design review of the bias change (seventh round in the review notes) stepped the
+bias current by 20 % with 20 pF on the pin and found vg ringing at about 8.5 kHz with
+73 % overshoot at tt, 70 C. Our own testbench, bias_step, read 75 % there and 52 to
+65 % at fs_hot and ff_hot (schematic).
+
+* Cause: the pin and vg are both high-impedance nodes inside the servo loop.
+* Fix: CB1 and CB2, two 22 x 30 um MIM plates from vg to the pin, about 2.6 pF, which
+  the layout takes in the M14 row without widening the cell. One 30 x 30 um plate left
+  23 % at fs_hot and ff_hot; two 30 x 30 um plates 14 %, but would have taken the cell
+  over its 30,000 um2. With the kept plates bias_step reads 8 % at tt, 70 C and 17.5 %
+  at fs_hot (schematic), and a project row holds it under 25 % at every corner.
+
+Class-AB mirror lengths and the margin with 1 uA sourced
+--------------------------------------------------------
+
+With the flat bias, M11 was moved to M17's length (7/1) and M5 M6 to W/L 25, so that
+the x3 surplus follows the 8:9 ratio and M5 keeps 3 thermal voltages at fs_hot. M13
+and M14 share one length. Each attempt below is a copy of the cells, run with
+``signoff sim signoff/ataslewbuffer.toml loop_gain --corner sf_cold --at cload=4.7n``
+(pm_source_1u), ``loop_gain --corner tt --at cload=10n`` (A0) and ``slew --corner
+sf_cold``, schematic unless it says extracted:
+
+===================================  ===========  ===============  ========  ========
+M13, M14 (M3 M4, M7 M8)              pm 1 uA      A0 tt, mid and   slew      THD tt
+                                     sf_cold      window (dB)      sf_cold   (%)
+===================================  ===========  ===============  ========  ========
+14/2, 800/2                          49.4; 45.1   51.1, 48.3       0.79      1.38
+                                     extracted
+12/1.5, 700/1.5                      50.5         49.6, 47.0       0.93      not run
+8.5/1, 560/1 (as landed)             53.8         47.1, 44.2       1.18      not run
+24/2, 800/2                          46.5         53.8, 51.3       0.69      1.30
+28/2, 800/2 with M15 16/4            40.6         51.0, 48.3       0.74      1.36
+42/2, 800/2 with M15 24/4            35.7         51.6, 48.7       0.71      1.36
+12/1.5, 700/1.5 (62/4, 18/4)         47.0         51.3, 48.7       0.95      not run
+14/1.5, 800/1.5 (61/4, 19/4)         50.5; 44.2   50.5, 47.9       not run   1.38
+                                     extracted                               extracted
+14/1.5, 800/1.5 (kept)               52.0; 46.1   49.7, 47.1       1.02      see sign-off
+                                     extracted
+14/1.5 scaled, 900/1.5               47.3                                    
+                                     extracted
+===================================  ===========  ===============  ========  ========
+
+* At sf_cold M14's gate sits within 30 to 45 mV of vss at rest, so the pull-up with a
+  sourced load is steered through nw14, and a larger M14 gate area (L of 2 um) or a
+  lower rest current (a wider M13) cost margin. A larger M15 branch cost margin too.
+* The margin with 1 uA sourced loses about 6 degrees to the extraction, so the kept
+  design holds it with 1 degree to spare. A0 at mid-supply stays about 0.3 dB short of
+  the 50 dB that the budget asks for; x raised by 61/4 with 19/4 reached it but took
+  the extracted margin to 44.2 degrees and the wake glitch at ss_cold to 10.45 mV.
+* 900/1.5 read the wake glitch at ss_cold at 10.2 mV (``function --corner ss_cold``,
+  extracted) against 9.7 mV for 800/1.5, so M14 stays at 800/1.5.
+* M15 keeps 44 mV of |Vds| at sf_cold (the budget's 50 mV is not met): M13's |Vgs|
+  spans 75 mV at fs_hot to 406 mV at sf_cold, and a wider M13 lowers the margin above.
+
+THD after the bias and mirror change
+------------------------------------
+
+The THD attempts of this change are the rows of the table above that give a THD. A
+lower rest current with a wider M13 balanced the input error best (+6.2 and -7.6 mV at
+tt against +4.1 and -8.7 mV) and gave the lowest figure, 1.30 % at tt, but lost the
+margin with 1 uA sourced. The flat bias and the higher A0 did not bring H2 down: it
+comes from the pull-down, a copy of the x3 diode, against the exponential pull-up, as
+the attempts before this change found.

@@ -506,3 +506,129 @@ gives ours, on the extracted layout, from the runs named in the fifth round.
      - low
      - As in the fourth round, finding 27: accepted and counted.
      - function prints standby_ua at every corner.
+
+Plan review, fourth round
+-------------------------
+
+The plan's design review, fourth round, reviewed the landed buffer at the crossing fs,
+0.45 V, 70 C and reported nine findings, numbered 31 to 39 there. We keep those
+numbers. The plan's fifth revision carries their fixes. Our figures are from ``signoff
+run signoff/ataslewbuffer.toml`` on the extracted layout of the commit that added this
+round, from ``make crossings`` where a crossing is named, and from ``python3
+budget/budget.py`` (schematic) where the budget is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and our figure
+   * - 31
+     - MR ran in triode at the fast hot corners with its well on inn, so the pair
+       current followed the input (1152 to 397 nA per side at fs_hot).
+     - high
+     - Drain servo MG with MF's leakage holds the pin under MR's gate.
+     - pair_spread row (iq_schematic): 4.5 % at fs_hot; budget: 1486 to 1422 nA at
+       fs_hot.
+   * - 32
+     - The class-AB mirrors were not matched in length or headroom.
+     - high
+     - M11 at M17's 1 um, M13 and M14 both at 1.5 um. M13 keeps 75 mV of |Vgs| at
+       fs_hot, under 3 thermal voltages, so the ratio's drift is read instead.
+     - budget: I14/I13 66.6 to 63.7 and I17/I11 58.9 to 64.0 over the window at
+       fs_hot.
+   * - 33
+     - The x3 surplus followed the 0.1 V between x2 and x3, not the 8:9 ratio.
+     - medium
+     - M5 M6 at W/L 25, so M5 keeps about 145 mV at fs_hot. I11/I10 is still 0.15 to
+       0.22, above the ratio's 0.125, because the loop sets I11 from M14's rest
+       current through I17/I11; it no longer follows the input level by more than
+       the output devices' |Vds| does.
+     - budget: I11/I10 at every corner and level.
+   * - 34
+     - Gain error 1.92 % at fs, 0.45 V, 70 C.
+     - high
+     - Follows from 31 to 33.
+     - gain_error at the five corners and in the crossing run (doc/crossings.rst).
+   * - 35
+     - No phase-margin headroom to buy gain.
+     - high
+     - x left at 0.49 to 0.60. A step to 61/4 with 19/4 was tried and lost the
+       margin with 1 uA sourced (44.2 degrees extracted).
+     - pm_source_1u, a0_mid, a0_window and hysteresis rows.
+   * - 36
+     - THD on the transistors 0.95 to 1.53 %.
+     - medium
+     - Not met. Attempts in the design notes (THD after the bias and mirror change).
+     - thd_transistors, listed in signoff/pending.
+   * - 37
+     - The model does not hold beyond its fitted case.
+     - high
+     - Not in this round; the model is refitted to the circuit that now stands.
+     - project:model_beyond_fit in signoff/pending.
+   * - 38
+     - Held-out mode sequence: the line lifts in standby at the hot corners, and off
+       draws 0.6 uA at tt.
+     - medium
+     - No change. off_supply stays listed.
+     - off_supply row at tt.
+   * - 39
+     - The pair's floor at zero |Vgs| exceeds 200 nA at the fast hot corners.
+     - high
+     - ML's leakage, copied four times by MLS, rides on MR's 200 nA.
+     - budget: MR's |Vgs| 23 mV or more at fs_hot, 30 % input.
+
+Seventh round
+-------------
+
+The bias servo, the leakage floor and the matched mirrors changed the architecture, so
+one reader who had no part in the change got the specification, the plan, a note of the
+change and the changed cells, and worked cases through them with testbenches of its own
+(schematic, the kit's corner files, no wire loads). Its figures are its own; the last
+column gives ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and our figure
+   * - 1
+     - The servo of MR, MG and the pin is poorly damped: a 20 % step of the bias
+       current with 50 pF on the pin rang at 8.5 kHz with 73 % overshoot at tt, 70 C.
+     - high
+     - CB1 and CB2 (2 x 22 x 30 um MIM) from vg to the pin.
+     - bias_step testbench and the bias_overshoot row, 20 pF on the pin.
+   * - 2
+     - Off draws 431 nA at tt through the nw14 clamp, Rw and the x3 clamp.
+     - medium
+     - None. The suggested PMOS switch in Rw's branch sits at x3's level in active
+       mode, where it has too little drive (plan, second round, finding 20).
+     - off_supply row, listed in signoff/pending.
+   * - 3
+     - Iq at tt, 70 C has little margin (2.89 uA at 30 % input), because the leakage
+       floor adds 66 nA to MR.
+     - medium
+     - Not changed: ML at L of 2 um would leak less at tt, 70 C relative to fs_hot,
+       but was not tried in this round.
+     - iq and iq_window rows at tt, 70 C.
+   * - 4
+     - M15 has 31 mV of |Vds| at sf_cold and 67 mV at ss_cold, not the 100 mV of the
+       plan, and the cell comment claimed 94 mV.
+     - medium
+     - M13 moved to 14/1.5 (44 mV at sf_cold); a wider M13 cost the margin with 1 uA
+       sourced (design notes). The comment now gives the figure.
+     - Listed in signoff/pending; slew row at sf_cold.
+   * - 5
+     - With a kit NMOS sink at sf_cold the pin sits at 28 to 75 mV and the pair
+       current falls 29 % across the window.
+     - low
+     - None in this round: the pin can never rise above vg, as it could not before the
+       change. The datasheet states the compliance.
+     - bias_nmos testbench at sf_cold (printed, no row).

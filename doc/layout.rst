@@ -41,10 +41,17 @@ The rows, from the bottom up:
    * - 3, substrate
      - R1 and R2 interleaved, and RF
    * - 4, substrate and n-well
-     - Rw, then M14, M13, M14 in wells of their own
+     - Rw, then M14, M13, M14 in wells of their own, then CB1 and CB2
    * - 5, substrate and n-well
-     - the vss-body clamps and switches with the control NMOS, the vdd island
-       (control PMOS, clamps, MS18) and CC
+     - the bias servo and floor NMOS (MG, MLD, MLS, MCL), the vss-body clamps and
+       switches with the control NMOS, the vdd island (ML, MF, control PMOS, clamps,
+       MS18) and CC
+
+ML and MF have their gates on their sources, and the script joins such a gate to its
+source strips on metal1 as it joins a diode's gate to its drain, because a stub of its
+own would sit 0.12 um from the source's stub. The two damping plates CB1 and CB2 are 22
+um wide and 30 um tall, so that they fit at the end of row 4 without widening the
+cell.
 
 Every PMOS whose well is not vdd has an n-well island of its own net in plain
 substrate. Every NMOS whose body is not vss sits in a p-well region of its body net
@@ -124,7 +131,7 @@ figures of the drawn buffer are in the README, and the cell's own below.
    * - Figure
      - Value
    * - cell
-     - 182.49 x 148.72 um, 27,140 um2
+     - 182.49 x 153.10 um, 27,939 um2
    * - supply current of the extracted buffer, tt, 0 / 27 / 70 C
      - 2.08 / 2.24 / 2.65 uA (sign-off run)
 

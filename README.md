@@ -2,7 +2,7 @@
 
 ataslewbuffer is a 0.5 V bulk-driven class-AB unity-gain buffer for SKY130. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor from an energy-harvesting rail of 0.45 to 0.55 V, over 0 to 70 C, slews at least 0.5 V/ms into 10 nF and rests at no more than 3 uA. Every device is a pfet_01v8_lvt or an nfet_01v8_lvt in deep n-well, so the NMOS bodies are free nodes and every device runs in subthreshold.
 
-The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M20), pulling the gate of that mirror down so that M14 carries the boost. The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.027 mm2, and every testbench of the sign-off runs on its extracted netlist.
+The inputs drive the n-wells of a tail-less PMOS pair, so no threshold stands between the rails and the input range. The weak edge, the rising one, gets two helpers: a pull-up mirror whose thresholds are steered through the bodies (M13 M14), which carries the slow-PMOS corners by itself, and a slew-rate enhancer that is off at rest and fires on the input stage's error (M18 to M20), pulling the gate of that mirror down so that M14 carries the boost. The bias mirror holds the pair's current independent of the input level: a drain servo keeps its reference device saturated at the fast hot corners, and copies of an off PMOS's leakage lift its current above the pair's floor there. The load capacitor sets the dominant pole. The whole buffer is drawn in Magic as one cell of 0.028 mm2, and every testbench of the sign-off runs on its extracted netlist.
 
 ```
              ibias (200 nA drawn to vss)
@@ -42,37 +42,42 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, 
 
 The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
 
-The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took about 8 min on 8 cores. Its last line is SIGNOFF OPEN: two project targets are missed (THD on the transistors at ss_cold, sf_cold and ff_hot, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took about 15 min on 8 cores. Its last line is SIGNOFF OPEN: three project targets are missed (THD on the transistors at tt, ss_cold and sf_cold, the open-loop gain at mid-supply at tt by 0.14 dB, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.6538 | uA | tt temp=70 | 2.0781 | 2.6538 | met |
-| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.6355 | uA | tt temp=70 | 2.0781 | 2.6355 | met on the schematic |
-| smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 1.1847 | V/ms | sf_cold | 1.1847 | 5.6641 | met |
-| magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.45304 | % | tt | 0.33728 | 0.45304 | met |
-| input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 9.3378 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -8.1568 | 9.3378 | met |
-| input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.42121 | uV/rtHz | tt temp=70 vdd=0.45 | 0.34927 | 0.42121 | met |
-| phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 63.48 | deg | sf_cold cload=4.7n | 63.48 | 84.452 | met |
-| output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 2.6913 | mV | ss_cold | 1.2054 | 2.6913 | met |
-| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.61 | mV | tt | 1.61 | 1.61 | met |
-| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 2.8658 | mV | ss_cold | 1.2112 | 2.8658 | met |
-| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 11.037 | % | ff_hot | 2.6631 | 11.037 | met |
-| DC power-supply rejection in unity gain, on transistors | at least 30 | 37.863 | dB | ff_hot | 37.863 | 44.985 | met (stretch) |
-| THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.19156 | % | ss_cold | 0.01183 | 0.19156 | met (stretch) |
-| phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 45.275 | deg | sf_cold cload=4.7n | 45.275 | 83.867 | met |
-| phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 67.505 | deg | fs_hot cload=4.7n | 67.505 | 86.271 | met |
-| least phase margin of the unity-gain loop with the input at 30, 50 and 70 % of the supply, 4.7 to 22 nF; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at least 45 | 60.724 | deg | fs_hot cload=4.7n | 60.724 | 84.349 | met |
-| M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 13.534 | uA | sf_cold | 13.534 | 24.502 | met on the schematic |
-| rest current of the enhancer (M18 and the leakage of M20), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 12.82 | nA | tt, 3sigma of 30 samples | 9.6133 | 12.82 | met on the schematic |
-| M20's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1568 |  | ss_cold | 1.0435 | 1.1568 | met on the schematic |
-| supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 422.77 | nA | tt | 422.77 | 422.77 | missed |
-| excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.0581 | mV | ss_cold | 0.3921 | 9.0581 | met |
-| largest quiescent supply current with the input at 30, 50 and 70 % of the supply, 0.5 V, tt, 0 to 70 C; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at most 3 | 2.8657 | uA | tt temp=70 | 2.1641 | 2.8657 | met |
-| largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.8658 | mV | ss_cold temp=0 | 1.2112 | 2.8658 | met |
-| input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 8.6682 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -8.045 | 8.6682 | met |
-| THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.5257 | % | ss_cold | 0.94868 | 1.5257 | missed |
+| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.8832 | uA | tt temp=70 | 1.9269 | 2.8832 | met |
+| quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.8642 | uA | tt temp=70 | 1.9269 | 2.8642 | met on the schematic |
+| smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 1.0126 | V/ms | sf_cold | 1.0126 | 9.5155 | met |
+| magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.39176 | % | fs_hot | 0.19797 | 0.39176 | met |
+| input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 8.3976 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -6.1912 | 8.3976 | met |
+| input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.38996 | uV/rtHz | tt temp=27 vdd=0.45 | 0.34924 | 0.38996 | met |
+| phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 59.389 | deg | fs_hot cload=4.7n | 59.389 | 82.543 | met |
+| output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 2.5331 | mV | sf_cold | 0.8761 | 2.5331 | met |
+| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.3511 | mV | tt | 1.3511 | 1.3511 | met |
+| largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 2.6155 | mV | sf_cold | 1.1207 | 2.6155 | met |
+| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 14.705 | % | ff_hot | 3.3263 | 14.705 | met |
+| DC power-supply rejection in unity gain, on transistors | at least 30 | 36.465 | dB | sf_cold | 36.465 | 80.97 | met (stretch) |
+| THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.1253 | % | ss_cold | 0.01302 | 0.1253 | met (stretch) |
+| phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 46.05 | deg | sf_cold cload=4.7n | 46.05 | 79.471 | met |
+| phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 60.425 | deg | fs_hot cload=4.7n | 60.425 | 85.178 | met |
+| least phase margin of the unity-gain loop with the input at 30, 50 and 70 % of the supply, 4.7 to 22 nF; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at least 45 | 58.729 | deg | fs_hot cload=4.7n | 58.729 | 82.405 | met |
+| open-loop gain of the buffer at mid-supply input, read from the unity-gain loop at 1 Hz; the loop gain that the gain error budget needs, a project target, not a limit of the specification | at least 50 | 49.862 | dB | tt cload=10n | 49.862 | 50.933 | missed |
+| smaller open-loop gain of the buffer with the input at 30 and 70 % of the supply; a project target, not a limit of the specification | at least 46 | 47.204 | dB | ss_cold cload=10n | 47.204 | 47.538 | met |
+| spread of the input pair's current with the input at 30, 50 and 70 % of the supply, over the smallest, schematic; a project target, not a limit of the specification | at most 10 | 4.5808 | % | fs_hot | 2.4261 | 4.5808 | met on the schematic |
+| overshoot of the pair's gate voltage after a 20 % step of the bias current with 20 pF on the pin, the stability of the bias servo; a project target, not a limit of the specification | at most 25 | 17.199 | % | fs_hot | 0.4949 | 17.199 | met |
+| largest gap between the up and down sweeps of the gain-error transfer over the window, so the positive feedback of the input stage stays short of a latch; a project target, not a limit of the specification | at most 0.5 | 2.08e-05 | mV | tt | 1.76e-06 | 2.08e-05 | met |
+| M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 11.283 | uA | sf_cold | 11.283 | 21.547 | met on the schematic |
+| rest current of the enhancer (M18 and the leakage of M20), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 12.862 | nA | tt, 3sigma of 30 samples | 9.5161 | 12.862 | met on the schematic |
+| M20's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.1508 |  | ss_cold | 1.0192 | 1.1508 | met on the schematic |
+| supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 420.38 | nA | tt | 420.38 | 420.38 | missed |
+| excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 9.6872 | mV | ss_cold | 2.3102 | 9.6872 | met |
+| largest quiescent supply current with the input at 30, 50 and 70 % of the supply, 0.5 V, tt, 0 to 70 C; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at most 3 | 2.9356 | uA | tt temp=70 | 1.9867 | 2.9356 | met |
+| largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.6391 | mV | ss_cold temp=70 | 0.73389 | 2.6391 | met |
+| input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 7.7324 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -6.0043 | 7.7324 | met |
+| THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.502 | % | sf_cold | 0.040912 | 1.502 | missed |
 
-Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 27,140 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges. It misses the specification's gain error at one of them, 1.92 % at fs, 0.45 V, 70 C, and the model's rising-slew error at another, 21.9 % at sf, 0.55 V, 70 C; both are listed in `signoff/pending` with the project targets that the crossings miss.
+Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, area 27,939 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges. What it misses is listed in `signoff/pending`, with the figures in `doc/crossings.rst`.
 
 ![layout](doc/layout.png)
 

@@ -11,7 +11,7 @@ ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to
 | inp | input | non-inverting input |
 | inn | input | inverting input, tied to out for unity gain |
 | out | output | drives the line and its capacitor |
-| ibias | input | a 200 nA bias current is drawn from it to vss; the pin sits from 8.8 mV above vss (sf_cold) to 7.9 mV under vdd (fs_hot), see Bias pin |
+| ibias | input | a 200 nA bias current is drawn from it to vss; the pin sits from 8.7 mV above vss (sf_cold) to 197 mV under vdd (tt), see Bias pin |
 | pd | input | power-down, active high, static |
 | en | input | output enable, active high, static |
 
@@ -35,74 +35,79 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 
 | Quantity | Condition | Min | Typ (tt) | Max | Unit | Limit | Netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 2.08 | 2.24 | 2.65 | uA | at most 3 | extracted, C only |
-| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 2.08 | 2.24 | 2.64 | uA | at most 3 | schematic |
-| Slew rate, smaller of rise and fall | 200 mVpp step at mid-supply, 10 nF | 1.18 | 2.36 | 5.66 | V/ms | at least 0.5 | extracted, C only |
-| Gain error, magnitude | input 30 to 70 % of vdd | 0.337 | 0.453 | 0.453 | % | at most 1 | extracted, C only |
-| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.45 and 0.55 V, 0 to 70 C | -8.16 | no run at vdd=0.5 | 9.34 | mV | -18 to 18 | extracted, C only |
-| Input noise density | 1 kHz, tt, 0.45 to 0.55 V, 0 to 70 C | 0.349 | 0.381 | 0.421 | uV/rtHz | at most 1.5 | extracted, C only |
-| Phase margin | no load current, 4.7 nF | 63.5 | 64.5 | 66.4 | deg | at least 45 | extracted, C only |
-| Phase margin | no load current, 10 nF | 75.9 | 76.6 | 77.9 | deg | at least 45 | extracted, C only |
-| Phase margin | no load current, 22 nF | 83.4 | 83.8 | 84.5 | deg | at least 45 | extracted, C only |
-| Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 1.21 | 1.31 | 2.69 | mV | at most 20 | extracted, C only |
-| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 1.61 | 1.61 | 1.61 | mV | at most 20 | extracted, C only |
-| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 1.21 | 1.61 | 2.87 | mV | at most 20 | extracted, C only |
-| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 2.66 | 5.96 | 11.0 | % | at most 20 | model |
-| DC power-supply rejection | unity gain | 37.9 | 45.0 | 45.0 | dB | at least 30, stretch | extracted, C only |
-| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0118 | 0.0443 | 0.192 | % | at most 1, stretch | model |
-| Phase margin | 1 uA sourced, 4.7 nF | 45.3 | 53.2 | 64.2 | deg | at least 45, project target | extracted, C only |
-| Phase margin | 1 uA sourced, 22 nF | 71.4 | 78.3 | 83.9 | deg | at least 45, project target | extracted, C only |
-| Phase margin | 1 uA sunk, 4.7 nF | 67.5 | 69.8 | 72.5 | deg | at least 45, project target | extracted, C only |
-| Phase margin | 1 uA sunk, 22 nF | 84.9 | 85.5 | 86.3 | deg | at least 45, project target | extracted, C only |
-| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 4.7 nF | 60.7 | 64.2 | 66.0 | deg | at least 45, project target | extracted, C only |
-| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 10 nF | 74.2 | 76.4 | 77.6 | deg | at least 45, project target | extracted, C only |
-| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 22 nF | 82.5 | 83.8 | 84.3 | deg | at least 45, project target | extracted, C only |
-| Peak current of M14 | rising 200 mV step, 10 nF, ss_cold and sf_cold | 13.5 | no tt run | 24.5 | uA | at least 5, project target | schematic |
-| Rest current of the enhancer, mean and 3 sigma | mismatch, 30 samples, tt, 27 C | 9.61 | 11.2 | 12.8 | nA | at most 50, project target | schematic |
-| Enhancer current, 1 uA sourced over rest | M20 | 1.04 | 1.11 | 1.16 | - | at most 2, project target | schematic |
-| Supply current in off | line held, input 100 mV from it, tt | 423 | 423 | 423 | nA | at most 50, project target | extracted, C only |
-| Wake glitch | held 4.7 nF line | 0.392 | 8.69 | 9.06 | mV | at most 10, project target | extracted, C only |
-| Quiescent supply current | active, input 30 to 70 % of vdd, tt, 0.5 V, 0 to 70 C | 2.16 | 2.34 | 2.87 | uA | at most 3, project target | extracted, C only |
-| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C | 1.21 | no run at temp=27 | 2.87 | mV | at most 20, project target | extracted, C only |
-| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.5 V, 0 to 70 C | -8.04 | 0.0536 | 8.67 | mV | -18 to 18, project target | extracted, C only |
-| THD of the transistors | 200 mVpp at 500 Hz, 10 nF | 0.949 | 0.991 | 1.53 | % | at most 1, project target | extracted, C only |
-| Supply current in standby | line held, input 100 mV from it | 1.85 | 2.55 | 7.28 | uA | printed only | extracted, C only |
-| Supply current in standby | line held, input 100 mV from it, 0 C | 1.85 | 2.44 | 3.03 | uA | printed only | extracted, C only |
-| Supply current in standby | line held, input 100 mV from it, 70 C | 2.04 | 2.60 | 7.28 | uA | printed only | extracted, C only |
-| Supply current in off | line held, input 100 mV from it | 11.2 | 423 | 6375 | nA | printed only | extracted, C only |
-| Supply current in off | line held, input 100 mV from it, 0 C | 11.2 | 293 | 679 | nA | printed only | extracted, C only |
-| Supply current in off | line held, input 100 mV from it, 70 C | 138 | 571 | 6375 | nA | printed only | extracted, C only |
-| Standby droop | 4.7 nF, input on the line, first 2 ms | -250 | 9.36 | 9.36 | mV | printed only | extracted, C only |
-| Standby droop | 4.7 nF, input on the line, first 2 ms, 0 C | -7.75 | 9.86 | 10.4 | mV | printed only | extracted, C only |
-| Standby droop | 4.7 nF, input on the line, first 2 ms, 70 C | -250 | -1.52 | 5.51 | mV | printed only | extracted, C only |
-| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it | 12.9 | 18.5 | 270 | mV | printed only | extracted, C only |
-| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it, 0 C | 10.2 | 19.6 | 20.3 | mV | printed only | extracted, C only |
-| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it, 70 C | 3.66 | 3.66 | 270 | mV | printed only | extracted, C only |
-| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it | 14.8 | 20.7 | 270 | mV | printed only | extracted, C only |
-| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it, 0 C | 11.4 | 21.9 | 22.8 | mV | printed only | extracted, C only |
-| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it, 70 C | 3.69 | 3.69 | 270 | mV | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV above | 0.341 | 2.38 | 761 | nA | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV above, 0 C | 0.341 | 1.08 | 15.0 | nA | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV above, 70 C | 8.94 | 28.9 | 761 | nA | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV below | 0.292 | 2.34 | 760 | nA | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV below, 0 C | 0.292 | 1.02 | 15.0 | nA | printed only | extracted, C only |
-| Output current in standby | line held, input 100 mV below, 70 C | 8.25 | 28.7 | 760 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV above | 0.338 | 2.40 | 761 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV above, 0 C | 0.338 | 1.08 | 15.0 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV above, 70 C | 9.35 | 29.3 | 761 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV below | 0.338 | 2.40 | 760 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV below, 0 C | 0.338 | 1.08 | 15.0 | nA | printed only | extracted, C only |
-| Output current in off | line held, input 100 mV below, 70 C | 9.35 | 29.3 | 760 | nA | printed only | extracted, C only |
-| Wake glitch | held 4.7 nF line, 0 C | 6.77 | 10.3 | 16.0 | mV | printed only | extracted, C only |
-| Wake glitch | held 4.7 nF line, 70 C | 0.392 | 4.26 | 4.58 | mV | printed only | extracted, C only |
-| Phase margin | 1 uA sourced, 10 nF | 58.1 | 67.1 | 76.6 | deg | printed only | extracted, C only |
-| Phase margin | 1 uA sunk, 10 nF | 78.7 | 80.0 | 81.5 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sourced, 4.7 nF | 26.5 | 27.8 | 59.3 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sourced, 10 nF | 28.8 | 31.0 | 73.3 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sourced, 22 nF | 31.4 | 35.7 | 82.1 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sunk, 4.7 nF | 69.9 | 74.1 | 76.7 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sunk, 10 nF | 80.1 | 82.5 | 83.8 | deg | printed only | extracted, C only |
-| Phase margin | 3 uA sunk, 22 nF | 85.6 | 86.8 | 87.4 | deg | printed only | extracted, C only |
+| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 1.93 | 2.09 | 2.88 | uA | at most 3 | extracted, C only |
+| Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 1.93 | 2.09 | 2.86 | uA | at most 3 | schematic |
+| Slew rate, smaller of rise and fall | 200 mVpp step at mid-supply, 10 nF | 1.01 | 2.11 | 9.52 | V/ms | at least 0.5 | extracted, C only |
+| Gain error, magnitude | input 30 to 70 % of vdd | 0.198 | 0.317 | 0.392 | % | at most 1 | extracted, C only |
+| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.45 and 0.55 V, 0 to 70 C | -6.19 | no run at vdd=0.5 | 8.40 | mV | -18 to 18 | extracted, C only |
+| Input noise density | 1 kHz, tt, 0.45 to 0.55 V, 0 to 70 C | 0.349 | 0.379 | 0.390 | uV/rtHz | at most 1.5 | extracted, C only |
+| Phase margin | no load current, 4.7 nF | 59.4 | 63.3 | 63.3 | deg | at least 45 | extracted, C only |
+| Phase margin | no load current, 10 nF | 71.5 | 74.8 | 74.8 | deg | at least 45 | extracted, C only |
+| Phase margin | no load current, 22 nF | 80.0 | 82.5 | 82.5 | deg | at least 45 | extracted, C only |
+| Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 0.876 | 1.13 | 2.53 | mV | at most 20 | extracted, C only |
+| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 1.35 | 1.35 | 1.35 | mV | at most 20 | extracted, C only |
+| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 1.12 | 1.35 | 2.62 | mV | at most 20 | extracted, C only |
+| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 3.33 | 8.71 | 14.7 | % | at most 20 | model |
+| DC power-supply rejection | unity gain | 36.5 | 43.5 | 81.0 | dB | at least 30, stretch | extracted, C only |
+| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0130 | 0.0257 | 0.125 | % | at most 1, stretch | model |
+| Phase margin | 1 uA sourced, 4.7 nF | 46.1 | 52.5 | 58.2 | deg | at least 45, project target | extracted, C only |
+| Phase margin | 1 uA sourced, 22 nF | 64.5 | 74.4 | 79.5 | deg | at least 45, project target | extracted, C only |
+| Phase margin | 1 uA sunk, 4.7 nF | 60.4 | 68.8 | 70.1 | deg | at least 45, project target | extracted, C only |
+| Phase margin | 1 uA sunk, 22 nF | 80.6 | 84.8 | 85.2 | deg | at least 45, project target | extracted, C only |
+| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 4.7 nF | 58.7 | 63.2 | 63.2 | deg | at least 45, project target | extracted, C only |
+| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 10 nF | 71.3 | 74.5 | 74.5 | deg | at least 45, project target | extracted, C only |
+| Phase margin, least over the input window | input 30, 50 and 70 % of vdd, no load current, 22 nF | 79.9 | 82.4 | 82.4 | deg | at least 45, project target | extracted, C only |
+| open-loop gain of the buffer at mid-supply input, read from the unity-gain loop at 1 Hz; the loop gain that the gain error budget needs, a project target, not a limit of the specification | 10 nF | 49.9 | 49.9 | 50.9 | dB | at least 50, project target | extracted, C only |
+| smaller open-loop gain of the buffer with the input at 30 and 70 % of the supply; a project target, not a limit of the specification | 10 nF | 47.2 | 47.3 | 47.5 | dB | at least 46, project target | extracted, C only |
+| spread of the input pair's current with the input at 30, 50 and 70 % of the supply, over the smallest, schematic; a project target, not a limit of the specification | - | 2.43 | 2.43 | 4.58 | % | at most 10, project target | schematic |
+| overshoot of the pair's gate voltage after a 20 % step of the bias current with 20 pF on the pin, the stability of the bias servo; a project target, not a limit of the specification | - | 0.495 | 1.27 | 17.2 | % | at most 25, project target | extracted, C only |
+| largest gap between the up and down sweeps of the gain-error transfer over the window, so the positive feedback of the input stage stays short of a latch; a project target, not a limit of the specification | - | 0.00000176 | 0.0000208 | 0.0000208 | mV | at most 0.5, project target | extracted, C only |
+| Peak current of M14 | rising 200 mV step, 10 nF, ss_cold and sf_cold | 11.3 | no tt run | 21.5 | uA | at least 5, project target | schematic |
+| Rest current of the enhancer, mean and 3 sigma | mismatch, 30 samples, tt, 27 C | 9.52 | 11.2 | 12.9 | nA | at most 50, project target | schematic |
+| Enhancer current, 1 uA sourced over rest | M20 | 1.02 | 1.11 | 1.15 | - | at most 2, project target | schematic |
+| Supply current in off | line held, input 100 mV from it, tt | 420 | 420 | 420 | nA | at most 50, project target | extracted, C only |
+| Wake glitch | held 4.7 nF line | 2.31 | 9.12 | 9.69 | mV | at most 10, project target | extracted, C only |
+| Quiescent supply current | active, input 30 to 70 % of vdd, tt, 0.5 V, 0 to 70 C | 1.99 | 2.14 | 2.94 | uA | at most 3, project target | extracted, C only |
+| Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C | 0.734 | no run at temp=27 | 2.64 | mV | at most 20, project target | extracted, C only |
+| Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.5 V, 0 to 70 C | -6.00 | 0.704 | 7.73 | mV | -18 to 18, project target | extracted, C only |
+| THD of the transistors | 200 mVpp at 500 Hz, 10 nF | 0.0409 | 1.01 | 1.50 | % | at most 1, project target | extracted, C only |
+| Supply current in standby | line held, input 100 mV from it | 1.64 | 2.56 | 15.3 | uA | printed only | extracted, C only |
+| Supply current in standby | line held, input 100 mV from it, 0 C | 1.64 | 2.43 | 3.11 | uA | printed only | extracted, C only |
+| Supply current in standby | line held, input 100 mV from it, 70 C | 2.04 | 3.05 | 15.3 | uA | printed only | extracted, C only |
+| Supply current in off | line held, input 100 mV from it | 7.47 | 420 | 6854 | nA | printed only | extracted, C only |
+| Supply current in off | line held, input 100 mV from it, 0 C | 7.47 | 288 | 684 | nA | printed only | extracted, C only |
+| Supply current in off | line held, input 100 mV from it, 70 C | 136 | 585 | 6854 | nA | printed only | extracted, C only |
+| Standby droop | 4.7 nF, input on the line, first 2 ms | -201 | 9.75 | 9.75 | mV | printed only | extracted, C only |
+| Standby droop | 4.7 nF, input on the line, first 2 ms, 0 C | -20.2 | 10.1 | 10.9 | mV | printed only | extracted, C only |
+| Standby droop | 4.7 nF, input on the line, first 2 ms, 70 C | -201 | 1.85 | 6.43 | mV | printed only | extracted, C only |
+| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it | 12.2 | 19.2 | 268 | mV | printed only | extracted, C only |
+| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it, 0 C | 12.2 | 20.0 | 28.8 | mV | printed only | extracted, C only |
+| Drift of a released line in standby | 4.7 nF, 4 ms, input on and 100 mV from it, 70 C | 6.59 | 6.59 | 268 | mV | printed only | extracted, C only |
+| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it | 11.2 | 21.5 | 269 | mV | printed only | extracted, C only |
+| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it, 0 C | 11.2 | 22.3 | 23.9 | mV | printed only | extracted, C only |
+| Drift of a released line in off | 4.7 nF, 4.5 ms, input 100 mV from it, 70 C | 3.67 | 3.67 | 269 | mV | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV above | 0.201 | 1.48 | 545 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV above, 0 C | 0.201 | 0.624 | 7.99 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV above, 70 C | 6.67 | 20.7 | 545 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV below | 0.170 | 1.44 | 543 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV below, 0 C | 0.170 | 0.590 | 7.98 | nA | printed only | extracted, C only |
+| Output current in standby | line held, input 100 mV below, 70 C | 6.06 | 20.5 | 543 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV above | 0.196 | 1.48 | 545 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV above, 0 C | 0.196 | 0.618 | 8.00 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV above, 70 C | 7.04 | 21.1 | 545 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV below | 0.196 | 1.48 | 545 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV below, 0 C | 0.196 | 0.618 | 8.00 | nA | printed only | extracted, C only |
+| Output current in off | line held, input 100 mV below, 70 C | 7.04 | 21.1 | 545 | nA | printed only | extracted, C only |
+| Wake glitch | held 4.7 nF line, 0 C | 6.61 | 11.1 | 17.9 | mV | printed only | extracted, C only |
+| Wake glitch | held 4.7 nF line, 70 C | 2.31 | 4.33 | 4.33 | mV | printed only | extracted, C only |
+| Phase margin | 1 uA sourced, 10 nF | 54.1 | 63.7 | 70.5 | deg | printed only | extracted, C only |
+| Phase margin | 1 uA sunk, 10 nF | 72.3 | 78.9 | 79.6 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sourced, 4.7 nF | 31.4 | 33.2 | 55.4 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sourced, 10 nF | 38.1 | 39.1 | 68.1 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sourced, 22 nF | 39.2 | 41.1 | 77.6 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sunk, 4.7 nF | 62.2 | 73.6 | 75.6 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sunk, 10 nF | 73.8 | 81.9 | 83.0 | deg | printed only | extracted, C only |
+| Phase margin | 3 uA sunk, 22 nF | 81.5 | 86.3 | 87.0 | deg | printed only | extracted, C only |
 
 <!-- end of table -->
 
@@ -140,17 +145,19 @@ The 3 uA figures are printed only and are not rated. With 3 uA sourced the margi
 
 ### Bias pin
 
-The pin is the diode MR of the bias mirror, a PMOS whose well follows inn, so its voltage is set by the kit's lvt PMOS threshold and by the input level, not by the system. The gain_error testbench records it while the input sweeps 30 to 70 % of the supply (sign-off run, extracted).
+The pin is the drain of MR, the reference PMOS of the bias mirror, whose well follows inn. Where PMOS are slow and cold the servo switch MG joins it to MR's gate, so the pin sits at MR's gate voltage, set by the kit's lvt PMOS threshold. Where PMOS are fast and hot MG holds it a few hundred mV under that gate, so it stays well away from vdd. The gain_error testbench records it while the input sweeps 30 to 70 % of the supply (sign-off run, extracted).
 
 | Corner | Lowest (mV above vss) | Highest (mV above vss) | Least distance under vdd (mV) |
 | --- | --- | --- | --- |
-| tt | 262 | 330 | 170 |
-| ss_cold | 64 | 123 | 327 |
-| ff_hot | 487 | 530 | 20 |
-| sf_cold | 8.8 | 69 | 381 |
-| fs_hot | 524 | 542 | 7.9 |
+| tt | 257 | 303 | 197 |
+| ss_cold | 64 | 124 | 326 |
+| ff_hot | 281 | 301 | 249 |
+| sf_cold | 8.7 | 69 | 381 |
+| fs_hot | 191 | 222 | 328 |
 
-The source that feeds the pin must therefore keep its current from about 10 mV above vss up to about 10 mV under vdd. A plain NMOS mirror does not: the testbench bias_nmos draws the 200 nA through a 4/4 kit NMOS mirror (`signoff sim signoff/ataslewbuffer.toml bias_nmos --corner CORNER`, extracted), with the input at mid-supply.
+The bias servo is stable with up to 20 pF on the pin: a 20 % step of the bias current overshoots by at most 17.2 % at the pair's gates (bias_step testbench, fs_hot, extracted).
+
+The source that feeds the pin must therefore keep its current from about 10 mV above vss at sf_cold. A plain NMOS mirror does not: the testbench bias_nmos draws the 200 nA through a 4/4 kit NMOS mirror (`signoff sim signoff/ataslewbuffer.toml bias_nmos --corner CORNER`, extracted), with the input at mid-supply.
 
 | Corner | Pin (mV) | Current drawn (nA) | Quiescent current (uA) | Rising slew, 10 nF (V/ms) |
 | --- | --- | --- | --- | --- |
@@ -171,16 +178,16 @@ The table gives every corner's process and supply at 0 and 70 C, from the functi
 
 | Corner | Temperature (C) | Standby leakage (nA) | Standby hold (ms) | Off leakage (nA) | Off hold (ms) | Standby drift, 4.7 nF (mV) | Off drift, 4.7 nF (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0 | 1.08 | 92.9 | 1.08 | 93.0 | 19.6 | 21.9 |
-| tt | 70 | 28.9 | 3.46 | 29.3 | 3.41 | 3.66 | 3.69 |
-| ss_cold | 0 | 1.36 | 73.6 | 1.36 | 73.5 | 12.9 | 15.7 |
-| ss_cold | 70 | 10.5 | 9.53 | 10.8 | 9.25 | 10.0 | 10.9 |
-| ff_hot | 0 | 2.62 | 38.2 | 2.62 | 38.2 | 20.3 | 22.8 |
-| ff_hot | 70 | 205 | 0.488 | 205 | 0.487 | 136 | 151 |
-| sf_cold | 0 | 0.341 | 293 | 0.338 | 296 | 15.5 | 14.8 |
-| sf_cold | 70 | 8.94 | 11.2 | 9.35 | 10.7 | 11.2 | 12.1 |
-| fs_hot | 0 | 15.0 | 6.66 | 15.0 | 6.66 | 10.2 | 11.4 |
-| fs_hot | 70 | 761 | 0.131 | 761 | 0.131 | 270 | 270 |
+| tt | 0 | 0.624 | 160 | 0.618 | 162 | 20.0 | 22.3 |
+| tt | 70 | 20.7 | 4.82 | 21.1 | 4.73 | 6.59 | 3.67 |
+| ss_cold | 0 | 0.882 | 113 | 0.879 | 114 | 12.2 | 11.2 |
+| ss_cold | 70 | 8.10 | 12.4 | 8.29 | 12.1 | 12.0 | 13.2 |
+| ff_hot | 0 | 1.38 | 72.7 | 1.37 | 72.8 | 21.3 | 23.9 |
+| ff_hot | 70 | 144 | 0.696 | 144 | 0.694 | 91.7 | 102 |
+| sf_cold | 0 | 0.201 | 498 | 0.196 | 509 | 28.8 | 11.6 |
+| sf_cold | 70 | 6.67 | 15.0 | 7.04 | 14.2 | 13.1 | 14.3 |
+| fs_hot | 0 | 7.99 | 12.5 | 8.00 | 12.5 | 15.9 | 17.8 |
+| fs_hot | 70 | 545 | 0.183 | 545 | 0.183 | 268 | 269 |
 
 <!-- end of hold -->
 
@@ -208,22 +215,17 @@ The testbench `model` (`benches/model.py`) makes a parameter set at each corner 
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| rising slew, transistors (V/ms) | 2.36 | 2.06 | 2.4 | 1.18 | 5.66 |
-| rising slew, model (V/ms) | 2.5 | 2.15 | 2.67 | 1.22 | 5.9 |
-| rising-slew error (%) | 6.0 | 4.0 | 11.0 | 2.7 | 4.3 |
-| falling slew, transistors (V/ms) | 3.11 | 2.34 | 5.07 | 2.46 | 8.07 |
-| falling slew, model (V/ms) | 4.61 | 2.93 | 6.74 | 3.03 | 10.1 |
-| unity-gain frequency, transistors / model, 10 nF (kHz) | 5.68 / 5.65 | 4.69 / 4.69 | 8.62 / 8.65 | 5.04 / 5.03 | 15 / 15 |
-| phase margin, transistors / model, 10 nF (deg) | 76.6 / 75.7 | 77.9 / 76.9 | 77.8 / 76.2 | 75.9 / 75.2 | 77.8 / 76.0 |
-| supply current at rest, transistors / model (uA) | 2.24 / 2.25 | 1.82 / 1.82 | 4.76 / 4.77 | 1.79 / 1.8 | 8.74 / 8.74 |
-| THD of the model, 200 mVpp, 500 Hz, 10 nF (%) | 0.044 | 0.19 | 0.04 | 0.033 | 0.012 |
-tt 48.579
-ss_cold 25.023
-ff_hot 32.9286
-sf_cold 23.1756
-fs_hot 25.2447
+| rising slew, transistors (V/ms) | 2.11 | 1.88 | 4.32 | 1.01 | 9.5 |
+| rising slew, model (V/ms) | 2.3 | 1.96 | 4.96 | 1.05 | 10.5 |
+| rising-slew error (%) | 8.7 | 4.4 | 14.7 | 3.3 | 10.4 |
+| falling slew, transistors (V/ms) | 4.17 | 2.33 | 10.5 | 1.93 | 15.6 |
+| falling slew, model (V/ms) | 4.39 | 2.88 | 13 | 2.33 | 21 |
+| unity-gain frequency, transistors / model, 10 nF (kHz) | 5.47 / 5.55 | 4.77 / 4.87 | 17.9 / 18.3 | 4.65 / 4.77 | 32.7 / 33.9 |
+| phase margin, transistors / model, 10 nF (deg) | 74.8 / 75.0 | 74.4 / 74.9 | 71.9 / 71.8 | 74.0 / 75.1 | 71.5 / 71.2 |
+| supply current at rest, transistors / model (uA) | 2.09 / 2.09 | 1.7 / 1.7 | 7.97 / 7.98 | 1.66 / 1.66 | 15.9 / 15.9 |
+| THD of the model, 200 mVpp, 500 Hz, 10 nF (%) | 0.0257 | 0.125 | 0.013 | 0.0627 | 0.0131 |
 
-The rising slew, which the specification holds the model to, is within 11 % at every corner. The model's falling edge is 23 to 49 % faster than the transistors'. The model takes its pull-down from the DC sweep, while on a falling edge the gate of M17 cannot follow the error at once, so a falling edge that the model gives must be taken as optimistic. The model's THD (0.012 to 0.19 %) is 8 to 80 times lower than the transistors' (0.95 to 1.53 %, thd testbench), so the model must not be used for distortion. It has been compared beside the transistors on its fitted case only, the 200 mV step into 10 nF, and at a bias current of 200 nA.
+The rising slew, which the specification holds the model to, is within 15 % at every corner. The model's falling edge is 5 to 35 % faster than the transistors'. The model takes its pull-down from the DC sweep, while on a falling edge the gate of M17 cannot follow the error at once, so a falling edge that the model gives must be taken as optimistic. The model's THD (0.013 to 0.125 %) is up to 40 times lower than the transistors' (0.04 to 1.50 %, thd testbench), so the model must not be used for distortion. It has been compared beside the transistors on its fitted case only, the 200 mV step into 10 nF, and at a bias current of 200 nA.
 
 To use the model in an ngspice deck, compile it and load it before the netlist is read, then take one corner's `.model` card from the run folder of that corner (`model_parameters.spice`, or the table in model_parameters.md):
 
@@ -248,4 +250,4 @@ The instance needs the same bias current from ibias as the buffer (200 nA to vss
 - [Gain error](plots/gain_error.png): output against input over 30 to 70 % of the supply.
 - [Noise](plots/noise.png): input-referred noise density from .noise at tt.
 - [Model step](plots/model_step.png): the rising step of the Verilog-A model against the transistors, 10 nF.
-- [Layout](layout.png): the drawn buffer, 27,140 um2, from `make layout-png`.
+- [Layout](layout.png): the drawn buffer, 27,939 um2, from `make layout-png`.
