@@ -85,13 +85,15 @@ The split of the budgets over the blocks comes from `make budget` (`python3 budg
 
 | Budget | Target of the plan | Computed |
 |---|---|---|
-| positive-feedback factor x of the input stage | near 0.4, under 0.7 | 0.47 to 0.57 |
-| open-loop gain A0 at mid-supply | 50 dB | 44.1 dB (fs_hot, 50 %) to 47.6 dB (sf_cold); 37.9 dB at fs_hot, 70 % |
-| M14 at sf_cold, 20 and 60 mV of input error | 5 uA | 6.69 and 5.91 uA |
-| rising slew at sf_cold, M14 alone and with the boost 3 sigma late | 0.65 V/ms | 0.56 and 1.16 V/ms |
-| off supply current at tt, line and input at mid-supply | 50 nA | 434 nA, 421 nA of it through the nw14 clamp and Rw |
+| pair current per side over 30 to 70 % input | within 10 % | 2.4 % (tt) to 4.5 % (fs_hot); 1486 to 1422 nA at fs_hot |
+| positive-feedback factor x of the input stage | 0.6 to 0.75, under 0.8 | 0.47 to 0.60 |
+| open-loop gain A0 at mid-supply, and at 70 % input | 50 and 46 dB | 49.7 dB (tt) to 50.3 dB (fs_hot); 46.9 to 47.1 dB at 70 % |
+| lowest x3 or nw14 stage corner over the highest unity-gain frequency, 4.7 nF | 4 | 0.8 (fs_hot) to 1.7 (tt) |
+| M14 at sf_cold, 20 and 60 mV of input error | 5 uA | 5.91 and 5.05 uA |
+| rising slew at sf_cold, M14 alone and with the boost 3 sigma late | 0.65 V/ms | 0.48 and 0.99 V/ms |
+| off supply current at tt, line and input at mid-supply | 50 nA | 432 nA, 421 nA of it through the nw14 clamp and Rw |
 
-A0 falls short of the plan's 50 dB by 2 to 12 dB. The gain-error split at fs_hot and at ff, 0.45 V, 70 C shows 1/A0 as the larger term (up to -1.06 % at 60 to 70 % of vdd at fs_hot), partly cancelled by the slope of the level-dependent offset (+0.65 %); the row still holds at the five corners, with 0.45 % at tt the closest. M14 alone misses the plan's 0.65 V/ms at sf_cold in this budget, because the boost now pulls M14's own gate, and the split between the two is estimated from M20's share of I13; the slew row reads 1.18 V/ms there.
+The gain-error split at fs, 0.45 V, 70 C now shows 1/A0 as the main term (-0.46 to -0.62 % per window) with a level-dependent offset of only +0.09 to +0.11 %, against -1.26 and -0.83 % before the bias change, so the slope error there is at most 0.53 % on the schematic. A0 at mid-supply stays 0.3 dB under the plan's 50 dB at tt (open loop in the budget deck, schematic; the a0_mid row reads 49.86 dB extracted), and the x3 and nw14 stages sit closer to the unity-gain frequency than the plan's fourfold spacing, while the phase margin over the window stays at 58.7 degrees or more (pm_window, extracted). M14 alone misses the plan's 0.65 V/ms at sf_cold in this budget, and the slew row reads 1.01 V/ms there with the boost.
 
 ## Set-up and use
 
