@@ -49,6 +49,14 @@ model's rising-slew error at sf, 0.55 V, 70 C (21.9 %), besides the project targ
 for the wake glitch, THD on the transistors and the off supply current. Each is listed
 in signoff/pending, and the gain-error attempts are in the design notes.
 
+The bias and mirror change was rerun at the crossings only in part: the run was stopped
+after the gain_error, iq, iq_schematic, loop_gain, noise, offset, slew, startup and
+function testbenches, so the table below is still that of the previous design. The
+partial rerun (``make crossings``, extracted) read a gain error of at most 0.50 % at
+every crossing, worst at fs, 0.45 V, 70 C, against 1.92 % before, and an open-loop gain
+there of 45.9, 47.8 and 43.5 dB at 30, 50 and 70 % input. signoff/pending lists what is
+still open.
+
 The last run wrote this table::
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
