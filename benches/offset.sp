@@ -1,4 +1,4 @@
-* offset: input offset of the unity-gain buffer at mid-supply
+* offset: input offset of the unity-gain buffer at mid-supply, and MR's |Vgs| beside it
 VDD vdd 0 {vdd}
 VIN vin 0 {0.5*vdd}
 RIN vin inp 100k
@@ -18,6 +18,9 @@ let offset_mv = 1000*(v(out) - v(inp))
 * supply current less what the line's 10 Mohm leakage takes
 let iq_ua = -1e6*i(vdd) - 1e6*v(out)/10Meg
 
-print offset_mv iq_ua
+* MR's |Vgs|, with no current in RF; the leakage floor must keep it positive under mismatch
+let mr_vgs_mv = 1000*(v(vdd) - v(x1.vbp))
+
+print offset_mv iq_ua mr_vgs_mv
 .endc
 .end
