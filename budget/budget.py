@@ -12,7 +12,8 @@ CONFIG = "signoff/ataslewbuffer.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 SLEW_CORNERS = ("sf_cold", "ss_cold")
-SPLIT_CORNERS = (("fs_hot", None), ("fs_hot", "vdd=0.45"), ("ff_hot", "vdd=0.45"))
+CROSSINGS = (("fs_hot", "vdd=0.45"), ("ff_hot", "vdd=0.45"))  # where the gain error was worst
+SPLIT_CASES = ("fs_hot", "fs_hot vdd=0.45", "ff_hot vdd=0.45")
 LEVELS = (0.3, 0.5, 0.7)
 WINDOWS = (0.3, 0.4, 0.5, 0.6)  # starts of the 10 %-of-vdd windows
 
@@ -175,7 +176,9 @@ def off_lines(folder):
 
 def main():
     folders = {corner: simulate(corner) for corner in CORNERS}
-    points = {(corner, level): rest(folders[corner], level) for corner in CORNERS for level in LEVELS}
+    folders.update({f"{corner} {at}": simulate(corner, at) for corner, at in CROSSINGS})
+    cases = list(folders)
+    points = {(case, level): rest(folders[case], level) for case in cases for level in LEVELS}
 
     header = ["corner", "in", "|Vgs| MR", "M5", "M13", "Vgs M7", "M11", "Vds M9", "|Vds| M1", "I pair nA",
               "I15 nA", "I14 nA", "I17 nA", "I20 nA", "Iq uA"]
@@ -186,7 +189,7 @@ def main():
     print_table("OPERATING POINTS, line held at the input (mV, nA)", header, rows)
 
     rows = []
-    for corner in CORNERS:
+    for corner in cases:
         for level in LEVELS:
             p = points[(corner, level)]
             rows.append([corner, f"{level:.0%}", f"{1e9 * p['i_pair'] / 2:.0f}", f"{1e3 * p['pin']:.0f}",
@@ -198,7 +201,7 @@ def main():
                 ["corner", "in", "I1 nA", "pin mV", "I14/I13", "I17/I11", "I11/I10", "A2"], rows)
 
     rows = []
-    for corner in CORNERS:
+    for corner in cases:
         frequencies = [poles(folders[corner], level) for level in LEVELS]
         highest = max(ugf for ugf, _, _ in frequencies)
         lowest = min(min(x3, nw14) for _, x3, nw14 in frequencies)
@@ -209,15 +212,14 @@ def main():
                 "and the lowest pole over the highest unity-gain frequency (plan: 4)",
                 ["corner", "UGF 30", "50", "70", "x3 30", "50", "70", "nw14 30", "50", "70", "ratio"], rows)
 
-    measured = {corner: open_loop_db(folders[corner]) for corner in CORNERS}
+    measured = {corner: open_loop_db(folders[corner]) for corner in cases}
     rows = [[corner, f"{level:.0%}", f"{p['x']:.2f}", f"{p['a1']:.2f}", f"{p['a2']:.1f}", f"{p['a3']:.0f}",
              f"{p['a0_db']:.1f}", f"{measured[corner][LEVELS.index(level)]:.1f}"]
             for (corner, level), p in points.items()]
     print_table("GAIN SPLIT: A1 = gmb1/G/(1 - x), A2 = 2 gm10/(gm11 + gmb11), A3 = (gm17 + gmb17 + gmb14) ro3, "
                 "beside the open-loop A0", ["corner", "in", "x", "A1", "A2", "A3", "A0 dB", "open loop dB"], rows)
 
-    rows = [row for corner, at in SPLIT_CORNERS
-            for row in gain_split(folders[corner] if at is None else simulate(corner, at), corner + (f" {at}" if at else ""))]
+    rows = [row for case in SPLIT_CASES for row in gain_split(folders[case], case)]
     print_table("GAIN ERROR SPLIT, slope - 1 of each window in %: -(1/A0) dout/dvin, dVos/dvin and -R diin/dvin",
                 ["corner", "window", "slope - 1", "1/A0", "offset", "input current"], rows)
 

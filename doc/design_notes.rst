@@ -889,9 +889,10 @@ Open findings
 
 budget.py prints these; none fails a row at the five corners.
 
-* MR runs at 8 to 65 mV of |Vgs| at ff_hot and fs_hot, so the pair carries up to 5.8
-  times its ratio at 30 % input there, and leaves 10 to 70 mV for the bias source at
-  sf_cold. No fixed diode spans the kit's lvt PMOS from sf, 0 C to fs, 70 C.
+* MR ran at 8 to 65 mV of |Vgs| at ff_hot and fs_hot, so the pair carried up to 5.8
+  times its ratio at 30 % input there. The drain servo and the leakage floor below
+  (level-dependent bias) replaced the plain diode. The pin still leaves 9 to 70 mV for
+  the bias source at sf_cold.
 * M13 runs at 17 to 56 mV of |Vgs| at the hot corners, so M14 carries more than its
   ratio there, and at sf_cold g13 sits near vss at rest (fourth review round).
 * The lvt PMOS leaks with its gate at vdd at 70 C about as much as it drives at sf,
@@ -931,8 +932,34 @@ crossing reached 1.92 % (extracted).
   A weak MG let the pin fall to a few mV, where MLS runs in triode and the floor
   follows the input again. 60/0.5 keeps the spread at fs, 0.45 V, 70 C under 10 % at a
   supply current of 16 uA at fs_hot; 80/0.5 halves the spread for 5 uA more there.
+* Under mismatch the floor holds: the offset testbench prints MR's |Vgs| at
+  mid-supply, and 30 seeds at ff_hot and fs_hot, each at 0.45 and 0.55 V, read at least
+  43 mV at 3 sigma, at fs, 0.45 V, 70 C (``signoff sim signoff/ataslewbuffer.toml
+  offset --corner fs_hot,ff_hot --samples 30``, extracted). The seventh review round ran
+  eight seeds of its own there and read a pair-current spread of 5.3 to 6.6 % over the
+  window.
 * The floor costs supply current at tt, 70 C, where MR carries 267 nA: iq read 2.88 uA
   there (extracted, ``signoff run signoff/ataslewbuffer.toml``), against 2.65 uA before.
+
+Share of the repair at fs, 0.45 V, 70 C
+---------------------------------------
+
+Each part of the change was put alone on the landed cells and run with ``signoff sim
+signoff/ataslewbuffer.toml gain_error --corner fs_hot --at vdd=0.45 --schematic``:
+
+========================================================  ==================
+cells                                                     gain error (%)
+========================================================  ==================
+as landed                                                 2.09
+new bias_mirror alone                                     0.82
+M5 M6, M11, M13 and M14 alone                             0.70
+both, as kept                                             0.53
+========================================================  ==================
+
+Each part alone takes most of the error away, because each removes one way in which the
+level-dependent stage currents reached the output: the bias removes the currents' level
+dependence, and the matched mirrors remove most of what a moving current did to the
+rest-current ratios. Together they leave 1/A0 as the main term (budget.py's split).
 
 Ringing of the bias servo
 -------------------------
