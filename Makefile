@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/ataslewbuffer.toml
-BENCHES := iq iq_schematic slew slew_probe probe gain_error offset noise loop_gain startup function psrr
+BENCHES := iq iq_schematic slew slew_probe probe gain_error offset noise loop_gain startup function psrr bias_step
 CORNER ?= tt
 
 .PHONY: all deps model-table budget crossings bench plots test twin layout layout-png signoff datasheet-table pending clean
