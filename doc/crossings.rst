@@ -43,45 +43,47 @@ under the name ataslewbuffer_crossings.
 Like the sign-off, the crossing configuration simulates the extracted layout, so a
 status of "met" or "missed" is a figure of the drawn buffer, and "on the schematic"
 marks the device probes. The table below is that of one run on the extracted layout,
-with the model testbench included, on the commit that added it; the run took 14 min on
-8 cores. It misses the specification's gain error at fs, 0.45 V, 70 C (1.92 %) and the
-model's rising-slew error at sf, 0.55 V, 70 C (21.9 %), besides the project targets
-for the wake glitch, THD on the transistors and the off supply current. Each is listed
-in signoff/pending, and the gain-error attempts are in the design notes.
-
-The bias and mirror change was rerun at the crossings only in part: the run was stopped
-after the gain_error, iq, iq_schematic, loop_gain, noise, offset, slew, startup and
-function testbenches, so the table below is still that of the previous design. The
-partial rerun (``make crossings``, extracted) read a gain error of at most 0.50 % at
-every crossing, worst at fs, 0.45 V, 70 C, against 1.92 % before, and an open-loop gain
-there of 45.9, 47.8 and 43.5 dB at 30, 50 and 70 % input. signoff/pending lists what is
-still open.
+with the model testbench included, on the commit that added it; the run took 27 min on
+8 cores. The gain error is at most 0.50 % at every crossing (fs, 0.45 V, 70 C), against
+1.92 % before the bias and mirror change, and the pair current moves at most 6.5 % over
+the window. The run misses the model's rising-slew error at sf, 0.55 V, 70 C (22.3 %,
+the specification's 20 %), and the project targets for the open-loop gain at
+mid-supply and at the window ends (46.1 and 42.4 dB at ss, 0.45 V, 70 C), the wake
+glitch (19.3 mV at fs, 0.55 V, 0 C), THD on the transistors (1.64 % at sf, 0.45 V, 0 C
+with low passives) and the off supply current. Each is listed in signoff/pending.
 
 The last run wrote this table::
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
     |---|---|---|---|---|---|---|---|
-    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.6538 | uA | tt temp=70 | 2.0781 | 2.6538 | met |
-    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.6355 | uA | tt temp=70 | 2.0781 | 2.6355 | met on the schematic |
-    | smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 1.1572 | V/ms | sf_cold_rc_low | 1.1572 | 5.6641 | met |
-    | magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 1.9209 | % | fs_hot_0v45 | 0.30834 | 1.9209 | missed |
-    | input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 9.3378 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -8.1568 | 9.3378 | met |
-    | input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.42121 | uV/rtHz | tt temp=70 vdd=0.45 | 0.34927 | 0.42121 | met |
-    | phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 61.617 | deg | sf_cold_0v55 cload=4.7n | 61.617 | 86.295 | met |
-    | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 3.0211 | mV | ss_cold_rc_low | 0.3257 | 3.0211 | met |
-    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.61 | mV | tt | 1.61 | 1.61 | met |
-    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 3.214 | mV | ss_cold_rc_low | 1.0647 | 3.214 | met |
-    | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 21.891 | % | sf_hot_0v55 | 1.4765 | 21.891 | missed |
-    | DC power-supply rejection in unity gain, on transistors | at least 30 | 37.312 | dB | ss_cold_rc_low | 37.312 | 60.44 | met (stretch) |
-    | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.24198 | % | fs_cold_0v45 | 0.0096977 | 0.24198 | met (stretch) |
-    | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 45.275 | deg | sf_cold cload=4.7n | 45.275 | 85.081 | met |
-    | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 65.689 | deg | fs_hot_rc_high cload=4.7n | 65.689 | 87.349 | met |
-    | M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 13.534 | uA | sf_cold | 13.534 | 24.502 | met on the schematic |
-    | rest current of the enhancer (M18 and the leakage of M20), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 12.82 | nA | tt, 3sigma of 30 samples | 9.6133 | 12.82 | met on the schematic |
-    | M20's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.2204 |  | fs_cold_0v45 | 1.0435 | 1.2204 | met on the schematic |
-    | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 422.77 | nA | tt | 422.77 | 422.77 | missed |
-    | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 17.714 | mV | fs_cold_0v55 | 0.0824 | 17.714 | missed |
-    | largest quiescent supply current with the input at 30, 50 and 70 % of the supply, 0.5 V, tt, 0 to 70 C; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at most 3 | 2.8657 | uA | tt temp=70 | 2.1641 | 2.8657 | met |
-    | largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.8658 | mV | ss_cold temp=0 | 1.2112 | 2.8658 | met |
-    | input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 8.6682 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -8.045 | 8.6682 | met |
-    | THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.6739 | % | ss_cold_rc_low | 0.32037 | 1.6739 | missed |
+    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, on the configured netlist | at most 3 | 2.8832 | uA | tt temp=70 | 1.9269 | 2.8832 | met |
+    | quiescent supply current at 0.5 V, tt, 0 to 70 C, from a transient, always on the schematic | at most 3 | 2.8642 | uA | tt temp=70 | 1.9269 | 2.8642 | met on the schematic |
+    | smaller of the rising and falling 10-90 % slew rates, 200 mVpp unity-gain step at mid-supply, 10 nF | at least 0.5 | 0.97437 | V/ms | sf_hot_0v55 | 0.97437 | 9.5155 | met |
+    | magnitude of the unity-gain gain error for inputs from 30 % to 70 % of the supply | at most 1 | 0.50184 | % | fs_hot_0v45 | 0.19797 | 0.50184 | met |
+    | input offset from mismatch, mean and 3 sigma, tt, no trim | at least -18, at most 18 | 8.3976 | mV | tt temp=0 vdd=0.45, 3sigma of 30 samples | -6.1912 | 8.3976 | met |
+    | input-referred noise density at 1 kHz from .noise, tt | at most 1.5 | 0.38996 | uV/rtHz | tt temp=27 vdd=0.45 | 0.34924 | 0.38996 | met |
+    | phase margin of the unity-gain loop for loads from 4.7 to 22 nF | at least 45 | 58.406 | deg | ff_hot_rc_high cload=4.7n | 58.406 | 85.783 | met |
+    | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 2.832 | mV | sf_cold_rc_low | 0.4152 | 2.832 | met |
+    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.3511 | mV | tt | 1.3511 | 1.3511 | met |
+    | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 2.9916 | mV | ss_hot_0v45 | 0.65882 | 2.9916 | met |
+    | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 22.308 | % | sf_hot_0v55 | 2.1032 | 22.308 | missed |
+    | DC power-supply rejection in unity gain, on transistors | at least 30 | 35.503 | dB | sf_cold_rc_low | 35.503 | 107.95 | met (stretch) |
+    | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.15186 | % | fs_cold_0v45 | 0.009025 | 0.15186 | met (stretch) |
+    | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 46.05 | deg | sf_cold cload=4.7n | 46.05 | 83.71 | met |
+    | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 60.225 | deg | fs_hot_rc_high cload=4.7n | 60.225 | 86.998 | met |
+    | least phase margin of the unity-gain loop with the input at 30, 50 and 70 % of the supply, 4.7 to 22 nF; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at least 45 | 57.771 | deg | ff_hot_rc_high cload=4.7n | 57.771 | 85.783 | met |
+    | open-loop gain of the buffer at mid-supply input, read from the unity-gain loop at 1 Hz; the loop gain that the gain error budget needs, a project target, not a limit of the specification | at least 50 | 46.106 | dB | ss_hot_0v45 cload=10n | 46.106 | 51.778 | missed |
+    | smaller open-loop gain of the buffer with the input at 30 and 70 % of the supply; a project target, not a limit of the specification | at least 46 | 42.382 | dB | ss_hot_0v45 cload=10n | 42.382 | 49.851 | missed |
+    | spread of the input pair's current with the input at 30, 50 and 70 % of the supply, over the smallest, schematic; a project target, not a limit of the specification | at most 10 | 6.5386 | % | fs_hot_0v45 | 0.8652 | 6.5386 | met on the schematic |
+    | \|Vgs\| of the bias reference MR at mid-supply input, mean and 3 sigma, where the leakage floor sets its current; a project target, not a limit of the specification | at least 0 | 43.346 | mV | fs_hot vdd=0.45, 3sigma of 30 samples | 43.346 | 93.299 | met |
+    | overshoot of the pair's gate voltage after a 20 % step of the bias current with 20 pF on the pin, the stability of the bias servo; a project target, not a limit of the specification | at most 25 | 18.122 | % | ff_hot_0v45 | 0 | 18.122 | met |
+    | largest gap between the up and down sweeps of the gain-error transfer over the window, so the positive feedback of the input stage stays short of a latch; a project target, not a limit of the specification | at most 0.5 | 0.00054645 | mV | ss_cold_0v55 | 4.8e-07 | 0.00054645 | met |
+    | M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 11.283 | uA | sf_cold | 11.283 | 21.547 | met on the schematic |
+    | rest current of the enhancer (M18 and the leakage of M20), mean and 3 sigma, tt, 27 C, schematic; a project target, not a limit of the specification | at most 50 | 12.862 | nA | tt, 3sigma of 30 samples | 9.5161 | 12.862 | met on the schematic |
+    | M20's current with 1 uA sourced steady over its rest current, schematic, so the rated load leaves the enhancer at rest; a project target, not a limit of the specification | at most 2 | 1.2139 |  | fs_cold_0v45 | 1.0192 | 1.2139 | met on the schematic |
+    | supply current in off, the line held and the input 100 mV from it, tt; a project target, not a limit of the specification | at most 50 | 420.38 | nA | tt | 420.38 | 420.38 | missed |
+    | excursion of the held 4.7 nF line beyond its value at the wake edge and its settled value; a project target, not a limit of the specification | at most 10 | 19.271 | mV | fs_cold_0v55 | 0.7179 | 19.271 | missed |
+    | largest quiescent supply current with the input at 30, 50 and 70 % of the supply, 0.5 V, tt, 0 to 70 C; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at most 3 | 2.9356 | uA | tt temp=70 | 1.9867 | 2.9356 | met |
+    | largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.6391 | mV | ss_cold temp=70 | 0.73389 | 2.6391 | met |
+    | input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 7.7324 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -6.0043 | 7.7324 | met |
+    | THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.6426 | % | sf_cold_rc_low | 0.039745 | 1.6426 | missed |

@@ -425,8 +425,9 @@ def hold_lines(runs, corners):
 
 
 def markdown(header, lines):
+    # a bar inside a cell (|Vgs|) would split the cell, so it is escaped
     rows = [header, ["---"] * len(header)] + lines
-    return ["| " + " | ".join(cells) + " |" for cells in rows]
+    return ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in cells) + " |" for cells in rows]
 
 
 # DOCUMENT

@@ -1000,9 +1000,9 @@ M13, M14 (M3 M4, M7 M8)              pm 1 uA      A0 tt, mid and   slew      THD
 12/1.5, 700/1.5 (62/4, 18/4)         47.0         51.3, 48.7       0.95      not run
 14/1.5, 800/1.5 (61/4, 19/4)         50.5; 44.2   50.5, 47.9       not run   1.38
                                      extracted                               extracted
-14/1.5, 800/1.5 (kept)               52.0; 46.1   49.7, 47.1       1.02      see sign-off
-                                     extracted
-14/1.5 scaled, 900/1.5               47.3                                    
+14/1.5, 800/1.5 (kept)               52.0; 46.1   49.7, 47.1       1.02      1.01
+                                     extracted                               extracted
+14/1.5 scaled, 900/1.5               47.3         not run          not run   not run
                                      extracted
 ===================================  ===========  ===============  ========  ========
 

@@ -552,7 +552,8 @@ budget/budget.py`` (schematic) where the budget is named.
      - Gain error 1.92 % at fs, 0.45 V, 70 C.
      - high
      - Follows from 31 to 33.
-     - gain_error at the five corners and in the crossing run (doc/crossings.rst).
+     - gain_error: at most 0.39 % at the five corners (fs_hot) and 0.50 % at every
+       crossing (fs, 0.45 V, 70 C), from 1.92 % before (doc/crossings.rst).
    * - 35
      - No phase-margin headroom to buy gain.
      - high
@@ -563,7 +564,8 @@ budget/budget.py`` (schematic) where the budget is named.
      - THD on the transistors 0.95 to 1.53 %.
      - medium
      - Not met. Attempts in the design notes (THD after the bias and mirror change).
-     - thd_transistors, listed in signoff/pending.
+     - thd_transistors: 1.50 % at sf_cold, 1.01 % at tt, 0.04 % at fs_hot; listed in
+       signoff/pending.
    * - 37
      - The model does not hold beyond its fitted case.
      - high

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
-from datasheet_table import (DatasheetError, main, parse_run, read_log, read_values,  # noqa: E402
+from datasheet_table import (DatasheetError, main, markdown, parse_run, read_log, read_values,  # noqa: E402
                              replace_block, summarise)
 
 FUNCTION = ["standby_ua", "off_supply_na", "standby_leak_up_na", "standby_leak_down_na"]
@@ -189,3 +189,9 @@ def test_missing_marker(tree, capsys):
 def test_marker_kept():
     text = replace_block("a\n<!-- table: written by x -->\nold\n<!-- end of table -->\nb\n", "table", ["new"])
     assert text == "a\n<!-- table: written by x -->\n\nnew\n\n<!-- end of table -->\nb\n"
+
+
+def test_bar_in_a_cell_is_escaped():
+    lines = markdown(["Row", "Worst"], [["|Vgs| of MR", "43.3"]])
+    assert lines[2] == "| \\|Vgs\\| of MR | 43.3 |"
+    assert len(lines[2].replace("\\|", "").split("|")) == 4

@@ -42,7 +42,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, 
 
 The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
 
-The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the three project rows on the device probes, because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took about 15 min on 8 cores. Its last line is SIGNOFF OPEN: three project targets are missed (THD on the transistors at tt, ss_cold and sf_cold, the open-loop gain at mid-supply at tt by 0.14 dB, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the four project rows on the device probes (pair_spread, pullup_m14, enhancer_rest, enhancer_load), because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took about 17 min on 8 cores (580 s for the rows, 433 s for the faults). Its last line is SIGNOFF OPEN: three project targets are missed (THD on the transistors at tt, ss_cold and sf_cold, the open-loop gain at mid-supply at tt by 0.14 dB, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,6 +65,7 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | open-loop gain of the buffer at mid-supply input, read from the unity-gain loop at 1 Hz; the loop gain that the gain error budget needs, a project target, not a limit of the specification | at least 50 | 49.862 | dB | tt cload=10n | 49.862 | 50.933 | missed |
 | smaller open-loop gain of the buffer with the input at 30 and 70 % of the supply; a project target, not a limit of the specification | at least 46 | 47.204 | dB | ss_cold cload=10n | 47.204 | 47.538 | met |
 | spread of the input pair's current with the input at 30, 50 and 70 % of the supply, over the smallest, schematic; a project target, not a limit of the specification | at most 10 | 4.5808 | % | fs_hot | 2.4261 | 4.5808 | met on the schematic |
+| \|Vgs\| of the bias reference MR at mid-supply input, mean and 3 sigma, where the leakage floor sets its current; a project target, not a limit of the specification | at least 0 | 43.346 | mV | fs_hot vdd=0.45, 3sigma of 30 samples | 43.346 | 93.299 | met |
 | overshoot of the pair's gate voltage after a 20 % step of the bias current with 20 pF on the pin, the stability of the bias servo; a project target, not a limit of the specification | at most 25 | 17.199 | % | fs_hot | 0.4949 | 17.199 | met |
 | largest gap between the up and down sweeps of the gain-error transfer over the window, so the positive feedback of the input stage stays short of a latch; a project target, not a limit of the specification | at most 0.5 | 2.08e-05 | mV | tt | 1.76e-06 | 2.08e-05 | met |
 | M14's peak current on the rising 200 mV step into 10 nF, the boost through its gate included, schematic; a project target, not a limit of the specification | at least 5 | 11.283 | uA | sf_cold | 11.283 | 21.547 | met on the schematic |

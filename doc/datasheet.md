@@ -1,6 +1,6 @@
 # ataslewbuffer datasheet
 
-ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to 0.55 V energy-harvesting rail over 0 to 70 C. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor, rests at 2.24 uA at tt and slews at 1.18 V/ms or faster into 10 nF at the five corners of the sign-off run (`signoff run signoff/ataslewbuffer.toml`, extracted layout). The input pair is bulk-driven and the output stage is class AB, with a bulk-steered pull-up mirror and a slew-rate enhancer that is off at rest and boosts the pull-up through the mirror's gate. Every transistor is a low-threshold 1.8 V device in subthreshold, and the NMOS devices sit in deep n-well. The IP has no clocked or synthesised logic.
+ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to 0.55 V energy-harvesting rail over 0 to 70 C. It drives an electrode reference line and its 4.7 to 22 nF decoupling capacitor, rests at 2.09 uA at tt and slews at 1.01 V/ms or faster into 10 nF at the five corners of the sign-off run (`signoff run signoff/ataslewbuffer.toml`, extracted layout). The input pair is bulk-driven and the output stage is class AB, with a bulk-steered pull-up mirror and a slew-rate enhancer that is off at rest and boosts the pull-up through the mirror's gate. Every transistor is a low-threshold 1.8 V device in subthreshold, and the NMOS devices sit in deep n-well. The IP has no clocked or synthesised logic.
 
 ## Pins
 
@@ -21,11 +21,11 @@ The supply currents are those of the sign-off run at tt, 0.5 V and 27 C, on the 
 
 | pd | en | Mode | What is on | Supply current at tt |
 |---|---|---|---|---|
-| 0 | 1 | active | every block, with the enhancer acting only while the input error exceeds its trip | 2.24 uA (iq), 2.08 to 2.65 uA over 0 to 70 C, 2.87 uA at 70 C with the input at 30 % |
-| 0 | 0 | standby | bias, input and mirror stages, with out high impedance | 2.55 uA (standby_ua) |
-| 1 | x | off | the nw14 and x3 clamps alone, with out high impedance and the bias source off | 423 nA (off_supply_na) |
+| 0 | 1 | active | every block, with the enhancer acting only while the input error exceeds its trip | 2.09 uA (iq), 1.93 to 2.88 uA over 0 to 70 C, 2.94 uA at 70 C with the input at 30 % |
+| 0 | 0 | standby | bias, input and mirror stages, with out high impedance | 2.56 uA (standby_ua) |
+| 1 | x | off | the nw14 and x3 clamps alone, with out high impedance and the bias source off | 420 nA (off_supply_na) |
 
-At the hot corners of the same run the standby current rises to 3.87 uA (ff_hot) and 7.28 uA (fs_hot), and the off current to 2.19 and 6.38 uA. Only the active current at tt is bounded by the specification (3 uA).
+At the hot corners of the same run the standby current rises to 7.58 uA (ff_hot) and 15.3 uA (fs_hot), and the off current to 2.30 and 6.85 uA. Most of the standby rise since the bias change is the leakage floor of the bias mirror, which lifts MR's current where PMOS are fast and hot. Only the active current at tt is bounded by the specification (3 uA).
 
 ## Electrical characteristics
 
@@ -60,6 +60,7 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | open-loop gain of the buffer at mid-supply input, read from the unity-gain loop at 1 Hz; the loop gain that the gain error budget needs, a project target, not a limit of the specification | 10 nF | 49.9 | 49.9 | 50.9 | dB | at least 50, project target | extracted, C only |
 | smaller open-loop gain of the buffer with the input at 30 and 70 % of the supply; a project target, not a limit of the specification | 10 nF | 47.2 | 47.3 | 47.5 | dB | at least 46, project target | extracted, C only |
 | spread of the input pair's current with the input at 30, 50 and 70 % of the supply, over the smallest, schematic; a project target, not a limit of the specification | - | 2.43 | 2.43 | 4.58 | % | at most 10, project target | schematic |
+| \|Vgs\| of the bias reference MR at mid-supply input, mean and 3 sigma, where the leakage floor sets its current; a project target, not a limit of the specification | ff_hot and fs_hot | 43.3 | no tt run | 93.3 | mV | at least 0, project target | extracted, C only |
 | overshoot of the pair's gate voltage after a 20 % step of the bias current with 20 pF on the pin, the stability of the bias servo; a project target, not a limit of the specification | - | 0.495 | 1.27 | 17.2 | % | at most 25, project target | extracted, C only |
 | largest gap between the up and down sweeps of the gain-error transfer over the window, so the positive feedback of the input stage stays short of a latch; a project target, not a limit of the specification | - | 0.00000176 | 0.0000208 | 0.0000208 | mV | at most 0.5, project target | extracted, C only |
 | Peak current of M14 | rising 200 mV step, 10 nF, ss_cold and sf_cold | 11.3 | no tt run | 21.5 | uA | at least 5, project target | schematic |
@@ -117,31 +118,32 @@ A limit without a qualifier is the specification's. Rows marked "project target"
 
 These are missed and stand in `signoff/pending`, with the attempts in `doc/design_notes.rst`:
 
-- THD of the transistors, a project target of at most 1 % that holds the specification's stretch limit on the transistors as well as on the model, is 1.53 % at ss_cold, 1.38 % at sf_cold and 1.05 % at ff_hot (sign-off run, extracted). It is 0.99 % at tt and 0.95 % at fs_hot. H2 dominates, because the pull-down grows linearly with the x3 current while the pull-up grows exponentially.
-- Supply current in off, a project target of at most 50 nA at tt, is 423 nA (sign-off run, extracted). It is vdd across Rw (about 1 Mohm) between the nw14 and x3 clamps, which must both hold in off to keep the output high impedance.
+- THD of the transistors, a project target of at most 1 % that holds the specification's stretch limit on the transistors as well as on the model, is 1.50 % at sf_cold, 1.49 % at ss_cold and 1.01 % at tt (sign-off run, extracted). It is 0.07 % at ff_hot and 0.04 % at fs_hot. H2 dominates, because the pull-down grows linearly with the x3 current while the pull-up grows exponentially.
+- Supply current in off, a project target of at most 50 nA at tt, is 420 nA (sign-off run, extracted). It is vdd across Rw (about 1 Mohm) between the nw14 and x3 clamps, which must both hold in off to keep the output high impedance.
+- The open-loop gain at mid-supply, a project target of at least 50 dB that the gain-error budget asks for, is 49.86 dB at tt (sign-off run, extracted) and 50.06 to 50.93 dB at the other corners. A higher positive-feedback factor in the input stage reached it, but lost the margin with 1 uA sourced at sf_cold.
 - The Verilog-A model agrees with the transistors on its fitted case only (see Verilog-A model).
 
 The crossing run (`signoff run crossings/ataslewbuffer_crossings.toml --only spec`, from `make crossings`, recorded in `doc/crossings.rst`) misses more on the extracted layout:
 
-- Gain error is 1.92 % at fs, 0.45 V and 70 C, against the specification's 1 %, because the open-loop gain falls to 37 dB at the top of the window there. Every other crossing is at most 0.99 %, and the five sign-off corners at most 0.45 %.
-- The wake glitch is 17.7 mV at fs, 0.55 V and 0 C, against the project's 10 mV, and 11.4 to 14.1 mV at four other cold crossings. At 0 C the sign-off corners' processes read 10.3 mV (tt), 11.0 mV (ff) and 16.0 mV (fs) (function testbench at 0 C, printed only).
-- THD of the transistors is over 1 % at twelve crossings, at most 1.67 % (ss, 0.45 V, 0 C, low resistors).
-- The model's rising-slew error is 21.9 % at sf, 0.55 V and 70 C, against the specification's 20 %.
+- The open-loop gain at mid-supply is under the project's 50 dB at 14 of the 25 corners and crossings, lowest at the hot crossings at 0.45 V (46.1 dB at ss, 0.45 V, 70 C), and the gain at the window ends falls to 42.4 dB there against 46 dB. The gain error itself is at most 0.50 % at every crossing (fs, 0.45 V, 70 C), against the specification's 1 %.
+- The wake glitch is 19.3 mV at fs, 0.55 V and 0 C, against the project's 10 mV, and 10.5 to 15.0 mV at five other cold crossings. At 0 C the sign-off corners' processes read 11.1 mV (tt), 11.6 mV (ff) and 17.9 mV (fs) (function testbench at 0 C, printed only).
+- THD of the transistors is over 1 % at eleven of the 25 corners and crossings, at most 1.64 % (sf, 0.45 V, 0 C, low resistors).
+- The model's rising-slew error is 22.3 % at sf, 0.55 V and 70 C, against the specification's 20 %.
 
 ## Application notes
 
 ### Load
 
-The buffer is specified for a decoupling capacitor of 4.7 to 22 nF on out, and the phase margin rows are run at 4.7, 10 and 22 nF. The capacitor sets the dominant pole, so the smallest capacitor gives the least margin (63.5 degrees at sf_cold in the sign-off run). Every testbench models the capacitor with an ESR of 0.1 ohm and puts the electrode's 10 Mohm leakage across the line. No other ESR was simulated, so a capacitor with a larger ESR must be checked with its own value before use.
+The buffer is specified for a decoupling capacitor of 4.7 to 22 nF on out, and the phase margin rows are run at 4.7, 10 and 22 nF. The capacitor sets the dominant pole, so the smallest capacitor gives the least margin (59.4 degrees at fs_hot in the sign-off run). Every testbench models the capacitor with an ESR of 0.1 ohm and puts the electrode's 10 Mohm leakage across the line. No other ESR was simulated, so a capacitor with a larger ESR must be checked with its own value before use.
 
 ### Steady output current
 
 The rated steady load is 1 uA, sourced or sunk. The loop_gain testbench repeats the phase margin with a steady current drawn from or fed into out (sign-off run, extracted):
 
-- 1 uA sunk leaves at least 67.5 degrees at every corner and load (fs_hot, 4.7 nF).
-- 1 uA sourced leaves at least 45.3 degrees (sf_cold, 4.7 nF), and 49.0 degrees at ss_cold. With 10 nF the lowest is 58.1 degrees.
+- 1 uA sunk leaves at least 60.4 degrees at every corner and load (fs_hot, 4.7 nF).
+- 1 uA sourced leaves at least 46.1 degrees (sf_cold, 4.7 nF), and 47.7 degrees at ss_cold. With 10 nF the lowest is 54.1 degrees.
 
-The 3 uA figures are printed only and are not rated. With 3 uA sourced the margin falls to 26.5 degrees at ss_cold with 4.7 nF and to 31.4 degrees with 22 nF, while 3 uA sunk keeps at least 69.9 degrees. A load that sources more than 1 uA from the buffer must not be used.
+The 3 uA figures are printed only and are not rated. With 3 uA sourced the margin falls to 31.4 degrees at ss_cold with 4.7 nF and to 39.2 degrees with 22 nF, while 3 uA sunk keeps at least 62.2 degrees. A load that sources more than 1 uA from the buffer must not be used.
 
 ### Bias pin
 
@@ -161,12 +163,12 @@ The source that feeds the pin must therefore keep its current from about 10 mV a
 
 | Corner | Pin (mV) | Current drawn (nA) | Quiescent current (uA) | Rising slew, 10 nF (V/ms) |
 | --- | --- | --- | --- | --- |
-| tt | 296 | 195 | 2.17 | 2.27 |
-| ss_cold | 96 | 182 | 1.65 | 1.90 |
-| sf_cold | 47 | 159 | 1.46 | 1.03 |
-| fs_hot | 536 | 203 | 8.72 | 5.65 |
+| tt | 284 | 195 | 2.01 | 2.00 |
+| ss_cold | 97 | 182 | 1.54 | 1.73 |
+| sf_cold | 47 | 159 | 1.35 | 0.90 |
+| fs_hot | 199 | 193 | 15.8 | 9.47 |
 
-At sf_cold the sink falls to 80 % of its current and the rising slew to 1.03 V/ms, still twice the specified 0.5 V/ms. The other rows of this datasheet were run with an ideal 200 nA source and 100 Mohm beside it.
+At sf_cold the sink falls to 80 % of its current and the rising slew to 0.90 V/ms, still 1.8 times the specified 0.5 V/ms. At fs_hot the quiescent current is that of the leakage floor, which the bias mirror adds where PMOS are fast and hot (see Bias pin). The other rows of this datasheet were run with an ideal 200 nA source and 100 Mohm beside it.
 
 ### Standby hold
 
