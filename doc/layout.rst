@@ -5,8 +5,8 @@ The whole buffer is one cell, ``ataslewbuffer``, drawn by one Magic script,
 ``layout/ataslewbuffer.tcl``. Every device comes from the kit's generators
 (``sky130::<device>_draw``), each in a subcell of its own, and the script places them
 in rows and wires them with straight metal. ``make layout`` writes
-``build/layout/ataslewbuffer.gds`` and prints the cell size, and ``make layout-png``
-draws ``doc/layout.png`` from it.
+``build/layout/ataslewbuffer.gds`` and its LEF abstract ``build/layout/ataslewbuffer.lef``
+and prints the cell size, and ``make layout-png`` draws ``doc/layout.png`` from the GDS.
 
 .. image:: layout.png
 
@@ -102,6 +102,12 @@ clear of the MIM capacitors and of the axis sets. They start at the channel abov
 The capacitors come up on metal4, and the channel tracks keep 1.34 um from their
 plates. The ports are labelled on their metal3 tracks in the top cell.
 
+The script gives each port label its direction and use, and Magic writes the abstract
+with ``lef write -hide``: the labelled tracks become the pins, and every other shape,
+the stubs and spines of the port nets included, becomes obstruction. A net labels only
+its first track, so vdd and vss have one pin each although they have tracks in several
+channels.
+
 R1 and R2 alternate segment by segment, R1 jumpered on metal1 and R2 on metal2. Each
 0.35 x 20 um segment adds one end resistance of the kit's model (590 ohm), so the
 extracted resistors are about 3 % higher than the one-piece resistors of the schematic.
@@ -111,9 +117,10 @@ Checks
 
 ``signoff run signoff/ataslewbuffer_layout.toml`` judges the drawn cell: DRC in the
 kit's KLayout deck and in Magic's full rules, LVS against ``cells/``, the
-capacitance-only extraction, the cell area against the 30,000 um2 target, and the
-supply current of the extracted buffer. signoff wants one row measured by a testbench
-in a configuration of this kind, so the row iq_drawn runs ``benches/iq.sp``, which
+capacitance-only extraction, the LEF abstract (size, pins on their own nets, every
+piece of metal under a pin or an obstruction), the cell area against the 30,000 um2
+target, and the supply current of the extracted buffer. signoff wants one row measured
+by a testbench in a configuration of this kind, so the row iq_drawn runs ``benches/iq.sp``, which
 probes no device, because the extraction does not keep their names. The planted fault
 ``tests/faults/m1_half_well_on_inn.patch`` ties one M1 half's island to inn, and LVS
 refuses it.

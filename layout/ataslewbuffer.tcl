@@ -119,6 +119,18 @@ set axis_sets {
 set cell ataslewbuffer
 set ports {vdd vss inp inn out ibias pd en}
 
+# direction and use of each port in the LEF abstract
+set port_kinds {
+    vdd   {inout  power}
+    vss   {inout  ground}
+    inp   {input  analog}
+    inn   {input  analog}
+    out   {output analog}
+    ibias {input  analog}
+    pd    {input  signal}
+    en    {input  signal}
+}
+
 # RULES
 set piece_gap 0.0                    ;# between pieces of one well region
 set well_gap 1.4                     ;# between n-wells, or n-well and p-well, of different nets
@@ -608,6 +620,9 @@ foreach layout_row $layout_rows {
             box values [q [expr {$x1 - 0.6}]]um [q [expr {$ty - 0.1}]]um [q [expr {$x1 - 0.4}]]um [q [expr {$ty + 0.1}]]um
             label $net c metal3
             port make [expr {[lsearch $ports $net] + 1}]
+            lassign [dict get $port_kinds $net] direction use
+            port class $direction
+            port use $use
             lappend labelled $net
         }
     }
@@ -624,4 +639,8 @@ dict for {net sx} $spine_x {
 lassign [bbox_um] x0 y0 x1 y1
 puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 gds write $cell.gds
+
+# Only the labelled port tracks stay open in the abstract. The rest of every layer, the other
+# metal of the port nets included, is written as obstruction.
+lef write $cell.lef -hide
 quit -noprompt
