@@ -6,7 +6,7 @@ CONFIG := signoff/ataslewbuffer.toml
 BENCHES := iq iq_schematic slew slew_probe probe gain_error offset noise loop_gain startup function psrr bias_step
 CORNER ?= tt
 
-.PHONY: all deps model-table budget crossings bench plots test twin layout layout-png signoff datasheet-table pending clean
+.PHONY: all deps model-table budget crossings bench plots test twin layout layout-png views signoff datasheet-table pending clean
 
 all: test bench
 
@@ -54,13 +54,17 @@ plots: deps twin layout
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the drawn buffer, with Magic's output in build/layout/magic.log
+# the drawn buffer and its LEF abstract, with Magic's output in build/layout/magic.log
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/ataslewbuffer.gds
+	@rm -f build/layout/ataslewbuffer.gds build/layout/ataslewbuffer.lef
 	@$(MAGIC) layout/ataslewbuffer.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/ataslewbuffer.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/ataslewbuffer.gds -a -s build/layout/ataslewbuffer.lef || { tail -n 20 build/layout/magic.log; exit 1; }
 	@grep -E "um2|^warning" build/layout/magic.log
+
+# the symbol, the Verilog stub and the LEF abstract against the subcircuit's ports
+views: deps layout
+	$(PYTHON) -m pytest -q tests/test_views.py
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ataslewbuffer.gds doc/layout.png
