@@ -14,15 +14,20 @@ from measure.common import MeasureError  # noqa: E402
 from measure.slew import slews  # noqa: E402
 from measure.thd import thd  # noqa: E402
 from measure.waveform import read_wrdata, run, vector  # noqa: E402
-from models.characterise import crossover, fit_side, offset_polynomial, rest_error, second_pole  # noqa: E402
+from models.characterise import (  # noqa: E402
+    bias_memory, crossover, discharge_limit, fit_side, input_stage_span, node_capacitance, offset_polynomial,
+    output_devices, overshoot, phase_drop_45, rest_error, second_pole, thd_agreement, x3_diode)
 
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "models" / "ataslewbuffer.va"
 RISE = (1e-3, 4e-3)  # input edges of benches/model/step.sp, in s
 FALL = (4e-3, 7e-3)
+LOADS = [("4n7", "4"), ("10n", ""), ("22n", "22")]  # loads of benches/model/step.sp and their node suffixes
 BIAS_SOURCE_A = 200e-9  # bias_source in benches/fixture.spice: 200 nA with 100 Mohm beside it
 BIAS_SOURCE_OHM = 100e6
 THD_FREQUENCY = 500.0
+LEVEL_RAMP_END, LEVEL_RAMP = 150e-6, 50e-6  # level ramps of benches/model/level.sp, in s
+SIDE_FLOOR = 0.5e-3  # V, points of the sweep this close to rest are left out of the side fits
 
 
 def simulate(folder, deck, outputs):
@@ -70,9 +75,11 @@ def mode_currents(modes, vdd):
 
 def characterise(folder, vdd):
     simulate(folder, "sweep.sp", ["transconductance.dat", "transfer.dat"])
-    scale, columns = read_wrdata(folder / "transconductance.dat")
-    error = vdd * vector(columns, "v(error)", folder / "transconductance.dat")
-    source = vector(columns, "isource", folder / "transconductance.dat")
+    path = folder / "transconductance.dat"
+    scale, columns = read_wrdata(path)
+    error = vdd * vector(columns, "v(error)", path)
+    source = vector(columns, "isource", path)
+    level = vector(columns, "v(x1.x3)", path)
     rest = rest_error(error, source)
     (folder / "rest.spice").write_text(f"* written by benches/model.py\n.param rest_error={rest:.6e}\n")
 
@@ -81,15 +88,52 @@ def characterise(folder, vdd):
     scale, columns = read_wrdata(path)
     frequency = columns[scale]
     gm = float(vector(columns, "y_mag", path)[0])
-    fp2 = second_pole(frequency, vector(columns, "y_phase", path))
     rout = 1 / float(vector(columns, "g_out", path)[0])
+    x3_phase = vector(columns, "x3_phase", path)
 
-    # each side of the curve about the rest point, as magnitudes
+    # x3 diode, M17, M14's well and the node's capacitance, from the injection into x3
+    simulate(folder, "x3.sp", ["x3_dc.dat", "x3_ac.dat", "x3_step.dat"])
+    path = folder / "x3_dc.dat"
+    scale, columns = read_wrdata(path)
+    injected, x3_level, x3_source = columns[scale], vector(columns, "v(x1.x3)", path), vector(columns, "isource", path)
+    i3, v3, nvt3, misfit_diode = x3_diode(injected, x3_level, float(level.max()))
+    r17, vbody = output_devices(injected, x3_level, x3_source, i3, v3, nvt3)
+    irest = r17 * i3
+
+    path = folder / "x3_ac.dat"
+    scale, columns = read_wrdata(path)
+    node_phase = vector(columns, "z3_phase", path)
+    c3 = node_capacitance(columns[scale], vector(columns, "z3_mag", path), node_phase)
+    fw = phase_drop_45(columns[scale], vector(columns, "well_phase", path))
+    fp2 = second_pole(frequency, x3_phase, np.interp(frequency, columns[scale], node_phase))
+
+    path = folder / "x3_step.dat"
+    scale, columns = read_wrdata(path)
+    ix3n = discharge_limit(columns[scale], vector(columns, "v(x2.x3)", path), i3, v3, nvt3, c3, 3 * nvt3)
+    falling = error < rest
+    ve2, misfit_step = input_stage_span(columns[scale], vector(columns, "v(inp4)", path) - vdd / 2 - rest,
+                                        vector(columns, "v(x4.x3)", path), error[falling] - rest, level[falling], fp2)
+
+    # falling side: the mirror current that holds x3 where the sweep found it
     offset_error = error - rest
-    up = offset_error > 0
-    down = offset_error < 0
-    ipu, kpu, misfit_up = fit_side(offset_error[up], source[up], gm)
-    ipd, kpd, misfit_down = fit_side(-offset_error[down][::-1], -source[down][::-1], gm)
+    down = offset_error <= -SIDE_FLOOR
+    mirror = (irest * np.exp((v3 - level) / vbody) - source) / r17
+    ix3, gx3, kx3, misfit_down = fit_side(-offset_error[down][::-1], mirror[down][::-1] - i3)
+
+    # rising side: what M14 adds through its gate once the model's x3 has fallen
+    up = offset_error >= SIDE_FLOOR
+    drive = i3 - ix3n * np.tanh(gx3 * offset_error[up] / ix3n)
+    on = drive > 0
+    model_level = np.where(on, v3 + nvt3 * np.log(np.where(on, drive, i3) / i3), 0.0)
+    pullup = source[up] + r17 * np.where(on, drive, 0.0)
+    ipu, gpu, kpu, misfit_up = fit_side(offset_error[up], pullup, irest, np.exp((v3 - model_level) / vbody))
+
+    # bias memory, from the sunk current while the held level ramps down and up
+    simulate(folder, "level.sp", ["level.dat"])
+    path = folder / "level.dat"
+    scale, columns = read_wrdata(path)
+    vcm, tfall, trise = bias_memory(columns[scale], vector(columns, "sink_fall", path),
+                                    vector(columns, "sink_rise", path), LEVEL_RAMP_END, LEVEL_RAMP, 0.4 * vdd)
 
     path = folder / "transfer.dat"
     scale, columns = read_wrdata(path)
@@ -99,14 +143,17 @@ def characterise(folder, vdd):
     modes = read_modes(folder / "modes.txt")
     _, rbias = bias_pin(vdd, modes["v_bias"])
     parameters = {
-        "gm": gm, "vos0": vos0, "vos1": vos1, "vos2": vos2,
-        "ipu": ipu, "kpu": kpu, "ipd": ipd, "kpd": kpd,
-        "fp2": fp2, "rout": rout,
+        "vos0": vos0, "vos1": vos1, "vos2": vos2, "fp2": fp2, "ve2": ve2,
+        "i3": i3, "gx3": gx3, "kx3": kx3, "ix3": ix3, "ix3n": ix3n, "c3": c3, "v3": v3, "nvt3": nvt3, "fw": fw,
+        "vcm": vcm, "tfall": tfall, "trise": trise,
+        "r17": r17, "vbody": vbody, "ipu": ipu, "gpu": gpu, "kpu": kpu, "rout": rout,
         **mode_currents(modes, vdd),
         "ileak_stb": modes["i_leak_standby"], "ileak_off": modes["i_leak_off"],
         "rbias": rbias,
     }
-    return parameters, {"fit_up_pct": 100 * misfit_up, "fit_down_pct": 100 * misfit_down}, modes
+    fits = {"fit_up_pct": 100 * misfit_up, "fit_down_pct": 100 * misfit_down, "fit_x3_pct": 100 * misfit_diode, "fit_step_mv": 1e3 * misfit_step,
+            "gm_ac_us": 1e6 * gm}
+    return parameters, fits, modes
 
 
 def write_parameters(folder, parameters, corner):
@@ -127,14 +174,21 @@ def compare(folder, vdd, transistor_modes):
     path = folder / "step.dat"
     scale, columns = read_wrdata(path)
     time = columns[scale]
-    transistors = slews(time, vector(columns, "v(out)", path), [RISE, FALL])
-    model = slews(time, vector(columns, "v(outm)", path), [RISE, FALL])
-    figures["slew_rise_vpms"] = transistors.rise * 1e-3
-    figures["slew_rise_model_vpms"] = model.rise * 1e-3
-    figures["slew_rise_error_pct"] = 100 * abs(model.rise / transistors.rise - 1)
-    figures["slew_fall_vpms"] = transistors.fall * 1e-3
-    figures["slew_fall_model_vpms"] = model.fall * 1e-3
-    figures["slew_fall_error_pct"] = 100 * abs(model.fall / transistors.fall - 1)
+    for load, suffix in LOADS:
+        transistors = slews(time, vector(columns, f"v(out{suffix})", path), [RISE, FALL])
+        model = slews(time, vector(columns, f"v(outm{suffix})", path), [RISE, FALL])
+        name = f"_{load}" if suffix else ""
+        figures[f"slew_rise{name}_vpms"] = transistors.rise * 1e-3
+        figures[f"slew_rise{name}_model_vpms"] = model.rise * 1e-3
+        figures[f"slew_rise{name}_error_pct"] = 100 * abs(model.rise / transistors.rise - 1)
+        figures[f"slew_fall{name}_vpms"] = transistors.fall * 1e-3
+        figures[f"slew_fall{name}_model_vpms"] = model.fall * 1e-3
+        figures[f"slew_fall{name}_error_pct"] = 100 * abs(model.fall / transistors.fall - 1)
+    figures["slew_load_error_pct"] = max(figures[f"slew_{edge}_{load}_error_pct"]
+                                         for edge in ("rise", "fall") for load in ("4n7", "22n"))
+    for owner, prefix in (("", "out4"), ("_model", "outm4")):
+        signal = vector(columns, f"v({prefix})", path)
+        figures[f"overshoot_4n7{owner}_mv"] = 1e3 * max(overshoot(time, signal, *RISE), overshoot(time, signal, *FALL))
 
     simulate(folder, "loop.sp", ["loop.dat"])
     path = folder / "loop.dat"
@@ -162,6 +216,8 @@ def compare(folder, vdd, transistor_modes):
     scale, columns = read_wrdata(path)
     figures["thd_pct"] = thd(columns[scale], vector(columns, "v(out)", path), THD_FREQUENCY)
     figures["thd_input_pct"] = thd(columns[scale], vector(columns, "v(inp)", path), THD_FREQUENCY)
+    figures["thd_transistors_pct"] = thd(columns[scale], vector(columns, "v(outt)", path), THD_FREQUENCY)
+    figures["thd_agreement"] = thd_agreement(figures["thd_pct"], figures["thd_transistors_pct"])
     return figures
 
 

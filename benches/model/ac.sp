@@ -29,7 +29,8 @@ set wr_vecnames
 ac dec 20 1 1e6
 let y_mag = abs(i(VHOLD))
 let y_phase = 180/pi*cph(-i(VHOLD))
+let x3_phase = 180/pi*cph(-v(x1.x3))
 let g_out = abs(i(VHOLD2))
-wrdata transadmittance.dat y_mag y_phase g_out
+wrdata transadmittance.dat y_mag y_phase g_out x3_phase
 .endc
 .end

@@ -3,7 +3,7 @@
 .include cells.spice
 
 * TRANSCONDUCTANCE
-* out and inn held at mid-supply, the error swept over the whole supply in units of vdd
+* out and inn held at mid-supply, the error swept over the whole supply in units of vdd, with x3 read inside the cell
 VDD vdd 0 {vdd}
 VHOLD out 0 {0.5*vdd}
 VERR error 0 0
@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 dc VERR -0.5 0.5 0.002
 let isource = i(VHOLD)
-wrdata transconductance.dat v(error) isource
+wrdata transconductance.dat v(error) isource v(x1.x3)
 dc VLEVEL 0.3 0.7 0.01
 wrdata transfer.dat v(level) v(inp2) v(out2)
 .endc
