@@ -69,7 +69,7 @@ views: deps layout
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ataslewbuffer.gds doc/layout.png
 
-# the model's parameter sets at the five corners, from the last whole signoff run
+# the model's parameter sets at the five corners and its validity table in doc/datasheet.md, from the last whole signoff run
 model-table:
 	$(PYTHON) doc/model_table.py
 

@@ -15,8 +15,9 @@ from measure.slew import slews  # noqa: E402
 from measure.thd import thd  # noqa: E402
 from measure.waveform import read_wrdata, run, vector  # noqa: E402
 from models.characterise import (  # noqa: E402
-    bias_memory, crossover, discharge_limit, fit_side, input_stage_span, node_capacitance, offset_polynomial,
-    output_devices, overshoot, phase_drop_45, rest_error, second_pole, thd_agreement, x3_diode)
+    crossover, discharge_limit, fit_side, input_stage_span, m10_fade, memory_steps, node_capacitance,
+    offset_polynomial, output_devices, overshoot, phase_drop_45, pullup_memory, rest_error, rise_settle, second_pole,
+    thd_agreement, x3_diode, x3_level)
 
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "models" / "ataslewbuffer.va"
@@ -26,7 +27,10 @@ LOADS = [("4n7", "4"), ("10n", ""), ("22n", "22")]  # loads of benches/model/ste
 BIAS_SOURCE_A = 200e-9  # bias_source in benches/fixture.spice: 200 nA with 100 Mohm beside it
 BIAS_SOURCE_OHM = 100e6
 THD_FREQUENCY = 500.0
-LEVEL_RAMP_END, LEVEL_RAMP = 150e-6, 50e-6  # level ramps of benches/model/level.sp, in s
+# benches/model/level.sp: falls of these shares of vdd ending at LEVEL_EDGE, and a rising ramp of 40 % of vdd
+LEVEL_FALLS, LEVEL_EDGE, LEVEL_SETTLE = (0.2, 0.3, 0.4), 11e-6, 4e-6
+LEVEL_RAMP_END, LEVEL_RAMP, LEVEL_RISE = 150e-6, 50e-6, 0.4
+MEMORY_WINDOW = (15e-6, 100e-6)  # s, where benches/model/memory.sp averages the sourced current
 SIDE_FLOOR = 0.5e-3  # V, points of the sweep this close to rest are left out of the side fits
 
 
@@ -52,6 +56,17 @@ def read_modes(path):
         raise MeasureError(f"{path}: a field is not a number") from None
     names = ["i_active", "v_out", "v_bias", "i_standby", "v_bias_standby", "i_leak_standby", "i_off", "i_leak_off"]
     return dict(zip(names, values))
+
+
+def read_memory(path):
+    """Lines of benches/model/memory.sp: power, two raised sourced currents and their held ones."""
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in path.read_text().splitlines()])
+    except ValueError:
+        raise MeasureError(f"{path}: a field is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != 5 or rows.shape[0] < 5:
+        raise MeasureError(f"{path}: not five or more lines of five fields")
+    return rows
 
 
 def bias_pin(vdd, voltage):
@@ -95,9 +110,9 @@ def characterise(folder, vdd):
     simulate(folder, "x3.sp", ["x3_dc.dat", "x3_ac.dat", "x3_step.dat"])
     path = folder / "x3_dc.dat"
     scale, columns = read_wrdata(path)
-    injected, x3_level, x3_source = columns[scale], vector(columns, "v(x1.x3)", path), vector(columns, "isource", path)
-    i3, v3, nvt3, misfit_diode = x3_diode(injected, x3_level, float(level.max()))
-    r17, vbody = output_devices(injected, x3_level, x3_source, i3, v3, nvt3)
+    injected, x3_held, x3_source = columns[scale], vector(columns, "v(x1.x3)", path), vector(columns, "isource", path)
+    i3, v3, nvt3, misfit_diode = x3_diode(injected, x3_held, float(level.max()))
+    r17, vbody = output_devices(injected, x3_held, x3_source, i3, v3, nvt3)
     irest = r17 * i3
 
     path = folder / "x3_ac.dat"
@@ -120,20 +135,27 @@ def characterise(folder, vdd):
     mirror = (irest * np.exp((v3 - level) / vbody) - source) / r17
     ix3, gx3, kx3, misfit_down = fit_side(-offset_error[down][::-1], mirror[down][::-1] - i3)
 
-    # rising side: what M14 adds through its gate once the model's x3 has fallen
+    # rising side: x3 where M10's pull fades near vss, then what M14 adds through its gate
     up = offset_error >= SIDE_FLOOR
-    drive = i3 - ix3n * np.tanh(gx3 * offset_error[up] / ix3n)
-    on = drive > 0
-    model_level = np.where(on, v3 + nvt3 * np.log(np.where(on, drive, i3) / i3), 0.0)
-    pullup = source[up] + r17 * np.where(on, drive, 0.0)
+    pull = ix3n * np.tanh(gx3 * offset_error[up] / ix3n)
+    vx, misfit_fade = m10_fade(offset_error[up], pull, level[up], i3, v3, nvt3)
+    model_level = x3_level(pull, i3, v3, nvt3, vx)
+    pullup = source[up] + r17 * i3 * np.exp((model_level - v3) / nvt3)
     ipu, gpu, kpu, misfit_up = fit_side(offset_error[up], pullup, irest, np.exp((v3 - model_level) / vbody))
 
-    # bias memory, from the sunk current while the held level ramps down and up
+    # bias memory, from the output current after fast falls of the held level and during a rising ramp
     simulate(folder, "level.sp", ["level.dat"])
     path = folder / "level.dat"
     scale, columns = read_wrdata(path)
-    vcm, tfall, trise = bias_memory(columns[scale], vector(columns, "sink_fall", path),
-                                    vector(columns, "sink_rise", path), LEVEL_RAMP_END, LEVEL_RAMP, 0.4 * vdd)
+    time = columns[scale]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        sink = [np.log(vector(columns, f"sink_{k}", path) / vector(columns, f"sink_ref_{k}", path)) for k in (1, 2, 3)]
+    vcm, pcm, tfall, misfit_memory = memory_steps(time, sink, [share * vdd for share in LEVEL_FALLS],
+                                                  LEVEL_EDGE, LEVEL_SETTLE)
+    trise = rise_settle(time, vector(columns, "sink_rise", path), LEVEL_RAMP_END, LEVEL_RAMP, LEVEL_RISE * vdd, vcm, pcm)
+    window = (time >= MEMORY_WINDOW[0]) & (time <= MEMORY_WINDOW[1])
+    sourced = [float(vector(columns, f"source_{k}", path)[window].mean() / vector(columns, f"source_ref_{k}", path)[window].mean())
+               for k in (2, 3)]
 
     path = folder / "transfer.dat"
     scale, columns = read_wrdata(path)
@@ -144,15 +166,26 @@ def characterise(folder, vdd):
     _, rbias = bias_pin(vdd, modes["v_bias"])
     parameters = {
         "vos0": vos0, "vos1": vos1, "vos2": vos2, "fp2": fp2, "ve2": ve2,
-        "i3": i3, "gx3": gx3, "kx3": kx3, "ix3": ix3, "ix3n": ix3n, "c3": c3, "v3": v3, "nvt3": nvt3, "fw": fw,
-        "vcm": vcm, "tfall": tfall, "trise": trise,
+        "i3": i3, "gx3": gx3, "kx3": kx3, "ix3": ix3, "ix3n": ix3n, "vx": vx, "c3": c3, "v3": v3, "nvt3": nvt3,
+        "fw": fw, "vcm": vcm, "pcm": pcm, "tfall": tfall, "trise": trise, "qpu": 1.0,
         "r17": r17, "vbody": vbody, "ipu": ipu, "gpu": gpu, "kpu": kpu, "rout": rout,
         **mode_currents(modes, vdd),
         "ileak_stb": modes["i_leak_standby"], "ileak_off": modes["i_leak_off"],
         "rbias": rbias,
     }
-    fits = {"fit_up_pct": 100 * misfit_up, "fit_down_pct": 100 * misfit_down, "fit_x3_pct": 100 * misfit_diode, "fit_step_mv": 1e3 * misfit_step,
-            "gm_ac_us": 1e6 * gm}
+
+    # the pull-up's share of the bias memory: the model's sourced current after the same falls,
+    # at trial powers, against the transistors'
+    write_parameters(folder, parameters, os.environ["SIGNOFF_CORNER"])
+    (folder / "memory.txt").unlink(missing_ok=True)
+    simulate(folder, "memory.sp", ["memory.txt"])
+    trials = read_memory(folder / "memory.txt")
+    qpu, misfit_pullup, fitted = pullup_memory(trials[:, 0], trials[:, [1, 2]] / trials[:, [3, 4]], sourced)
+    parameters["qpu"] = qpu
+
+    fits = {"fit_up_pct": 100 * misfit_up, "fit_down_pct": 100 * misfit_down, "fit_x3_pct": 100 * misfit_diode,
+            "fit_step_mv": 1e3 * misfit_step, "fit_fade_mv": 1e3 * misfit_fade, "fit_memory": misfit_memory,
+            "fit_memory_pullup": misfit_pullup, "qpu_fitted": float(fitted), "gm_ac_us": 1e6 * gm}
     return parameters, fits, modes
 
 

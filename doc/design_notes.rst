@@ -600,13 +600,62 @@ The first model run read a falling slew 39 % faster than the transistors' at tt
 (2.88 against 2.07 V/ms), while the rising slew agreed within 2 %
 (``signoff sim signoff/ataslewbuffer.toml model --corner tt``, extracted).
 
-* Cause: the model takes its pull-down from the DC sweep with the output held, where
+* Cause: the model took its pull-down from the DC sweep with the output held, where
   M17 sinks 76 uA at 200 mV of error. On a falling edge the gate of M17 has to be
   charged first, so the transistors' pull-down lags the error and the DC curve
   overstates it.
-* Fix: none yet. The rising slew is the figure that the model is held to, and it is
-  within 6 % at every corner. The datasheet gives the model's falling edge as
-  optimistic, with the figures of each corner.
+* Fix: x3 became a node of the model with its own charging and capacitance, and the
+  pull-down follows it; the next note gives the attempts that followed.
+
+Verilog-A model beyond its fitted case
+--------------------------------------
+
+The model testbench compares the model with the extracted transistors on cases that
+its fits do not use: the 200 mV step at mid-supply into 4.7, 10 and 22 nF, both
+edges, the overshoot at 4.7 nF, and the THD of the stretch row's stimulus. The project
+rows hold the falling-slew error at 10 nF and every slew error at 4.7 and 22 nF within
+20 %, and the model's THD within 25 % of the transistors' (0.1 % absolute where theirs
+is under 0.4 %). Each attempt below was run with ``signoff sim
+signoff/ataslewbuffer.toml model --corner CORNER`` at the five corners (extracted)
+unless it says otherwise.
+
+* Attempt 1: x3 as a node with M17 following it, M14's well as a pole behind x3, an
+  input stage that follows large errors faster (sinh), each side's transconductance
+  fitted on its own without clipping, and a bias memory: after the output level falls,
+  the stage currents stay raised by exp((fall/vcm)^2), settling with tfall, both fitted
+  to a 50 us ramp of the held output. Falling-slew error at 10 nF 18.3 % (tt) and
+  17.9 % (fs_hot); the 4.7 nF falling edge 24.3 % fast at tt and 23.7 % at fs_hot
+  (missed); THD agreement 1.07 at ss_cold (model 1.89 %, transistors 1.49 %, missed),
+  0.66 at tt.
+* Cause of the fast falling edges: the falling slew follows the bias memory. With the
+  memory removed the model's falls were 26 to 29 % slow at tt (model-only reruns of
+  the step deck beside attempt 1's transistor records). Fast falls of the held output
+  by 20, 30 and 40 % of vdd with the error held show the growth at tt as ln(I/I0) =
+  0.12, 0.44 and 1.02: a power of 3.8 in the fall, not 2, so the square law fitted at
+  200 mV overstated the growth over the middle of the edge. At fs_hot the square law
+  gave vcm = 189 mV where the steps give 300 mV with a power of 3.4.
+* Attempt 2: the input stage's large-signal rate scaled by the same growth, since the
+  raised stage currents charge its nodes faster. Model-only reruns of the step deck
+  beside attempt 1's transistor records: the 4.7 nF falling edge 12.6 % fast at tt,
+  20.8 % at fs_hot (missed).
+* Cause of the THD excess: with a rising error the model's x3 fell to vss at 4.7 mV
+  (tt), where the transistors' x3 stays at 76 mV at 5 mV and 33 mV at 10 mV, because
+  M10 leaves saturation as x3 nears vss. The model's pull-up stepped from 2.6 to 8.0 uA
+  between 4 and 6 mV of error; the transistors' rises from 3.2 to 5.5 uA.
+* Attempt 3: the bias memory fitted to the fast falls (vcm, a power pcm and tfall, one
+  fit over the three falls), trise from the rising ramp with the same law; M10's pull
+  on x3 fading over vx as x3 nears vss, fitted to x3 on the rising side of the sweep,
+  and the pull-up refitted on that x3; and the pull-up's rest current raised by the
+  growth to a power qpu, chosen by running the model (benches/model/memory.sp) against
+  the transistors' sourced current after falls of 30 and 40 % of vdd. Figures of the
+  attempt are in the datasheet's model section: every model row met at the five
+  corners, the largest slew error 9.4 % (fs_hot, rising, 4.7 nF) and the largest THD
+  agreement 0.54 (ff_hot).
+* At sf_cold the transistors' sourced current stays 21 to 44 % raised 15 to 100 us
+  after a fall while their sunk current has settled within 5 us: the pull-up has a
+  memory of its own that the stage currents' growth cannot give. The model takes qpu = 1
+  there and prints the misfit (fit_memory_pullup); the THD row and the slew rows are
+  the figures that judge the result.
 
 Boost through M14's gate
 ------------------------

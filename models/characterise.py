@@ -242,53 +242,148 @@ def thd_agreement(thd_model, thd_transistors, share=0.25, floor=0.1, small=0.4):
 
 # BIAS MEMORY
 
+POWER_SPAN = np.arange(1.0, 4.001, 0.05)  # trial powers of the level fall in the growth of the stage currents
+
+
 def ramp_lag(settle, ramp):
     """Lag of a first-order follower behind a ramp of unit height and length ramp, at the ramp's end."""
     return settle / ramp * (1 - math.exp(-ramp / settle))
 
 
-def bias_memory(time, falling, rising, ramp_end, ramp, step):
-    """vcm, tfall and trise of the model's bias memory from the sunk current during level ramps.
+def memory_steps(time, ratios, falls, t_edge, settle_after):
+    """vcm, pcm and tfall of the model's bias memory from fast falls of the held output.
 
-    The error is held while the output level falls or rises by step over ramp, ending at
-    ramp_end. The stage currents grow as exp(d*|d|/vcm^2), where d is the lag of a follower
-    behind the falling level, so after a fall ln(current) decays as a + b*exp(-2(t - ramp_end)/tfall)
-    and b is the squared lag over vcm^2. After a rise, the dip of the current below its final
-    value gives trise.
+    ratios are ln(I_fall/I_held) over time for each fall of size falls[k] ending at t_edge: the
+    output current with the error held after the fall, over the same current with the final
+    level held from the start. The model gives ratio = (d*exp(-(t - t_edge)/tfall)/vcm)^pcm,
+    where d is the fall. Points before t_edge + settle_after, where the edge's own charge and
+    ringing lie, are left out. Returns vcm, pcm, tfall and the rms misfit of the ratios.
     """
-    time, (falling, rising) = finite_rising("level", time, falling, rising)
-    if not (0 < ramp and 0 < step and time[0] < ramp_end - ramp and ramp_end < time[-1]):
-        raise MeasureError("level: the ramp does not lie inside the run")
-    if np.any(falling <= 0) or np.any(rising <= 0):
-        raise MeasureError("level: a sunk current is not positive")
-    after = time >= ramp_end
-    if np.count_nonzero(after) < 10:
-        raise MeasureError("level: fewer than ten points after the ramp")
-    elapsed, logarithm = time[after] - ramp_end, np.log(falling[after])
+    if len(ratios) != len(falls) or len(falls) < 2:
+        raise MeasureError("level steps: fewer than two falls, or not one ratio a fall")
+    if not all(math.isfinite(d) and d > 0 for d in falls):
+        raise MeasureError("level steps: a fall that is not finite and positive")
+    time, _ = finite_rising("level steps", time)
+    used = time >= t_edge + settle_after
+    if np.count_nonzero(used) < 10:
+        raise MeasureError("level steps: fewer than ten points after the edge")
+    ratios = [np.asarray(ratio, dtype=float) for ratio in ratios]
+    # during the edge a held output may carry its own charge the other way; only the points used must be finite
+    if any(ratio.shape != time.shape or not np.all(np.isfinite(ratio[used])) for ratio in ratios):
+        raise MeasureError("level steps: a ratio of another length, or not finite after the edge")
+    elapsed = time[used] - t_edge
+    measured = [ratio[used] for ratio in ratios]
+    if max(float(ratio.max()) for ratio in measured) <= 0:
+        raise MeasureError("level steps: the output current is never raised by a fall")
+    count = len(falls) * elapsed.size
+    energy = sum(float(ratio @ ratio) for ratio in measured)
 
+    # the fit's shape is fall**pcm * decay for each fall, with one decay for all, so the least-squares
+    # scale and its misfit come from dot products with the decay alone
     best = None
-    for settle in np.geomspace(ramp / 20, 20 * elapsed[-1], 400):
-        design = np.column_stack([np.ones_like(elapsed), np.exp(-2 * elapsed / settle)])
-        (base, height), *_ = np.linalg.lstsq(design, logarithm, rcond=None)
-        misfit = float(np.sqrt(np.mean((design @ [base, height] - logarithm) ** 2)))
-        if best is None or misfit < best[2]:
-            best = (float(settle), float(height), misfit)
-    tfall, height, _ = best
-    if height <= 0 or tfall >= 10 * elapsed[-1]:
-        raise MeasureError("level: the sunk current does not fall back after the level falls")
-    vcm = step * ramp_lag(tfall, ramp) / math.sqrt(height)
+    for power in POWER_SPAN:
+        heights = np.asarray(falls, dtype=float) ** power
+        for settle in np.geomspace(1e-6, 20e-3, 200):
+            decay = np.exp(-power * elapsed / settle)
+            cross = sum(height * float(decay @ ratio) for height, ratio in zip(heights, measured))
+            norm = float(decay @ decay) * float(heights @ heights)
+            scale = cross / norm
+            if scale <= 0:
+                continue
+            misfit = math.sqrt(max(0.0, scale * scale * norm - 2 * scale * cross + energy) / count)
+            if best is None or misfit < best[3]:
+                best = (scale ** (-1 / power), float(power), float(settle), misfit)
+    if best is None:
+        raise MeasureError("level steps: no trial fits a growth")
+    return best
 
+
+def rise_settle(time, rising, ramp_end, ramp, step, vcm, pcm):
+    """trise of the model's bias memory from the dip of the output current while the level rises.
+
+    The error is held while the level rises by step over ramp, ending at ramp_end. A follower
+    that lags the rising level by lag*step lowers the current by exp(-(lag*step/vcm)^pcm), so the
+    deepest dip gives the lag, and the lag at the ramp's end gives the follower's settling time.
+    """
+    time, (rising,) = finite_rising("level rise", time, rising)
+    if not (0 < ramp and 0 < step and time[0] < ramp_end - ramp and ramp_end < time[-1]):
+        raise MeasureError("level rise: the ramp does not lie inside the run")
+    if not (math.isfinite(vcm) and vcm > 0 and math.isfinite(pcm) and pcm >= 1):
+        raise MeasureError("level rise: vcm or pcm out of range")
+    if np.any(rising <= 0):
+        raise MeasureError("level rise: a sunk current is not positive")
     dip = float(np.log(rising[time >= ramp_end - ramp].min() / rising[-1]))
     if dip >= 0:
-        raise MeasureError("level: the sunk current does not dip while the level rises")
-    lag = vcm * math.sqrt(-dip) / step
+        raise MeasureError("level rise: the sunk current does not dip while the level rises")
+    lag = vcm * (-dip) ** (1 / pcm) / step
     if lag >= ramp_lag(1e3 * ramp, ramp):
-        raise MeasureError("level: the dip after a rise is deeper than any follower gives")
+        raise MeasureError("level rise: the dip is deeper than any follower gives")
     low, high = 1e-4 * ramp, 1e3 * ramp
     for _ in range(60):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if ramp_lag(middle, ramp) < lag else (low, middle)
-    return vcm, tfall, math.sqrt(low * high)
+    return math.sqrt(low * high)
+
+
+def pullup_memory(powers, model_ratios, transistor_ratios, least_spread=0.02):
+    """Power qpu of the bias memory's growth in the pull-up, from the sourced current after falls.
+
+    model_ratios[k][j] is the model's raised-over-held sourced current after fall j at the trial
+    power powers[k], and transistor_ratios[j] the same of the transistors. The power is the one,
+    interpolated between the trials, whose ratios lie nearest the transistors', each error taken
+    relative to the transistors' ratio. The power cannot be told where the trials' ratios spread
+    by less than least_spread (the memory has settled before the window), nor where the nearest
+    trial lies at an end of the trials (the transistors' pull-up has a memory of its own that
+    the stage currents' growth cannot give). It is then 1, the stage currents' own growth, and
+    the misfit says how far the model's pull-up lies from the transistors' there.
+    Returns the power, the rms relative misfit there and whether it was fitted.
+    """
+    powers, columns = finite_rising("pull-up memory", powers, *np.asarray(model_ratios, dtype=float).T)
+    target = np.asarray(transistor_ratios, dtype=float)
+    if target.shape != (len(columns),) or not np.all(np.isfinite(target)) or np.any(target <= 0):
+        raise MeasureError("pull-up memory: the transistors' ratios are not one positive figure a fall")
+    fine = np.linspace(powers[0], powers[-1], 2401)
+    misfit = sum(((np.interp(fine, powers, column) - value) / value) ** 2 for column, value in zip(columns, target))
+    spread = max(float(column.max() - column.min()) for column in columns)
+    index = int(np.argmin(misfit))
+    if spread < least_spread or index in (0, fine.size - 1):
+        if not powers[0] <= 1.0 <= powers[-1]:
+            raise MeasureError("pull-up memory: the trials do not span a power of 1")
+        index = int(np.argmin(np.abs(fine - 1.0)))
+        return 1.0, float(math.sqrt(misfit[index] / len(columns))), False
+    return float(fine[index]), float(math.sqrt(misfit[index] / len(columns))), True
+
+
+# X3 NEAR VSS
+
+def x3_level(pull, i3, v3, nvt3, vx):
+    """x3 where the diode's current i3*exp((x - v3)/nvt3) equals i3 less M10's pull*(1 - exp(-x/vx))."""
+    pull = np.atleast_1d(np.asarray(pull, dtype=float))
+    low, high = np.zeros_like(pull), np.full_like(pull, v3 + 10 * nvt3)
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        net = i3 * np.exp((middle - v3) / nvt3) - i3 + pull * (1 - np.exp(-middle / vx))
+        high = np.where(net > 0, middle, high)
+        low = np.where(net > 0, low, middle)
+    return 0.5 * (low + high)
+
+
+def m10_fade(error, pull, level, i3, v3, nvt3):
+    """vx, the x3 level over which M10's pull fades near vss, from x3 on the rising side of the sweep.
+
+    error rises from rest; pull is M10's pull there as the model has it, and level the x3 that the sweep found.
+    Points where x3 lies within three slopes of rest are left out: there the diode sets it.
+    """
+    error, (pull, level) = finite_rising("m10 fade", error, pull, level)
+    used = level < v3 - 3 * nvt3
+    if np.count_nonzero(used) < 3:
+        raise MeasureError("m10 fade: fewer than three points with x3 near vss")
+    best = None
+    for vx in np.geomspace(1e-3, 0.3, 300):
+        misfit = float(np.sqrt(np.mean((x3_level(pull[used], i3, v3, nvt3, vx) - level[used]) ** 2)))
+        if best is None or misfit < best[1]:
+            best = (float(vx), misfit)
+    return best
 
 
 # LARGE STEP THROUGH THE INPUT STAGE

@@ -5,8 +5,9 @@ import pytest
 
 from measure.common import MeasureError
 from models.characterise import (
-    crossover, discharge_limit, fit_side, node_capacitance, offset_polynomial, output_devices, overshoot,
-    rest_error, second_pole, thd_agreement, x3_diode)
+    crossover, discharge_limit, fit_side, m10_fade, memory_steps, node_capacitance, offset_polynomial,
+    output_devices, overshoot, pullup_memory, ramp_lag, rest_error, rise_settle, second_pole, thd_agreement,
+    x3_diode, x3_level)
 
 
 def side(error, limit, g, k, base=0.0, gain=1.0):
@@ -263,3 +264,130 @@ def test_thd_agreement_rejects_non_finite():
         thd_agreement(math.nan, 0.5)
     with pytest.raises(MeasureError):
         thd_agreement(0.5, -0.1)
+
+
+# BIAS MEMORY
+
+def memory_ratios(time, falls, vcm, pcm, tfall, edge):
+    elapsed = np.clip(time - edge, 0, None)
+    return [(fall * np.exp(-elapsed / tfall) / vcm) ** pcm for fall in falls]
+
+
+@pytest.mark.parametrize("vcm, pcm, tfall", [(0.198, 3.8, 2.6e-3), (0.41, 1.0, 4e-6), (0.30, 3.4, 28e-6)])
+def test_memory_steps_recover_known_growth(vcm, pcm, tfall):
+    time = np.linspace(0, 2e-3, 4001)
+    falls = [0.1, 0.15, 0.2]
+    fitted_vcm, fitted_pcm, fitted_tfall, misfit = memory_steps(
+        time, memory_ratios(time, falls, vcm, pcm, tfall, 11e-6), falls, 11e-6, 4e-6)
+    assert misfit < 0.01
+    assert fitted_pcm == pytest.approx(pcm, abs=0.06)
+    assert fitted_vcm == pytest.approx(vcm, rel=0.03)
+    assert fitted_tfall == pytest.approx(tfall, rel=0.05)
+
+
+def test_memory_steps_ignore_the_edge_but_not_what_follows():
+    time = np.linspace(0, 2e-3, 4001)
+    falls = [0.1, 0.15, 0.2]
+    ratios = memory_ratios(time, falls, 0.2, 3.0, 1e-3, 11e-6)
+    ratios[2][(time > 10e-6) & (time < 12e-6)] = math.nan  # the edge's own charge, left out
+    assert memory_steps(time, ratios, falls, 11e-6, 4e-6)[1] == pytest.approx(3.0, abs=0.06)
+    ratios[2][time > 1e-3] = math.nan
+    with pytest.raises(MeasureError):
+        memory_steps(time, ratios, falls, 11e-6, 4e-6)
+
+
+def test_memory_steps_reject_garbage():
+    time = np.linspace(0, 2e-3, 4001)
+    falls = [0.1, 0.2]
+    ratios = memory_ratios(time, falls, 0.2, 2.0, 1e-3, 11e-6)
+    with pytest.raises(MeasureError):
+        memory_steps(time, ratios[:1], falls[:1], 11e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        memory_steps(time, [-ratio for ratio in ratios], falls, 11e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        memory_steps(time, ratios, [0.1, -0.2], 11e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        memory_steps(time, ratios, falls, 3e-3, 4e-6)
+
+
+def follower_dip(settle, ramp, step, vcm, pcm):
+    return -(step * ramp_lag(settle, ramp) / vcm) ** pcm
+
+
+@pytest.mark.parametrize("settle", [2e-6, 17.7e-6, 80e-6])
+def test_rise_settle_recovers_follower(settle):
+    time = np.linspace(0, 300e-6, 3001)
+    dip = follower_dip(settle, 50e-6, 0.2, 0.198, 3.8)
+    rising = np.full_like(time, 13e-6)
+    rising[(time > 140e-6) & (time < 160e-6)] = 13e-6 * math.exp(dip)
+    assert rise_settle(time, rising, 150e-6, 50e-6, 0.2, 0.198, 3.8) == pytest.approx(settle, rel=1e-3)
+
+
+def test_rise_settle_needs_a_dip():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasureError):
+        rise_settle(time, np.full_like(time, 13e-6), 150e-6, 50e-6, 0.2, 0.198, 3.8)
+    with pytest.raises(MeasureError):
+        rise_settle(time, np.full_like(time, -13e-6), 150e-6, 50e-6, 0.2, 0.198, 3.8)
+
+
+def test_pullup_memory_interpolates_between_trials():
+    powers = np.arange(0, 3.01, 0.25)
+    # a sourced current that grows as boost**power, with boosts of 1.4 and 2.6 after the two falls
+    model = np.column_stack([1.4 ** powers, 2.6 ** powers])
+    qpu, misfit, fitted = pullup_memory(powers, model, [1.4 ** 1.6, 2.6 ** 1.6])
+    assert qpu == pytest.approx(1.6, abs=0.01)
+    assert misfit < 1e-2
+    assert fitted
+
+
+def test_pullup_memory_takes_a_negative_model_current():
+    # a model that sinks at the lowest powers still gives a ratio to compare
+    powers = np.arange(0, 3.01, 0.25)
+    model = np.column_stack([1.4 ** powers - 1.2, 2.6 ** powers - 1.2])
+    assert pullup_memory(powers, model, [1.4 ** 2 - 1.2, 2.6 ** 2 - 1.2])[0] == pytest.approx(2.0, abs=0.01)
+
+
+def test_pullup_memory_settled_before_the_window():
+    powers = np.arange(0, 3.01, 0.25)
+    model = np.column_stack([1 + 0.001 * powers, 1 + 0.002 * powers])
+    assert pullup_memory(powers, model, [1.07, 1.18]) == (1.0, pytest.approx(0.124, abs=0.01), False)
+
+
+def test_pullup_memory_beyond_the_trials():
+    powers = np.arange(0, 3.01, 0.25)
+    model = np.column_stack([1.4 ** powers, 2.6 ** powers])
+    qpu, misfit, fitted = pullup_memory(powers, model, [1.4 ** 4, 2.6 ** 4])
+    assert (qpu, fitted) == (1.0, False)
+    assert misfit > 0.5
+    with pytest.raises(MeasureError):
+        pullup_memory(powers, model, [1.4, -2.6])
+    with pytest.raises(MeasureError):
+        pullup_memory(powers + 2, model, [1.4 ** 4, 2.6 ** 4])
+
+
+# X3 NEAR VSS
+
+def test_x3_level_balances_the_node():
+    pull = np.array([0.0, 20e-9, 100e-9, 400e-9])
+    level = x3_level(pull, 29e-9, 0.246, 0.035, 0.027)
+    assert level[0] == pytest.approx(0.246, abs=1e-6)
+    net = 29e-9 * np.exp((level - 0.246) / 0.035) - 29e-9 + pull * (1 - np.exp(-level / 0.027))
+    assert np.all(np.abs(net) < 1e-12)
+    assert np.all(np.diff(level) < 0)
+
+
+def test_m10_fade_recovers_known_scale():
+    error = np.linspace(0.5e-3, 0.25, 250)
+    pull = 171e-9 * np.tanh(5e-6 * error / 171e-9)
+    level = x3_level(pull, 29e-9, 0.246, 0.035, 0.027)
+    vx, misfit = m10_fade(error, pull, level, 29e-9, 0.246, 0.035)
+    assert vx == pytest.approx(0.027, rel=0.03)
+    assert misfit < 1e-3
+
+
+def test_m10_fade_needs_points_near_vss():
+    error = np.linspace(0.5e-3, 2e-3, 10)
+    pull = 5e-6 * error
+    with pytest.raises(MeasureError):
+        m10_fade(error, pull, np.full_like(error, 0.24), 29e-9, 0.246, 0.035)

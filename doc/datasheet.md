@@ -197,37 +197,38 @@ At 0 C at every corner, and at 70 C at tt and the slow-PMOS corners, the buffer'
 
 ## Verilog-A model
 
-`models/ataslewbuffer.va` is a behavioural model of the buffer for OpenVAF, with the same eight pins. It contains only continuous-time terms:
+`models/ataslewbuffer.va` is a behavioural model of the buffer for OpenVAF, with the same eight pins. It contains only continuous-time terms, and its internal nodes stand for nodes of the circuit:
 
 | Term | Parameters | Stands for |
 |---|---|---|
-| input error with offset | vos0, vos1, vos2 | the systematic offset and its change with the output level, which carries the gain error and the THD |
-| second pole | fp2 | the mirror and gate nodes, as a pole on the input error |
-| pull-up | gm, ipu, kpu | ipu tanh((gm e + kpu e^2)/ipu), where kpu is the enhancer's boost growing with the error e |
-| pull-down | gm, ipd, kpd | the same form, where kpd is the class-AB growth of M17's current |
-| output resistance | rout | open-loop output resistance about mid-supply |
+| input error with offset | vos0, vos1, vos2 | the systematic offset and its change with the output level, which carries the gain error |
+| input stage | fp2, ve2 | the pair and its loads as a pole on the input error at rest, followed faster (as sinh) once the error is large |
+| mirror stage into x3 | i3, gx3, kx3, ix3, ix3n, vx | the current that charges x3, the gate of M17, with its own slope and growth on each side of rest, and M10's pull, which fades as x3 nears vss |
+| x3 node | c3, v3, nvt3 | x3's capacitance and the diode M11 that sets its level |
+| M14's well | fw | the well node nw14 following x3 through Rw |
+| bias memory | vcm, pcm, tfall, trise, qpu | after the output level falls, the stage currents stay raised by exp((fall/vcm)^pcm) while the bias settles with tfall (trise after a rise); the pull-up's rest current by that growth to the power qpu |
+| output devices | r17, vbody, ipu, gpu, kpu, rout | M17 as r17 copies of M11; M14's rest current growing as its well falls by vbody per e-fold, plus its gate path on a rising error, limited to ipu; the open-loop output resistance |
 | supply | iq, istb, ioff, rbias | supply current of each mode, less the bias pin's current, and the bias pin as a resistor to vdd |
 | leakage | ileak_stb, ileak_off | the current the output drives into a released line in standby and off |
 
 The pd and en pins are decoded with smooth thresholds at half the supply, so they must be static.
 
-The testbench `model` (`benches/model.py`) makes a parameter set at each corner from runs of the drawn buffer's extracted netlist: a sweep of the output current against the input error with the output held, the closed-loop transfer over 30 to 70 % of the supply, the transadmittance and output conductance at the rest point, and the supply and leakage currents of each mode. It then runs the model and the transistors side by side. The sets of the last sign-off run are in [model_parameters.md](model_parameters.md), written by `make model-table`.
+The testbench `model` (`benches/model.py`) makes a parameter set at each corner from runs of the drawn buffer's extracted netlist: a sweep of the output current against the input error with the output held, the closed-loop transfer over 30 to 70 % of the supply, the transadmittance and output conductance at the rest point, a current injected into x3 and input steps with the output held, fast falls of the held output with the error held, and the supply and leakage currents of each mode. The pull-up's share of the bias memory is chosen by running the model itself beside the transistors' sourced current after those falls. The sets of the last sign-off run are in [model_parameters.md](model_parameters.md), written by `make model-table`.
 
-<!-- model: figures typed from the run signoff run signoff/ataslewbuffer.toml, testbench model, extracted layout -->
+### Validity
 
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| rising slew, transistors (V/ms) | 2.11 | 1.88 | 4.32 | 1.01 | 9.5 |
-| rising slew, model (V/ms) | 2.3 | 1.96 | 4.96 | 1.05 | 10.5 |
-| rising-slew error (%) | 8.7 | 4.4 | 14.7 | 3.3 | 10.4 |
-| falling slew, transistors (V/ms) | 4.17 | 2.33 | 10.5 | 1.93 | 15.6 |
-| falling slew, model (V/ms) | 4.39 | 2.88 | 13 | 2.33 | 21 |
-| unity-gain frequency, transistors / model, 10 nF (kHz) | 5.47 / 5.55 | 4.77 / 4.87 | 17.9 / 18.3 | 4.65 / 4.77 | 32.7 / 33.9 |
-| phase margin, transistors / model, 10 nF (deg) | 74.8 / 75.0 | 74.4 / 74.9 | 71.9 / 71.8 | 74.0 / 75.1 | 71.5 / 71.2 |
-| supply current at rest, transistors / model (uA) | 2.09 / 2.09 | 1.7 / 1.7 | 7.97 / 7.98 | 1.66 / 1.66 | 15.9 / 15.9 |
-| THD of the model, 200 mVpp, 500 Hz, 10 nF (%) | 0.0257 | 0.125 | 0.013 | 0.0627 | 0.0131 |
+The testbench then runs the model and the transistors side by side on cases that no fit uses, except the rising slew at 10 nF, which the locked model_slew row holds. Each cell gives the transistors' figure, the model's, and the magnitude of the model's error where a row bounds it; the THD cell gives the THD agreement, the model's THD error over its allowance (25 % of the transistors' THD, or 0.1 % where theirs is under 0.4 %). The steps are 200 mV at mid-supply through 100 kohm; the THD stimulus is the thd row's, 200 mVpp at 500 Hz through 100 kohm into 10 nF. The project rows model_fall, model_load_slew and model_thd_agreement bound these errors at 20 %, 20 % and 1.
 
-The rising slew, which the specification holds the model to, is within 15 % at every corner. The model's falling edge is 5 to 35 % faster than the transistors'. The model takes its pull-down from the DC sweep, while on a falling edge the gate of M17 cannot follow the error at once, so a falling edge that the model gives must be taken as optimistic. The model's THD (0.013 to 0.125 %) is up to 40 times lower than the transistors' (0.04 to 1.50 %, thd testbench), so the model must not be used for distortion. It has been compared beside the transistors on its fitted case only, the 200 mV step into 10 nF, and at a bias current of 200 nA.
+<!-- validity: written by doc/model_table.py from build/signoff/ataslewbuffer (make model-table); edit the script, not the table -->
+<!-- end of validity -->
+
+What the model does not hold:
+
+- It holds at a bias current of 200 nA into ibias only. The fits are made with the fixture's 200 nA source; at another bias every current of the model is wrong by the ratio, and its poles and slews with it.
+- It holds over 30 to 70 % of the supply at the five sign-off corners; the crossing run checks its rising slew at 10 nF at every crossing (doc/crossings.rst). Beyond the window its offset polynomial and the bias memory's fits are extrapolated.
+- At sf_cold the transistors' sourced current stays raised for about 50 us after the level falls while their sunk current has settled within 5 us; the model's pull-up cannot give that memory, takes qpu = 1 there, and prints its misfit as fit_memory_pullup.
+- The unity-gain frequency of the model is up to 17 % above the transistors' at ss_cold and 13 % at fs_hot (10 nF), and its phase margin up to 5 degrees higher: it is not a substitute for the transistors in a stability check.
+- It has no noise, no mismatch, no supply rejection beyond what rout and the supply terms give, and no start-up or wake transient.
 
 To use the model in an ngspice deck, compile it and load it before the netlist is read, then take one corner's `.model` card from the run folder of that corner (`model_parameters.spice`, or the table in model_parameters.md):
 
@@ -236,7 +237,7 @@ openvaf models/ataslewbuffer.va -o ataslewbuffer.osdi
 ```
 
 ```
-.model ataslewbuffer_model ataslewbuffer_va gm=3.6682e-04 vos0=-1.3832e-03 ...
+.model ataslewbuffer_model ataslewbuffer_va vos0=-1.2064e-03 vos1=-7.8506e-04 ...
 NBUF vdd 0 inp out out ibias pd en ataslewbuffer_model
 .control
 pre_osdi ataslewbuffer.osdi
