@@ -43,14 +43,18 @@ under the name ataslewbuffer_crossings.
 Like the sign-off, the crossing configuration simulates the extracted layout, so a
 status of "met" or "missed" is a figure of the drawn buffer, and "on the schematic"
 marks the device probes. The table below is that of one run on the extracted layout,
-with the model testbench included, on the commit that added it; the run took 27 min on
-8 cores. The gain error is at most 0.50 % at every crossing (fs, 0.45 V, 70 C), against
-1.92 % before the bias and mirror change, and the pair current moves at most 6.5 % over
-the window. The run misses the model's rising-slew error at sf, 0.55 V, 70 C (22.3 %,
-the specification's 20 %), and the project targets for the open-loop gain at
-mid-supply and at the window ends (46.1 and 42.4 dB at ss, 0.45 V, 70 C), the wake
-glitch (19.3 mV at fs, 0.55 V, 0 C), THD on the transistors (1.64 % at sf, 0.45 V, 0 C
-with low passives) and the off supply current. Each is listed in signoff/pending.
+with the model testbench included, on the commit that added it; the run took 59 min on
+8 cores, beside the sign-off run on the same cores. The gain error is at most 0.50 % at
+every crossing (fs, 0.45 V, 70 C), against 1.92 % before the bias and mirror change,
+and the pair current moves at most 6.5 % over the window. The model's rising-slew error
+is at most 7.3 % at every crossing (ff, 0.55 V, 0 C), against 22.3 % at sf, 0.55 V,
+70 C before the model's refit, and its other slew errors at most 16.6 % (fs, 0.55 V,
+0 C, 4.7 nF). The run misses the model's THD agreement at four hot crossings (3.00 at
+sf, 0.45 V, 70 C, where the model gives 1.33 % against the transistors' 0.76 %), and the
+project targets for the open-loop gain at mid-supply and at the window ends (46.1 and
+42.4 dB at ss, 0.45 V, 70 C), the wake glitch (19.3 mV at fs, 0.55 V, 0 C), THD on the
+transistors (1.64 % at sf, 0.45 V, 0 C with low passives) and the off supply current.
+Each is listed in signoff/pending.
 
 The last run wrote this table::
 
@@ -66,9 +70,9 @@ The last run wrote this table::
     | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 2.832 | mV | sf_cold_rc_low | 0.4152 | 2.832 | met |
     | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.3511 | mV | tt | 1.3511 | 1.3511 | met |
     | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 2.9916 | mV | ss_hot_0v45 | 0.65882 | 2.9916 | met |
-    | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 22.308 | % | sf_hot_0v55 | 2.1032 | 22.308 | missed |
+    | magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 7.3045 | % | ff_cold_0v55 | 0.045861 | 7.3045 | met |
     | DC power-supply rejection in unity gain, on transistors | at least 30 | 35.503 | dB | sf_cold_rc_low | 35.503 | 107.95 | met (stretch) |
-    | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 0.15186 | % | fs_cold_0v45 | 0.009025 | 0.15186 | met (stretch) |
+    | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 1.9044 | % | ss_cold_rc_low | 0.057566 | 1.9044 | missed (stretch) |
     | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 46.05 | deg | sf_cold cload=4.7n | 46.05 | 83.71 | met |
     | phase margin with 1 uA sunk steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 60.225 | deg | fs_hot_rc_high cload=4.7n | 60.225 | 86.998 | met |
     | least phase margin of the unity-gain loop with the input at 30, 50 and 70 % of the supply, 4.7 to 22 nF; the specification's limit, which its row reads at mid-supply, held over the input window as a project target | at least 45 | 57.771 | deg | ff_hot_rc_high cload=4.7n | 57.771 | 85.783 | met |
@@ -87,3 +91,6 @@ The last run wrote this table::
     | largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.6391 | mV | ss_cold temp=70 | 0.73389 | 2.6391 | met |
     | input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 7.7324 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -6.0043 | 7.7324 | met |
     | THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.6426 | % | sf_cold_rc_low | 0.039745 | 1.6426 | missed |
+    | magnitude of the Verilog-A model's falling-slew error against the transistors, 200 mV step at mid-supply, 10 nF; a project target, not a limit of the specification | at most 20 | 13.584 | % | ss_hot_0v55 | 0.25745 | 13.584 | met |
+    | largest magnitude of the Verilog-A model's rising and falling slew errors against the transistors at 4.7 and 22 nF; a project target, not a limit of the specification | at most 20 | 16.593 | % | fs_cold_0v55 | 1.4803 | 16.593 | met |
+    | \|THD of the model - THD of the transistors\| over 25 % of the transistors' THD, or over 0.1 % where theirs is under 0.4 %, 200 mVpp at 500 Hz through 100 kohm into 10 nF; a project target, not a limit of the specification | at most 1 | 2.9983 |  | sf_hot_0v45 | 0.011343 | 2.9983 | missed |

@@ -40,6 +40,9 @@ WORDING = {
     "function_temperature": ("Settled tracking error", "steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C"),
     "offset_nominal_supply": ("Input offset, mean and 3 sigma", "mismatch, 30 samples, tt, 0.5 V, 0 to 70 C"),
     "thd_transistors": ("THD of the transistors", "200 mVpp at 500 Hz, 10 nF"),
+    "model_fall": ("Falling-slew error of the model", "Verilog-A model against transistors, 10 nF"),
+    "model_load_slew": ("Slew error of the model, largest", "Verilog-A model against transistors, rise and fall, 4.7 and 22 nF"),
+    "model_thd_agreement": ("THD agreement of the model", "model's THD error over 25 % of the transistors' THD, or over 0.1 % under 0.4 %"),
 }
 
 # PRINTED FIGURES

@@ -656,6 +656,12 @@ unless it says otherwise.
   memory of its own that the stage currents' growth cannot give. The model takes qpu = 1
   there and prints the misfit (fit_memory_pullup); the THD row and the slew rows are
   the figures that judge the result.
+* The crossing run (``signoff run crossings/ataslewbuffer_crossings.toml --only spec``,
+  extracted) reads the model's rising-slew error at most 7.3 % at every crossing (ff,
+  0.55 V, 0 C; 22.3 % at sf, 0.55 V, 70 C before) and its other slew errors at most
+  16.6 %. Its THD agreement misses at four crossings at 70 C, at most 3.00 at sf, 0.45 V,
+  70 C, where the model gives 1.33 % against the transistors' 0.76 %; after the three
+  attempts above it stays listed in signoff/pending with that figure.
 
 Boost through M14's gate
 ------------------------

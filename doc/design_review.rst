@@ -373,10 +373,13 @@ a testbench run is named.
      - The model agrees with the transistors only on its fitted case (falling edge,
        4.7 and 22 nF, overshoot, THD).
      - high
-     - Not in this round. The model's repair, with an x3 node and each side fitted
-       where the loop uses it, is the next piece of work.
-     - Listed as project:model_beyond_fit. model THD 0.01 to 0.19 % against the
-       transistors' 0.95 to 1.53 %; model_slew misses at sf, 0.55 V, 70 C (21.9 %).
+     - x3 as a node of the model that M17 follows, each side fitted where the loop
+       uses it, M10's pull fading near vss, and a bias memory fitted to fast falls of
+       the held output (design notes, Verilog-A model beyond its fitted case).
+     - model testbench, signoff run (extracted): slew errors at most 9.4 % at 4.7,
+       10 and 22 nF, both edges (model_fall, model_load_slew); overshoot at 4.7 nF
+       6.6 to 12.4 mV (transistors) against 7.2 to 11.5 mV (model); THD agreement at
+       most 0.54 (model_thd_agreement).
    * - 24
      - The gain-error row read half windows and hid a local peak (1.065 % at fs_hot
        over 5 % windows, 0.948 % as read).
@@ -569,8 +572,11 @@ budget/budget.py`` (schematic) where the budget is named.
    * - 37
      - The model does not hold beyond its fitted case.
      - high
-     - Not in this round; the model is refitted to the circuit that now stands.
-     - project:model_beyond_fit in signoff/pending.
+     - The model was refitted to the circuit that now stands, with the structure
+       of finding 23's fix.
+     - model_fall 5.96 % (tt), model_load_slew 9.45 % (fs_hot), model_thd_agreement
+       0.54 (ff_hot), model_slew 4.35 % (tt), signoff run (extracted); the crossing
+       run's figures are in doc/crossings.rst.
    * - 38
      - Held-out mode sequence: the line lifts in standby at the hot corners, and off
        draws 0.6 uA at tt.

@@ -58,7 +58,7 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 def figures(corner):
     """The figures that the model testbench printed at one corner, as 'name = number'."""
-    path = RECORD / corner / "run.log"
+    path = RECORD / corner / "command.log"
     if not path.is_file():
         sys.exit(f"model_table: {path} is missing; run signoff run signoff/ataslewbuffer.toml first")
     found = {}

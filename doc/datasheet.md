@@ -47,9 +47,9 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 0.876 | 1.13 | 2.53 | mV | at most 20 | extracted, C only |
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 1.35 | 1.35 | 1.35 | mV | at most 20 | extracted, C only |
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 1.12 | 1.35 | 2.62 | mV | at most 20 | extracted, C only |
-| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 3.33 | 8.71 | 14.7 | % | at most 20 | model |
+| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 0.0459 | 4.35 | 4.35 | % | at most 20 | model |
 | DC power-supply rejection | unity gain | 36.5 | 43.5 | 81.0 | dB | at least 30, stretch | extracted, C only |
-| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0130 | 0.0257 | 0.125 | % | at most 1, stretch | model |
+| THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0580 | 1.07 | 1.69 | % | at most 1, stretch | model |
 | Phase margin | 1 uA sourced, 4.7 nF | 46.1 | 52.5 | 58.2 | deg | at least 45, project target | extracted, C only |
 | Phase margin | 1 uA sourced, 22 nF | 64.5 | 74.4 | 79.5 | deg | at least 45, project target | extracted, C only |
 | Phase margin | 1 uA sunk, 4.7 nF | 60.4 | 68.8 | 70.1 | deg | at least 45, project target | extracted, C only |
@@ -72,6 +72,9 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C | 0.734 | no run at temp=27 | 2.64 | mV | at most 20, project target | extracted, C only |
 | Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.5 V, 0 to 70 C | -6.00 | 0.704 | 7.73 | mV | -18 to 18, project target | extracted, C only |
 | THD of the transistors | 200 mVpp at 500 Hz, 10 nF | 0.0409 | 1.01 | 1.50 | % | at most 1, project target | extracted, C only |
+| Falling-slew error of the model | Verilog-A model against transistors, 10 nF | 1.16 | 5.96 | 5.96 | % | at most 20, project target | model |
+| Slew error of the model, largest | Verilog-A model against transistors, rise and fall, 4.7 and 22 nF | 4.01 | 6.56 | 9.45 | % | at most 20, project target | model |
+| THD agreement of the model | model's THD error over 25 % of the transistors' THD, or over 0.1 % under 0.4 % | 0.171 | 0.242 | 0.540 | - | at most 1, project target | model |
 | Supply current in standby | line held, input 100 mV from it | 1.64 | 2.56 | 15.3 | uA | printed only | extracted, C only |
 | Supply current in standby | line held, input 100 mV from it, 0 C | 1.64 | 2.43 | 3.11 | uA | printed only | extracted, C only |
 | Supply current in standby | line held, input 100 mV from it, 70 C | 2.04 | 3.05 | 15.3 | uA | printed only | extracted, C only |
@@ -121,14 +124,14 @@ These are missed and stand in `signoff/pending`, with the attempts in `doc/desig
 - THD of the transistors, a project target of at most 1 % that holds the specification's stretch limit on the transistors as well as on the model, is 1.50 % at sf_cold, 1.49 % at ss_cold and 1.01 % at tt (sign-off run, extracted). It is 0.07 % at ff_hot and 0.04 % at fs_hot. H2 dominates, because the pull-down grows linearly with the x3 current while the pull-up grows exponentially.
 - Supply current in off, a project target of at most 50 nA at tt, is 420 nA (sign-off run, extracted). It is vdd across Rw (about 1 Mohm) between the nw14 and x3 clamps, which must both hold in off to keep the output high impedance.
 - The open-loop gain at mid-supply, a project target of at least 50 dB that the gain-error budget asks for, is 49.86 dB at tt (sign-off run, extracted) and 50.06 to 50.93 dB at the other corners. A higher positive-feedback factor in the input stage reached it, but lost the margin with 1 uA sourced at sf_cold.
-- The Verilog-A model agrees with the transistors on its fitted case only (see Verilog-A model).
+- THD of the model, the specification's stretch limit of at most 1 %, is 1.69 % at sf_cold, 1.67 % at ss_cold and 1.07 % at tt (sign-off run, model). The model now carries the transistors' distortion: its THD lies within 0.54 of the allowance of the transistors' THD at every corner (model_thd_agreement), so it misses where the transistors miss, for the same cause.
 
 The crossing run (`signoff run crossings/ataslewbuffer_crossings.toml --only spec`, from `make crossings`, recorded in `doc/crossings.rst`) misses more on the extracted layout:
 
 - The open-loop gain at mid-supply is under the project's 50 dB at 14 of the 25 corners and crossings, lowest at the hot crossings at 0.45 V (46.1 dB at ss, 0.45 V, 70 C), and the gain at the window ends falls to 42.4 dB there against 46 dB. The gain error itself is at most 0.50 % at every crossing (fs, 0.45 V, 70 C), against the specification's 1 %.
 - The wake glitch is 19.3 mV at fs, 0.55 V and 0 C, against the project's 10 mV, and 10.5 to 15.0 mV at five other cold crossings. At 0 C the sign-off corners' processes read 11.1 mV (tt), 11.6 mV (ff) and 17.9 mV (fs) (function testbench at 0 C, printed only).
 - THD of the transistors is over 1 % at eleven of the 25 corners and crossings, at most 1.64 % (sf, 0.45 V, 0 C, low resistors).
-- The model's rising-slew error is 22.3 % at sf, 0.55 V and 70 C, against the specification's 20 %.
+- The model's THD agreement, a project target of at most 1, is 3.00 at sf, 0.45 V and 70 C (the model gives 1.33 % against the transistors' 0.76 %), and 1.02 to 2.17 at three other crossings at 70 C. The model's rising-slew error is at most 7.3 % at every crossing (ff, 0.55 V, 0 C), within the specification's 20 %.
 
 ## Application notes
 
@@ -217,17 +220,32 @@ The testbench `model` (`benches/model.py`) makes a parameter set at each corner 
 
 ### Validity
 
-The testbench then runs the model and the transistors side by side on cases that no fit uses, except the rising slew at 10 nF, which the locked model_slew row holds. Each cell gives the transistors' figure, the model's, and the magnitude of the model's error where a row bounds it; the THD cell gives the THD agreement, the model's THD error over its allowance (25 % of the transistors' THD, or 0.1 % where theirs is under 0.4 %). The steps are 200 mV at mid-supply through 100 kohm; the THD stimulus is the thd row's, 200 mVpp at 500 Hz through 100 kohm into 10 nF. The project rows model_fall, model_load_slew and model_thd_agreement bound these errors at 20 %, 20 % and 1.
+The figures below come from `signoff run signoff/ataslewbuffer.toml` (testbench model, extracted layout). The testbench runs the model and the transistors side by side on cases that no fit uses, except the rising slew at 10 nF, which the locked model_slew row holds. Each cell gives the transistors' figure, the model's, and the magnitude of the model's error where a row bounds it; the THD cell gives the THD agreement, the model's THD error over its allowance (25 % of the transistors' THD, or 0.1 % where theirs is under 0.4 %). The steps are 200 mV at mid-supply through 100 kohm; the THD stimulus is the thd row's, 200 mVpp at 500 Hz through 100 kohm into 10 nF. The project rows model_fall, model_load_slew and model_thd_agreement bound these errors at 20 %, 20 % and 1.
 
 <!-- validity: written by doc/model_table.py from build/signoff/ataslewbuffer (make model-table); edit the script, not the table -->
+
+| case | unit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| rising slew, 4.7 nF | V/ms | 4.44 / 4.72 (6.2 %) | 3.94 / 4.01 (1.8 %) | 9.08 / 9.38 (3.3 %) | 2.14 / 2.19 (2.4 %) | 18.8 / 20.6 (9.4 %) |
+| rising slew, 10 nF (fitted case) | V/ms | 2.11 / 2.21 (4.3 %) | 1.88 / 1.88 (0.0 %) | 4.33 / 4.41 (1.9 %) | 1.01 / 1.02 (0.9 %) | 9.52 / 9.94 (4.3 %) |
+| rising slew, 22 nF | V/ms | 0.961 / 0.993 (3.4 %) | 0.854 / 0.859 (0.5 %) | 1.96 / 1.99 (1.5 %) | 0.46 / 0.463 (0.7 %) | 4.42 / 4.51 (1.9 %) |
+| falling slew, 4.7 nF | V/ms | 9.93 / 9.55 (3.8 %) | 5.43 / 5.8 (6.8 %) | 26.6 / 25.6 (4.0 %) | 4.33 / 4.66 (7.6 %) | 36.9 / 36.1 (2.3 %) |
+| falling slew, 10 nF | V/ms | 4.17 / 3.92 (6.0 %) | 2.33 / 2.41 (3.5 %) | 10.5 / 10.6 (1.2 %) | 1.93 / 1.98 (2.4 %) | 15.6 / 15.8 (1.5 %) |
+| falling slew, 22 nF | V/ms | 1.77 / 1.65 (6.6 %) | 1.01 / 1.02 (0.8 %) | 4.14 / 4.2 (1.5 %) | 0.857 / 0.859 (0.2 %) | 6.57 / 6.61 (0.7 %) |
+| overshoot, 4.7 nF | mV | 8.88 / 9.34 | 9.62 / 9.58 | 7.59 / 7.16 | 6.6 / 7.62 | 12.4 / 11.5 |
+| unity-gain frequency, 10 nF | kHz | 5.47 / 5.79 | 4.77 / 5.61 | 17.9 / 19 | 4.65 / 5.56 | 32.7 / 37.1 |
+| phase margin, 10 nF | deg | 74.8 / 79.4 | 74.4 / 77.2 | 71.9 / 76 | 74 / 77.1 | 71.5 / 72.3 |
+| THD, 200 mVpp at 500 Hz, 10 nF | % | 1.01 / 1.07 (0.24) | 1.49 / 1.67 (0.49) | 0.0731 / 0.127 (0.54) | 1.5 / 1.69 (0.49) | 0.0409 / 0.058 (0.17) |
+| supply current at rest | uA | 2.09 / 2.07 | 1.7 / 1.68 | 7.97 / 7.93 | 1.66 / 1.64 | 15.9 / 15.9 |
+
 <!-- end of validity -->
 
 What the model does not hold:
 
 - It holds at a bias current of 200 nA into ibias only. The fits are made with the fixture's 200 nA source; at another bias every current of the model is wrong by the ratio, and its poles and slews with it.
-- It holds over 30 to 70 % of the supply at the five sign-off corners; the crossing run checks its rising slew at 10 nF at every crossing (doc/crossings.rst). Beyond the window its offset polynomial and the bias memory's fits are extrapolated.
+- It holds over 30 to 70 % of the supply at the five sign-off corners. The crossing run (doc/crossings.rst) reads every slew error within 16.6 % at every crossing, but its THD agreement misses at four crossings at 70 C, where it overstates THD by up to 0.57 % (sf, 0.45 V). Beyond the window its offset polynomial and the bias memory's fits are extrapolated.
 - At sf_cold the transistors' sourced current stays raised for about 50 us after the level falls while their sunk current has settled within 5 us; the model's pull-up cannot give that memory, takes qpu = 1 there, and prints its misfit as fit_memory_pullup.
-- The unity-gain frequency of the model is up to 17 % above the transistors' at ss_cold and 13 % at fs_hot (10 nF), and its phase margin up to 5 degrees higher: it is not a substitute for the transistors in a stability check.
+- The unity-gain frequency of the model is 6 % above the transistors' at tt and ff_hot, 13 % at fs_hot, 18 % at ss_cold and 20 % at sf_cold (10 nF), and its phase margin 0.8 to 4.6 degrees higher: it is not a substitute for the transistors in a stability check.
 - It has no noise, no mismatch, no supply rejection beyond what rout and the supply terms give, and no start-up or wake transient.
 
 To use the model in an ngspice deck, compile it and load it before the netlist is read, then take one corner's `.model` card from the run folder of that corner (`model_parameters.spice`, or the table in model_parameters.md):
