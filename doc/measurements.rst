@@ -129,20 +129,35 @@ Offset
 
 Model
     ``benches/model.py`` compiles the Verilog-A model and runs the decks of
-    ``benches/model/`` on the drawn buffer at the corner: the output current against
-    the input error from -vdd/2 to vdd/2 with out and inn held at mid-supply, the
-    closed-loop transfer over 30 to 70 % of the supply, the transadmittance and
-    output conductance at the error of zero output current, and the supply and
-    leakage currents of each mode with the line and the input at mid-supply. The
-    input-error zero crossing gives vos, the transadmittance at 1 Hz gives gm, the
-    frequency where its phase has fallen 45 degrees gives fp2, and each side of the
-    sweep is fitted to limit*tanh((gm e + k e^2)/limit) by a search over the limit
-    with k by least squares. The offset polynomial comes from the closed-loop
-    transfer, less the error that the gain and the line's 10 Mohm leave.
-    ``slew_rise_error_pct`` is the magnitude of the model's rising 10-90 % slew over
-    the transistors' less one, on one 200 mV step that feeds both through their own
-    100 kohm, and ``thd_pct`` is the THD of the model's output over the last four of
-    six periods of a 500 Hz, 200 mVpp sine, from harmonics 2 to 9 of a resampled
-    record. ``ugf_*_khz`` and ``pm_*_deg`` come from an AC run with the loop opened at
+    ``benches/model/`` on the drawn buffer at the corner: the output current and x3
+    against the input error from -vdd/2 to vdd/2 with out and inn held at mid-supply
+    (sweep), the transadmittance to x3 and the output conductance at the error of zero
+    output current (ac), a current injected into x3 and input steps with the output held
+    (x3), falls of the held output by 20, 30 and 40 % of vdd with the error held, sinking
+    and sourcing, against the final levels held from the start, and a rising ramp
+    (level), the closed-loop transfer over 30 to 70 % of the supply, and the supply and
+    leakage currents of each mode. The zero crossing gives the rest error; the x3
+    injection gives the diode (i3, v3, nvt3), M17's ratio r17, M14's well slope vbody,
+    x3's capacitance and the well's pole; the phase to x3 less that of x3's own impedance
+    gives fp2, and the held-output steps give ve2 and M10's pull limit ix3n. Each side
+    of the sweep is fitted on its own to limit*tanh((base + g e + k e^2)*gain/limit),
+    by a search over the limit with g and k by weighted least squares, neither clipped:
+    the falling side as the current that charges x3, the rising side as M14's current
+    on the x3 that M10's pull leaves (vx, fitted to x3 near vss). The falls give vcm,
+    pcm and tfall from ln(I/I0) = (fall*exp(-t/tfall)/vcm)^pcm over the three falls
+    from 4 us after the edge, the ramp's dip gives trise, and memory.sp runs the model
+    at powers qpu from 0 to 6 to match the sourced current after the falls, averaged
+    over 15 to 100 us. The offset polynomial comes from the closed-loop transfer, less
+    the error that the gain and the line's 10 Mohm leave.
+    ``slew_{rise,fall}[_4n7,_22n]_error_pct`` are the magnitudes of the model's 10-90 %
+    slew over the transistors' less one, on one 200 mV step at mid-supply that feeds
+    both through their own 100 kohm into 10, 4.7 and 22 nF; ``slew_load_error_pct`` is
+    the largest at 4.7 and 22 nF. ``overshoot_4n7[_model]_mv`` is the largest excursion
+    beyond the settled level after either edge at 4.7 nF. ``thd_pct`` and
+    ``thd_transistors_pct`` are the THD of the model's and the transistors' outputs on
+    the same 500 Hz, 200 mVpp sine through 100 kohm into 10 nF, over the last four
+    periods of a 12 ms record, from harmonics 2 to 9 of a resampled record;
+    ``thd_agreement`` is their difference over 25 % of the transistors' THD, or over
+    0.1 % where theirs is under 0.4 %. ``ugf_*_khz`` and ``pm_*_deg`` come from an AC run with the loop opened at
     inn for AC alone (1 GH from out, 1 F to the test source).
 
