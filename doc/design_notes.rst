@@ -652,7 +652,7 @@ unless it says otherwise.
   corners, the largest slew error 9.4 % (fs_hot, rising, 4.7 nF) and the largest THD
   agreement 0.54 (ff_hot).
 * At sf_cold the transistors' sourced current stays 21 to 44 % raised 15 to 100 us
-  after a fall while their sunk current has settled within 5 us: the pull-up has a
+  after a fall while their sunk current has settled within 10 us: the pull-up has a
   memory of its own that the stage currents' growth cannot give. The model takes qpu = 1
   there and prints the misfit (fit_memory_pullup); the THD row and the slew rows are
   the figures that judge the result.

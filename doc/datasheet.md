@@ -244,7 +244,7 @@ What the model does not hold:
 
 - It holds at a bias current of 200 nA into ibias only. The fits are made with the fixture's 200 nA source; at another bias every current of the model is wrong by the ratio, and its poles and slews with it.
 - It holds over 30 to 70 % of the supply at the five sign-off corners. The crossing run (doc/crossings.rst) reads every slew error within 16.6 % at every crossing, but its THD agreement misses at four crossings at 70 C, where it overstates THD by up to 0.57 % (sf, 0.45 V). Beyond the window its offset polynomial and the bias memory's fits are extrapolated.
-- At sf_cold the transistors' sourced current stays raised for about 50 us after the level falls while their sunk current has settled within 5 us; the model's pull-up cannot give that memory, takes qpu = 1 there, and prints its misfit as fit_memory_pullup.
+- At sf_cold the transistors' sourced current stays raised for about 50 us after the level falls while their sunk current has settled within 10 us; the model's pull-up cannot give that memory, takes qpu = 1 there, and prints its misfit as fit_memory_pullup.
 - The unity-gain frequency of the model is 6 % above the transistors' at tt and ff_hot, 13 % at fs_hot, 18 % at ss_cold and 20 % at sf_cold (10 nF), and its phase margin 0.8 to 4.6 degrees higher: it is not a substitute for the transistors in a stability check.
 - It has no noise, no mismatch, no supply rejection beyond what rout and the supply terms give, and no start-up or wake transient.
 
