@@ -153,8 +153,10 @@ def characterise(folder, vdd):
     vcm, pcm, tfall, misfit_memory = memory_steps(time, sink, [share * vdd for share in LEVEL_FALLS],
                                                   LEVEL_EDGE, LEVEL_SETTLE)
     trise = rise_settle(time, vector(columns, "sink_rise", path), LEVEL_RAMP_END, LEVEL_RAMP, LEVEL_RISE * vdd, vcm, pcm)
+    # time averages over the window, as memory.sp's meas avg takes them: the run's steps are not uniform
     window = (time >= MEMORY_WINDOW[0]) & (time <= MEMORY_WINDOW[1])
-    sourced = [float(vector(columns, f"source_{k}", path)[window].mean() / vector(columns, f"source_ref_{k}", path)[window].mean())
+    sourced = [float(np.trapezoid(vector(columns, f"source_{k}", path)[window], time[window])
+                     / np.trapezoid(vector(columns, f"source_ref_{k}", path)[window], time[window]))
                for k in (2, 3)]
 
     path = folder / "transfer.dat"

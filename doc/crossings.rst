@@ -56,6 +56,16 @@ project targets for the open-loop gain at mid-supply and at the window ends (46.
 transistors (1.64 % at sf, 0.45 V, 0 C with low passives) and the off supply current.
 Each is listed in signoff/pending.
 
+The table is of the model testbench as it stood before its sourced-current average was
+made a time average (design notes, Verilog-A model beyond its fitted case). After that
+fix, ``signoff sim crossings/ataslewbuffer_crossings.toml model --corner
+sf_hot_0v45,tt_hot_0v55,ss_hot_0v55,ss_hot_0v45,ff_cold_0v55`` (extracted) reran the
+model at the four crossings where the THD agreement misses and at the one with the
+largest rising-slew error: THD agreement 3.00, 2.17, 1.72 and 1.02, rising-slew error
+at most 7.3 % (ff, 0.55 V, 0 C), falling-slew error at most 13.6 % and the other slew
+errors at most 13.4 %, each within 0.02 of the table's. The other twenty crossings were
+not rerun.
+
 The last run wrote this table::
 
     | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

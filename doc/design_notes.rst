@@ -649,8 +649,22 @@ unless it says otherwise.
   growth to a power qpu, chosen by running the model (benches/model/memory.sp) against
   the transistors' sourced current after falls of 30 and 40 % of vdd. Figures of the
   attempt are in the datasheet's model section: every model row met at the five
-  corners, the largest slew error 9.4 % (fs_hot, rising, 4.7 nF) and the largest THD
+  corners, the largest slew error 9.7 % (fs_hot, rising, 4.7 nF) and the largest THD
   agreement 0.54 (ff_hot).
+* How attempt 3 was found: the pull-up's share of the memory was added after model-only
+  trials of qpu on the THD stimulus at tt, where qpu from 0.7 to 2.0 moved the model's
+  THD from 1.44 to 0.80 % against the transistors' 1.01 %. So the THD case informed the
+  form of that term; its value at each corner is fitted on the level deck alone, which
+  the comparison does not use.
+* The side fits span the whole sweep, to vdd/2 of error, and not only the 30 mV beyond
+  rest that the loop uses at 500 Hz, because a 200 mV step drives the error to about
+  180 mV. Each point weighs by its error over its current plus a floor, so the points
+  near rest still set each side's slope there.
+* Measurement fault: the transistors' sourced current after the falls was first averaged
+  as the mean of the samples of a run whose steps are uneven, while memory.sp's meas avg
+  takes a time average of the model's. Fix: a time average in benches/model.py. Read
+  again on the records of the sign-off run, it moves qpu by at most 0.13 (ss_cold 3.81
+  to 3.68, fs_hot 1.62 to 1.53).
 * At sf_cold the transistors' sourced current stays 21 to 44 % raised 15 to 100 us
   after a fall while their sunk current has settled within 10 us: the pull-up has a
   memory of its own that the stage currents' growth cannot give. The model takes qpu = 1

@@ -376,9 +376,9 @@ a testbench run is named.
      - x3 as a node of the model that M17 follows, each side fitted where the loop
        uses it, M10's pull fading near vss, and a bias memory fitted to fast falls of
        the held output (design notes, Verilog-A model beyond its fitted case).
-     - model testbench, signoff run (extracted): slew errors at most 9.4 % at 4.7,
+     - model testbench, signoff run (extracted): slew errors at most 9.7 % at 4.7,
        10 and 22 nF, both edges (model_fall, model_load_slew); overshoot at 4.7 nF
-       6.6 to 12.4 mV (transistors) against 7.2 to 11.5 mV (model); THD agreement at
+       6.6 to 12.4 mV (transistors) against 7.2 to 11.6 mV (model); THD agreement at
        most 0.54 (model_thd_agreement).
    * - 24
      - The gain-error row read half windows and hid a local peak (1.065 % at fs_hot
@@ -574,7 +574,7 @@ budget/budget.py`` (schematic) where the budget is named.
      - high
      - The model was refitted to the circuit that now stands, with the structure
        of finding 23's fix.
-     - model_fall 5.96 % (tt), model_load_slew 9.45 % (fs_hot), model_thd_agreement
+     - model_fall 5.96 % (tt), model_load_slew 9.67 % (fs_hot), model_thd_agreement
        0.54 (ff_hot), model_slew 4.35 % (tt), signoff run (extracted); the crossing
        run's figures are in doc/crossings.rst.
    * - 38

@@ -42,7 +42,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the modes, 
 
 The IP has no clocked or synthesised logic. pd and en are static pins decoded by a few transistors in the control block, so there is no OpenROAD flow.
 
-The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the four project rows on the device probes (pair_spread, pullup_m14, enhancer_rest, enhancer_load), because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took 51 min on 8 cores while the crossing run shared them (1729 s for the rows, 1354 s for the faults). Its last line is SIGNOFF OPEN: three project targets are missed (THD on the transistors at tt, ss_cold and sf_cold, the open-loop gain at mid-supply at tt by 0.14 dB, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The stretch row on the model's THD reads 1.69 % at sf_cold, missed (stretch): the model now carries the transistors' distortion (model_thd_agreement), and `signoff/pending` lists it as project:thd_model_stretch. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
+The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote on the commit that added it, at the five corners tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C, R and C high), ff_hot (ff, 0.55 V, 70 C, R and C low), sf_cold (sf, 0.45 V, 0 C, high) and fs_hot (fs, 0.55 V, 70 C, low). A status of "met" or "missed" is a figure of the extracted layout (the GDS of `make layout`, capacitance only). "On the schematic" marks the rows that are held to the schematic by design: iq_schematic, and the four project rows on the device probes (pair_spread, pullup_m14, enhancer_rest, enhancer_load), because the extraction renumbers the devices. The model rows are figures of the Verilog-A model, whose parameters the testbench model extracts from the drawn buffer at each corner. The whole run, with its two planted faults, took 29 min on 8 cores while a model run at five crossings shared them (1011 s for the rows, 708 s for the faults). Its last line is SIGNOFF OPEN: three project targets are missed (THD on the transistors at tt, ss_cold and sf_cold, the open-loop gain at mid-supply at tt by 0.14 dB, and the off supply current), each listed in `signoff/pending` with its figure and its attempts in `doc/design_notes.rst`. The stretch row on the model's THD reads 1.69 % at sf_cold, missed (stretch): the model now carries the transistors' distortion (model_thd_agreement), and `signoff/pending` lists it as project:thd_model_stretch. The gain-error row reads the error at every input of the window: the worst of the whole-window fit and of every fit over 10 % of vdd, in the worse sweep direction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | output error 5 ms after a 100 us supply ramp, pd low and en high, 22 nF | at most 20 | 2.5331 | mV | sf_cold | 0.8761 | 2.5331 | met |
 | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF, tt | at most 20 | 1.3511 | mV | tt | 1.3511 | 1.3511 | met |
 | largest settled tracking error of the buffer over input steps across 30 % to 70 % of the supply, 10 nF | at most 20 | 2.6155 | mV | sf_cold | 1.1207 | 2.6155 | met |
-| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 4.3495 | % | tt | 0.045861 | 4.3495 | met |
+| magnitude of the Verilog-A model's rising-slew error against the transistors, 10 nF | at most 20 | 4.4455 | % | fs_hot | 0.046752 | 4.4455 | met |
 | DC power-supply rejection in unity gain, on transistors | at least 30 | 36.465 | dB | sf_cold | 36.465 | 80.97 | met (stretch) |
 | THD of the Verilog-A model, 200 mVpp at 500 Hz into 10 nF | at most 1 | 1.6878 | % | sf_cold | 0.058036 | 1.6878 | missed (stretch) |
 | phase margin with 1 uA sourced steady, the rated load, 4.7 and 22 nF; a project target, not a limit of the specification | at least 45 | 46.05 | deg | sf_cold cload=4.7n | 46.05 | 79.471 | met |
@@ -77,9 +77,9 @@ The table below is the one that `signoff run signoff/ataslewbuffer.toml` wrote o
 | largest settled tracking error over input steps across 30 % to 70 % of the supply, 10 nF, at 0 and 70 C at every corner; the main function at both ends of the temperature range, a project target beside the specification's row | at most 20 | 2.6391 | mV | ss_cold temp=70 | 0.73389 | 2.6391 | met |
 | input offset from mismatch, mean and 3 sigma, tt, no trim, at 0.5 V, 0 to 70 C; the specification's offset limit at the nominal supply, which the specification's row runs at 0.45 and 0.55 V, a project target | at least -18, at most 18 | 7.7324 | mV | tt temp=0 vdd=0.5, 3sigma of 30 samples | -6.0043 | 7.7324 | met |
 | THD of the transistors, 200 mVpp at 500 Hz through 100 kohm into 10 nF; the specification's stretch limit, which it sets on the model, held on the transistors as a project target | at most 1 | 1.502 | % | sf_cold | 0.040912 | 1.502 | missed |
-| magnitude of the Verilog-A model's falling-slew error against the transistors, 200 mV step at mid-supply, 10 nF; a project target, not a limit of the specification | at most 20 | 5.9557 | % | tt | 1.1559 | 5.9557 | met |
-| largest magnitude of the Verilog-A model's rising and falling slew errors against the transistors at 4.7 and 22 nF; a project target, not a limit of the specification | at most 20 | 9.446 | % | fs_hot | 4.0086 | 9.446 | met |
-| \|THD of the model - THD of the transistors\| over 25 % of the transistors' THD, or over 0.1 % where theirs is under 0.4 %, 200 mVpp at 500 Hz through 100 kohm into 10 nF; a project target, not a limit of the specification | at most 1 | 0.54009 |  | ff_hot | 0.17123 | 0.54009 | met |
+| magnitude of the Verilog-A model's falling-slew error against the transistors, 200 mV step at mid-supply, 10 nF; a project target, not a limit of the specification | at most 20 | 5.9557 | % | tt | 1.2832 | 5.9557 | met |
+| largest magnitude of the Verilog-A model's rising and falling slew errors against the transistors at 4.7 and 22 nF; a project target, not a limit of the specification | at most 20 | 9.6677 | % | fs_hot | 3.9698 | 9.6677 | met |
+| \|THD of the model - THD of the transistors\| over 25 % of the transistors' THD, or over 0.1 % where theirs is under 0.4 %, 200 mVpp at 500 Hz through 100 kohm into 10 nF; a project target, not a limit of the specification | at most 1 | 0.54004 |  | ff_hot | 0.17123 | 0.54004 | met |
 
 Rows marked as a project target are the project's own and not limits of the specification. `signoff run signoff/ataslewbuffer_layout.toml` passes on the drawn cell (DRC in the kit's KLayout deck and in Magic, LVS, extraction, the LEF abstract, area 27,939 um2 against a 30,000 um2 target). The crossing run (`make crossings`, `doc/crossings.rst`) judges the same rows at twenty more corners of the specified ranges. What it misses is listed in `signoff/pending`, with the figures in `doc/crossings.rst`.
 

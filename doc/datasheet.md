@@ -47,7 +47,7 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Output error after start-up | 5 ms after a 100 us supply ramp, 22 nF | 0.876 | 1.13 | 2.53 | mV | at most 20 | extracted, C only |
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, tt | 1.35 | 1.35 | 1.35 | mV | at most 20 | extracted, C only |
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF | 1.12 | 1.35 | 2.62 | mV | at most 20 | extracted, C only |
-| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 0.0459 | 4.35 | 4.35 | % | at most 20 | model |
+| Rising-slew error of the model | Verilog-A model against transistors, 10 nF | 0.0468 | 4.35 | 4.45 | % | at most 20 | model |
 | DC power-supply rejection | unity gain | 36.5 | 43.5 | 81.0 | dB | at least 30, stretch | extracted, C only |
 | THD of the model | 200 mVpp at 500 Hz, 10 nF | 0.0580 | 1.07 | 1.69 | % | at most 1, stretch | model |
 | Phase margin | 1 uA sourced, 4.7 nF | 46.1 | 52.5 | 58.2 | deg | at least 45, project target | extracted, C only |
@@ -72,8 +72,8 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Settled tracking error | steps over 30 to 70 % of vdd, 10 nF, 0 and 70 C | 0.734 | no run at temp=27 | 2.64 | mV | at most 20, project target | extracted, C only |
 | Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.5 V, 0 to 70 C | -6.00 | 0.704 | 7.73 | mV | -18 to 18, project target | extracted, C only |
 | THD of the transistors | 200 mVpp at 500 Hz, 10 nF | 0.0409 | 1.01 | 1.50 | % | at most 1, project target | extracted, C only |
-| Falling-slew error of the model | Verilog-A model against transistors, 10 nF | 1.16 | 5.96 | 5.96 | % | at most 20, project target | model |
-| Slew error of the model, largest | Verilog-A model against transistors, rise and fall, 4.7 and 22 nF | 4.01 | 6.56 | 9.45 | % | at most 20, project target | model |
+| Falling-slew error of the model | Verilog-A model against transistors, 10 nF | 1.28 | 5.96 | 5.96 | % | at most 20, project target | model |
+| Slew error of the model, largest | Verilog-A model against transistors, rise and fall, 4.7 and 22 nF | 3.97 | 6.56 | 9.67 | % | at most 20, project target | model |
 | THD agreement of the model | model's THD error over 25 % of the transistors' THD, or over 0.1 % under 0.4 % | 0.171 | 0.242 | 0.540 | - | at most 1, project target | model |
 | Supply current in standby | line held, input 100 mV from it | 1.64 | 2.56 | 15.3 | uA | printed only | extracted, C only |
 | Supply current in standby | line held, input 100 mV from it, 0 C | 1.64 | 2.43 | 3.11 | uA | printed only | extracted, C only |
@@ -220,19 +220,19 @@ The testbench `model` (`benches/model.py`) makes a parameter set at each corner 
 
 ### Validity
 
-The figures below come from `signoff run signoff/ataslewbuffer.toml` (testbench model, extracted layout). The testbench runs the model and the transistors side by side on cases that no fit uses, except the rising slew at 10 nF, which the locked model_slew row holds. Each cell gives the transistors' figure, the model's, and the magnitude of the model's error where a row bounds it; the THD cell gives the THD agreement, the model's THD error over its allowance (25 % of the transistors' THD, or 0.1 % where theirs is under 0.4 %). The steps are 200 mV at mid-supply through 100 kohm; the THD stimulus is the thd row's, 200 mVpp at 500 Hz through 100 kohm into 10 nF. The project rows model_fall, model_load_slew and model_thd_agreement bound these errors at 20 %, 20 % and 1.
+The figures below come from `signoff run signoff/ataslewbuffer.toml` (testbench model, extracted layout). The testbench runs the model and the transistors side by side on cases that no fit uses, except the rising slew at 10 nF, which the locked model_slew row holds. Each cell gives the transistors' figure, the model's, and the magnitude of the model's error where a row bounds it; the THD cell gives the THD agreement, the model's THD error over its allowance (25 % of the transistors' THD, or 0.1 % where theirs is under 0.4 %). The steps are 200 mV at mid-supply through 100 kohm; the THD stimulus is the thd row's, 200 mVpp at 500 Hz through 100 kohm into 10 nF. The project rows model_fall, model_load_slew and model_thd_agreement bound these errors at 20 %, 20 % and 1. No fit reads these cases, but the form of the pull-up's memory term was chosen after model-only trials on the THD case at tt (design notes, Verilog-A model beyond its fitted case), so the THD comparison is not blind to the model's structure.
 
 <!-- validity: written by doc/model_table.py from build/signoff/ataslewbuffer (make model-table); edit the script, not the table -->
 
 | case | unit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| rising slew, 4.7 nF | V/ms | 4.44 / 4.72 (6.2 %) | 3.94 / 4.01 (1.8 %) | 9.08 / 9.38 (3.3 %) | 2.14 / 2.19 (2.4 %) | 18.8 / 20.6 (9.4 %) |
-| rising slew, 10 nF (fitted case) | V/ms | 2.11 / 2.21 (4.3 %) | 1.88 / 1.88 (0.0 %) | 4.33 / 4.41 (1.9 %) | 1.01 / 1.02 (0.9 %) | 9.52 / 9.94 (4.3 %) |
-| rising slew, 22 nF | V/ms | 0.961 / 0.993 (3.4 %) | 0.854 / 0.859 (0.5 %) | 1.96 / 1.99 (1.5 %) | 0.46 / 0.463 (0.7 %) | 4.42 / 4.51 (1.9 %) |
-| falling slew, 4.7 nF | V/ms | 9.93 / 9.55 (3.8 %) | 5.43 / 5.8 (6.8 %) | 26.6 / 25.6 (4.0 %) | 4.33 / 4.66 (7.6 %) | 36.9 / 36.1 (2.3 %) |
-| falling slew, 10 nF | V/ms | 4.17 / 3.92 (6.0 %) | 2.33 / 2.41 (3.5 %) | 10.5 / 10.6 (1.2 %) | 1.93 / 1.98 (2.4 %) | 15.6 / 15.8 (1.5 %) |
+| rising slew, 4.7 nF | V/ms | 4.44 / 4.72 (6.2 %) | 3.94 / 4.02 (2.0 %) | 9.08 / 9.39 (3.4 %) | 2.14 / 2.19 (2.4 %) | 18.8 / 20.7 (9.7 %) |
+| rising slew, 10 nF (fitted case) | V/ms | 2.11 / 2.21 (4.3 %) | 1.88 / 1.88 (0.0 %) | 4.33 / 4.41 (2.0 %) | 1.01 / 1.02 (0.9 %) | 9.52 / 9.95 (4.4 %) |
+| rising slew, 22 nF | V/ms | 0.961 / 0.993 (3.4 %) | 0.854 / 0.859 (0.6 %) | 1.96 / 1.99 (1.5 %) | 0.46 / 0.463 (0.7 %) | 4.42 / 4.51 (2.0 %) |
+| falling slew, 4.7 nF | V/ms | 9.93 / 9.55 (3.8 %) | 5.43 / 5.8 (6.9 %) | 26.6 / 25.6 (4.0 %) | 4.33 / 4.66 (7.6 %) | 36.9 / 36.1 (2.3 %) |
+| falling slew, 10 nF | V/ms | 4.17 / 3.92 (6.0 %) | 2.33 / 2.41 (3.6 %) | 10.5 / 10.6 (1.3 %) | 1.93 / 1.98 (2.4 %) | 15.6 / 15.8 (1.6 %) |
 | falling slew, 22 nF | V/ms | 1.77 / 1.65 (6.6 %) | 1.01 / 1.02 (0.8 %) | 4.14 / 4.2 (1.5 %) | 0.857 / 0.859 (0.2 %) | 6.57 / 6.61 (0.7 %) |
-| overshoot, 4.7 nF | mV | 8.88 / 9.34 | 9.62 / 9.58 | 7.59 / 7.16 | 6.6 / 7.62 | 12.4 / 11.5 |
+| overshoot, 4.7 nF | mV | 8.88 / 9.34 | 9.62 / 9.64 | 7.59 / 7.17 | 6.6 / 7.62 | 12.4 / 11.6 |
 | unity-gain frequency, 10 nF | kHz | 5.47 / 5.79 | 4.77 / 5.61 | 17.9 / 19 | 4.65 / 5.56 | 32.7 / 37.1 |
 | phase margin, 10 nF | deg | 74.8 / 79.4 | 74.4 / 77.2 | 71.9 / 76 | 74 / 77.1 | 71.5 / 72.3 |
 | THD, 200 mVpp at 500 Hz, 10 nF | % | 1.01 / 1.07 (0.24) | 1.49 / 1.67 (0.49) | 0.0731 / 0.127 (0.54) | 1.5 / 1.69 (0.49) | 0.0409 / 0.058 (0.17) |
