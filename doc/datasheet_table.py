@@ -18,7 +18,7 @@ WORDING = {
     "iq": ("Quiescent supply current", "active, tt, 0.5 V, 0 to 70 C"),
     "iq_schematic": ("Quiescent supply current", "active, tt, 0.5 V, 0 to 70 C"),
     "slew": ("Slew rate, smaller of rise and fall", "200 mVpp step at mid-supply, 10 nF"),
-    "gain_error": ("Gain error, magnitude", "input 30 to 70 % of vdd"),
+    "gain_error": ("Gain error, magnitude", "input 30 to 70 % of vdd, through 100 kohm"),
     "offset": ("Input offset, mean and 3 sigma", "mismatch, 30 samples, tt, 0.45 and 0.55 V, 0 to 70 C"),
     "noise": ("Input noise density", "1 kHz, tt, 0.45 to 0.55 V, 0 to 70 C"),
     "phase_margin": ("Phase margin", "no load current"),

@@ -8,7 +8,7 @@ ataslewbuffer is a unity-gain buffer for the SKY130 PDK that runs from a 0.45 to
 |---|---|---|
 | vdd | supply | 0.45 to 0.55 V, also the bias of every deep n-well |
 | vss | ground | substrate and NMOS sources |
-| inp | input | non-inverting input |
+| inp | input | non-inverting input, an n-well of the bulk-driven pair, so it draws that well's junction current: up to 2.59 nA at fs_hot (70 C) and 2.55 nA at ff_hot, 0.04 nA at tt, the largest over the gain_error testbench's sweep from 25 to 75 % of vdd (`input_current_na`, sign-off run, extracted); the electrical characteristics hold with a source of at most 100 kohm, see Input source |
 | inn | input | inverting input, tied to out for unity gain |
 | out | output | drives the line and its capacitor |
 | ibias | input | a 200 nA bias current is drawn from it to vss; the pin sits from 8.7 mV above vss (sf_cold) to 197 mV under vdd (tt), see Bias pin |
@@ -38,7 +38,7 @@ Every figure comes from `signoff run signoff/ataslewbuffer.toml`, read from its 
 | Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 1.93 | 2.09 | 2.88 | uA | at most 3 | extracted, C only |
 | Quiescent supply current | active, tt, 0.5 V, 0 to 70 C | 1.93 | 2.09 | 2.86 | uA | at most 3 | schematic |
 | Slew rate, smaller of rise and fall | 200 mVpp step at mid-supply, 10 nF | 1.01 | 2.11 | 9.52 | V/ms | at least 0.5 | extracted, C only |
-| Gain error, magnitude | input 30 to 70 % of vdd | 0.198 | 0.317 | 0.392 | % | at most 1 | extracted, C only |
+| Gain error, magnitude | input 30 to 70 % of vdd, through 100 kohm | 0.198 | 0.317 | 0.392 | % | at most 1 | extracted, C only |
 | Input offset, mean and 3 sigma | mismatch, 30 samples, tt, 0.45 and 0.55 V, 0 to 70 C | -6.19 | no run at vdd=0.5 | 8.40 | mV | -18 to 18 | extracted, C only |
 | Input noise density | 1 kHz, tt, 0.45 to 0.55 V, 0 to 70 C | 0.349 | 0.379 | 0.390 | uV/rtHz | at most 1.5 | extracted, C only |
 | Phase margin | no load current, 4.7 nF | 59.4 | 63.3 | 63.3 | deg | at least 45 | extracted, C only |
@@ -134,6 +134,10 @@ The crossing run (`signoff run crossings/ataslewbuffer_crossings.toml --only spe
 - The model's THD agreement, a project target of at most 1, is 3.00 at sf, 0.45 V and 70 C (the model gives 1.33 % against the transistors' 0.76 %), and 1.02 to 2.17 at three other crossings at 70 C. The model's rising-slew error is at most 7.3 % at every crossing (ff, 0.55 V, 0 C), within the specification's 20 %.
 
 ## Application notes
+
+### Input source
+
+A larger source resistance on inp adds the input current's drop across it as gain error, and through 1 Mohm the gain error misses the specification's 1 % at ff_hot and fs_hot (1.86 and 1.88 %, worst from 30 to 40 % of vdd: the gain_error testbench with its 100 kohm source set to 1 Mohm, `signoff sim signoff/ataslewbuffer.toml gain_error --corner CORNER`, extracted).
 
 ### Load
 
